@@ -1,0 +1,47 @@
+# kitref2t: make sim runs the benches at typical; make test is CI's command.
+SHELL := /bin/bash
+CONFIG := signoff/kitref2t.toml
+BENCHES := func startup psrr line stab trim
+PYTHON ?= python3
+
+.PHONY: all sim test pytest signoff pending tables psrr-plain clean
+
+all: sim
+
+# every bench at the typical corner, one at a time; prints what each bench prints
+sim:
+	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole; the pending list is printed after
+signoff:
+	@rc=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c || rc=1; \
+	done; exit $$rc
+
+pending:
+	@echo "== signoff/pending (open items) =="; cat signoff/pending
+
+# CI's command: pytest, then signoff on every configuration; the pending list
+# is printed whatever the outcome, and the first failure sets the exit code
+test:
+	@rc=0; \
+	$(PYTHON) -m pytest -q tests || rc=1; \
+	$(MAKE) --no-print-directory signoff || rc=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$rc
+
+# sizing tables of the core's device pairs (generated CSVs and PNGs in docs/tables/)
+tables:
+	$(PYTHON) -m kitref2t.tables
+
+# the PSRR deck with kr_core's vcas and vch ports on VDD (bench wiring, not a product switch):
+# the cascode's worth, and the size of the planted PSRR fault
+psrr-plain:
+	signoff sim $(CONFIG) psrr_plain --corner tt --at temp=0,70
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""kitref2t: measurements and tools for the cascoded 2-T voltage reference."""

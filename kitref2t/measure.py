@@ -1,0 +1,305 @@
+"""Measurements of the kitref2t reference from what the ngspice benches write.
+
+Every function checks its input and raises MeasureError on anything it cannot
+measure (missing, empty, garbled, NaN or out-of-range data): a measurement
+that cannot run fails, it never returns a pass or a zero.
+"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement could not be made from the data given."""
+
+
+def _arr(x, name, dtype=float):
+    """1-D finite array of at least one point."""
+    try:
+        a = np.asarray(x, dtype=dtype).ravel()
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"{name}: not numeric ({exc})") from None
+    if a.size == 0:
+        raise MeasureError(f"{name}: empty")
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{name}: contains NaN or inf")
+    return a
+
+
+def _same_len(a, b, na, nb):
+    if a.size != b.size:
+        raise MeasureError(f"{na} has {a.size} points but {nb} has {b.size}")
+
+
+def _increasing(x, name):
+    if x.size < 2 or not np.all(np.diff(x) > 0):
+        raise MeasureError(f"{name}: needs at least 2 strictly increasing points")
+
+
+def read_columns(path, ncols):
+    """Read an ngspice wrdata file into a 2-D array of shape (rows, ncols).
+
+    The file is whitespace-separated floats, one row per point. ncols is the
+    exact number of columns every row must have: plain wrdata writes each
+    vector as an (x, y) pair, so k real vectors give 2k columns; with
+    `set wr_singlescale` the first column is the scale and k real vectors give
+    k + 1 columns. A complex vector (.ac) takes two columns, real and
+    imaginary. Blank lines are skipped; a `wr_vecnames` header is a
+    non-numeric token and fails. Fails on a missing or empty file, a row of
+    another width, a non-numeric token, NaN or inf, or fewer than 2 rows.
+    """
+    if not isinstance(ncols, int) or ncols < 1:
+        raise MeasureError(f"ncols must be a positive integer, got {ncols!r}")
+    try:
+        with open(path, encoding="ascii") as fh:
+            lines = fh.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot read ({exc})") from None
+    rows = []
+    for num, line in enumerate(lines, 1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != ncols:
+            raise MeasureError(
+                f"{path}:{num}: {len(tokens)} columns, expected {ncols}")
+        try:
+            row = [float(tok) for tok in tokens]
+        except ValueError:
+            raise MeasureError(f"{path}:{num}: non-numeric token in {line.strip()!r}") from None
+        if not all(math.isfinite(v) for v in row):
+            raise MeasureError(f"{path}:{num}: NaN or inf in {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} row, need at least 2")
+    return np.array(rows)
+
+
+def box_tc_ppm(temps, vrefs):
+    """Box-method temperature coefficient in ppm/C.
+
+    TC = (Vmax - Vmin) / (Vmean * (Tmax - Tmin)) * 1e6 over the given points,
+    Vmean the mean of vrefs. Needs equal lengths, at least 2 distinct
+    temperatures and a positive mean voltage.
+    """
+    t = _arr(temps, "temps")
+    v = _arr(vrefs, "vrefs")
+    _same_len(t, v, "temps", "vrefs")
+    span = t.max() - t.min()
+    if span <= 0:
+        raise MeasureError("temps: need at least 2 distinct temperatures")
+    vmean = v.mean()
+    if vmean <= 0:
+        raise MeasureError(f"vrefs: mean {vmean:g} V is not positive")
+    return (v.max() - v.min()) / (vmean * span) * 1e6
+
+
+def psrr_db(freqs, h, f):
+    """PSRR in dB at frequency f from the transfer h = VREF/VDD.
+
+    PSRR = -20*log10(|h|), h complex or a magnitude, interpolated linearly in
+    log10(frequency) on the dB values. Fails if f lies outside the sweep,
+    freqs are not strictly increasing and positive, or any |h| is zero or NaN.
+    """
+    fr = _arr(freqs, "freqs")
+    mag = np.abs(_arr(h, "h", dtype=complex))
+    _same_len(fr, mag, "freqs", "h")
+    _increasing(fr, "freqs")
+    if fr[0] <= 0:
+        raise MeasureError("freqs: must be positive")
+    if np.any(mag <= 0):
+        raise MeasureError("h: |h| is zero at some frequency")
+    f = float(f)
+    if not (fr[0] <= f <= fr[-1]):
+        raise MeasureError(f"f = {f:g} Hz outside the sweep {fr[0]:g} to {fr[-1]:g} Hz")
+    return float(np.interp(np.log10(f), np.log10(fr), -20 * np.log10(mag)))
+
+
+def settle_ms(t, v, final, tol=0.01, end_tol=0.005, window=(0.08, 0.60)):
+    """Start-up settling time in ms.
+
+    Returns the last time at which |v - final| > tol*|final|, found where the
+    error crosses into the band, linearly interpolated between samples; 0 if
+    v never leaves the band. t is in seconds. `final` comes from an operating
+    point of the same circuit, not from the waveform, so a dead or creeping
+    output cannot pass: fails if the end value v[-1] differs from final by
+    more than end_tol*|final|, if final or v[-1] lies outside `window` (V),
+    if v is still outside the band at the end, or if t is not strictly
+    increasing, the arrays are empty, of unequal length, or hold NaN.
+    """
+    ta = _arr(t, "t")
+    va = _arr(v, "v")
+    _same_len(ta, va, "t", "v")
+    _increasing(ta, "t")
+    final = float(final)
+    if not math.isfinite(final):
+        raise MeasureError("final: NaN or inf")
+    lo, hi = window
+    end = va[-1]
+    for name, val in (("final (op)", final), ("end value", end)):
+        if not (lo <= val <= hi):
+            raise MeasureError(f"{name} {val:.6g} V outside the window {lo:g} to {hi:g} V")
+    if abs(end - final) > end_tol * abs(final):
+        raise MeasureError(
+            f"end value {end:.6g} V differs from the op value {final:.6g} V "
+            f"by more than {end_tol:.3%}: not settled or settling to a wrong value")
+    err = np.abs(va - final) - tol * abs(final)
+    out = np.nonzero(err > 0)[0]
+    if out.size == 0:
+        return 0.0
+    i = out[-1]
+    if i == ta.size - 1:
+        raise MeasureError("v is outside the band at the end of the record")
+    frac = err[i] / (err[i] - err[i + 1])
+    return float((ta[i] + frac * (ta[i + 1] - ta[i])) * 1e3)
+
+
+def line_mv_per_v(vdd, vref, lo, hi):
+    """Line sensitivity in mV/V.
+
+    (max - min of vref over points with lo <= vdd <= hi) / (hi - lo) * 1e3.
+    The sweep must cover lo to hi (within 1 uV, for a .dc end point that
+    misses by rounding) and hold at least 3 points inside; vdd need not be
+    sorted.
+    """
+    s = _arr(vdd, "vdd")
+    r = _arr(vref, "vref")
+    _same_len(s, r, "vdd", "vref")
+    lo, hi = float(lo), float(hi)
+    if not hi > lo:
+        raise MeasureError(f"range {lo:g} to {hi:g} V is empty")
+    eps = 1e-6
+    if s.min() > lo + eps or s.max() < hi - eps:
+        raise MeasureError(
+            f"sweep {s.min():g} to {s.max():g} V does not cover {lo:g} to {hi:g} V")
+    inside = (s >= lo - eps) & (s <= hi + eps)
+    if inside.sum() < 3:
+        raise MeasureError(f"only {int(inside.sum())} points in {lo:g} to {hi:g} V, need 3")
+    sel = r[inside]
+    return float((sel.max() - sel.min()) / (hi - lo) * 1e3)
+
+
+def _cross(x, y, level, i):
+    """Fraction of segment i at which y crosses level (linear)."""
+    return (y[i] - level) / (y[i] - y[i + 1])
+
+
+def loop_margins(freqs, t):
+    """Phase margin, unity-gain frequency and gain margin of a loop gain t.
+
+    t is the complex loop gain over frequency (Tian's probe), a return ratio
+    whose phase is near 0 deg at low frequency for negative feedback; a
+    phase beyond +-90 deg at the lowest frequency (probe sign reversed)
+    fails. The phase is unwrapped from the low-frequency end. Everything is
+    interpolated linearly in log10(frequency), magnitude in dB.
+      ugf_hz: first frequency where |t| falls through 1.
+      pm_deg: 180 + phase of t at ugf_hz.
+      gm_db: -20*log10|t| at the first frequency above ugf_hz where the phase
+        falls through -180 deg; 999 (standing for +inf) if it never does
+        within the sweep. If pm_deg <= 0 the phase already passed -180 below
+        ugf_hz; gm_db is then taken at that first crossing and is negative.
+    Fails if |t| starts at or below 1 at the lowest frequency or never
+    crosses 1, freqs are not strictly increasing and positive, or t holds
+    NaN or zero.
+    """
+    fr = _arr(freqs, "freqs")
+    tc = _arr(t, "t", dtype=complex)
+    _same_len(fr, tc, "freqs", "t")
+    _increasing(fr, "freqs")
+    if fr[0] <= 0:
+        raise MeasureError("freqs: must be positive")
+    if np.any(tc == 0):
+        raise MeasureError("t: zero loop gain at some frequency")
+    x = np.log10(fr)
+    db = 20 * np.log10(np.abs(tc))
+    ph = np.degrees(np.unwrap(np.angle(tc)))
+    if abs(ph[0]) > 90:
+        raise MeasureError(
+            f"loop gain phase {ph[0]:.1f} deg at {fr[0]:g} Hz: not negative feedback "
+            "(check the probe sign)")
+    if db[0] <= 0:
+        raise MeasureError(f"|t| = {10 ** (db[0] / 20):.3g} <= 1 at the lowest frequency")
+    down = np.nonzero((db[:-1] > 0) & (db[1:] <= 0))[0]
+    if down.size == 0:
+        raise MeasureError("|t| never falls through 1 within the sweep")
+    i = down[0]
+    a = _cross(x, db, 0.0, i)
+    x_u = x[i] + a * (x[i + 1] - x[i])
+    ph_u = ph[i] + a * (ph[i + 1] - ph[i])
+    pm = 180.0 + ph_u
+    if pm > 0:
+        # search from the unity crossing onward, starting at the interpolated point
+        xs = np.concatenate(([x_u], x[i + 1:]))
+        ps = np.concatenate(([ph_u], ph[i + 1:]))
+        ds = np.concatenate(([0.0], db[i + 1:]))
+    else:
+        xs, ps, ds = x, ph, db
+    fall = np.nonzero((ps[:-1] > -180) & (ps[1:] <= -180))[0]
+    if fall.size == 0:
+        gm = 999.0
+    else:
+        k = fall[0]
+        b = _cross(xs, ps, -180.0, k)
+        gm = -float(ds[k] + b * (ds[k + 1] - ds[k]))
+    return {"pm_deg": float(pm), "ugf_hz": float(10 ** x_u), "gm_db": gm}
+
+
+def worst(values, kind):
+    """Worst value and its index: the smallest for kind 'min' (a lower
+    limit), the largest for kind 'max' (an upper limit); the first index on
+    a tie. Fails on empty input, NaN or an unknown kind."""
+    if kind not in ("min", "max"):
+        raise MeasureError(f"kind must be 'min' or 'max', got {kind!r}")
+    a = _arr(values, "values")
+    i = int(np.argmin(a) if kind == "min" else np.argmax(a))
+    return float(a[i]), i
+
+
+def pick_trim_code(points, codes=range(16), temps=(0.0, 70.0)):
+    """Trim code with the least VREF change between the two temperatures.
+
+    points is a list of (code, temp, vref). Every (code, temp) of codes x
+    temps must appear exactly once; a missing, repeated or unknown point, or
+    a non-finite vref, fails. Returns (code, table): code minimises
+    |V(temps[1]) - V(temps[0])|, the lower code on a tie; table maps
+    code -> (V(temps[0]), V(temps[1])).
+    """
+    codes = [int(c) for c in codes]
+    temps = tuple(float(x) for x in temps)
+    if len(temps) != 2 or temps[0] == temps[1]:
+        raise MeasureError(f"temps must be 2 distinct temperatures, got {temps}")
+    if not codes or len(set(codes)) != len(codes):
+        raise MeasureError("codes must be non-empty and distinct")
+    seen = {}
+    for p in points:
+        try:
+            code, temp, vref = p
+            code_f, temp, vref = float(code), float(temp), float(vref)
+        except (TypeError, ValueError):
+            raise MeasureError(f"point {p!r} is not (code, temp, vref)") from None
+        if not (math.isfinite(code_f) and math.isfinite(temp) and math.isfinite(vref)):
+            raise MeasureError(f"point {p!r}: NaN or inf")
+        if code_f != int(code_f) or int(code_f) not in codes:
+            raise MeasureError(f"point {p!r}: unknown code")
+        ti = [j for j, tt in enumerate(temps) if abs(temp - tt) <= 1e-6]
+        if not ti:
+            raise MeasureError(f"point {p!r}: unknown temperature")
+        key = (int(code_f), ti[0])
+        if key in seen:
+            raise MeasureError(f"point (code {key[0]}, {temps[key[1]]:g} C) repeated")
+        seen[key] = vref
+    missing = [(c, temps[j]) for c in codes for j in (0, 1) if (c, j) not in seen]
+    if missing:
+        raise MeasureError(f"missing points (code, temp): {missing}")
+    table = {c: (seen[(c, 0)], seen[(c, 1)]) for c in sorted(codes)}
+    best = None
+    for c in sorted(codes):
+        d = abs(table[c][1] - table[c][0])
+        if best is None or d < best[1]:
+            best = (c, d)
+    return best[0], table

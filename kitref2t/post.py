@@ -1,0 +1,175 @@
+"""Figures of the kitref2t benches from what their ngspice decks wrote.
+
+Run as `python3 -m kitref2t.post BENCH` from the project's root after the
+deck of BENCH ran in $SIGNOFF_DIR; it prints `name = number` lines. Any
+file, column or value it cannot read makes it exit non-zero with a message:
+a figure that cannot be measured is never printed as a pass or a zero.
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from kitref2t.measure import (MeasureError, line_mv_per_v, loop_margins,
+                              psrr_db, read_columns, settle_ms)
+
+K_Q = 8.617333262e-5  # Boltzmann constant over the electron charge, V/K
+
+
+def run_dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return d
+
+
+def corner_temp():
+    t = os.environ.get("SIGNOFF_TEMP")
+    try:
+        return float(t)
+    except (TypeError, ValueError):
+        raise MeasureError(f"SIGNOFF_TEMP is {t!r}, not a temperature") from None
+
+
+def read_prints(path, names):
+    """Values of an ngspice `print ... > file`: lines `name = value`."""
+    try:
+        text = open(path, encoding="ascii").read()
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot read ({exc})") from None
+    vals = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if m:
+            try:
+                vals[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}: garbled line {line!r}") from None
+    out = {}
+    for n in names:
+        v = vals.get(n.lower())
+        if v is None or not math.isfinite(v):
+            raise MeasureError(f"{path}: no finite value for {n}")
+        out[n] = v
+    return out
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def window_mean(t, y, t0, t1):
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 3:
+        raise MeasureError(f"fewer than 3 points between {t0:g} and {t1:g} s")
+    return float(np.mean(y[sel]))
+
+
+# ---- func --------------------------------------------------------------------
+# Deck timing (benches/func.sp): settled window before EN goes low at 20 ms,
+# EN low until 22 ms, record to 40 ms.
+FUNC_SETTLED = (18e-3, 20e-3)
+FUNC_OFF = (21e-3, 22e-3)
+FUNC_EN_ON = 22e-3 + 1e-6
+
+
+def post_func():
+    d = run_dir()
+    vt = K_Q * (corner_temp() + 273.15)
+    op = read_prints(os.path.join(d, "func_op.txt"), [
+        "v(vref)", "v(xdut.vcore)", "v(xdut.vch)", "v(xdut.vcl)", "v(xdut.xcore.nx)",
+        "v(xdut.xcore.nd)", "v(xdut.xcore.nh)", "v(xdut.xcore.nt)", "v(vdd)",
+        "v(xdut.xbuf.s)", "v(xdut.vcas)", "v(xdut.xcbias.nt)"])
+    tr = read_columns(os.path.join(d, "func_tran.txt"), 4)
+    t, vref, isup = tr[:, 0], tr[:, 1], -tr[:, 2]
+    if t[-1] < 40e-3 * 0.999:
+        raise MeasureError(f"transient ended at {t[-1]:g} s, before 40 ms")
+    v_set = window_mean(t, vref, *FUNC_SETTLED)
+    emit("vref_v", v_set)
+    emit("idd_na", window_mean(t, isup, *FUNC_SETTLED) * 1e9)
+    emit("off_na", window_mean(t, isup, *FUNC_OFF) * 1e9)
+    emit("vref_off_v", window_mean(t, vref, *FUNC_OFF))
+    # restart: last time after EN rises that VREF is outside 1% of its
+    # settled value, measured from the EN edge
+    after = t >= FUNC_EN_ON
+    emit("restart_ms", settle_ms(t[after] - FUNC_EN_ON, vref[after], v_set))
+    # operating point: the core's and the buffer's headroom
+    vcore, vch, vcl = op["v(xdut.vcore)"], op["v(xdut.vch)"], op["v(xdut.vcl)"]
+    nx, nd, nh = op["v(xdut.xcore.nx)"], op["v(xdut.xcore.nd)"], op["v(xdut.xcore.nh)"]
+    nt = op["v(xdut.xcore.nt)"]
+    emit("vcore_v", vcore)
+    emit("vch_v", vch)
+    emit("vcl_v", vcl)
+    emit("vds_m1_vt", (nx - vcore) / vt)
+    emit("vcas_v", op["v(xdut.vcas)"])
+    emit("vds_mc1_vt", (nt - nx) / vt)
+    emit("vds_mc1b_vt", (nh - nt) / vt)
+    emit("vds_mb1_vt", (op["v(xdut.xcbias.nt)"] - vch) / vt)
+    emit("vds_m2_vt", nd / vt)
+    emit("vds_mc2_vt", (vcore - nd) / vt)
+    emit("vsd_mp1_v", op["v(xdut.xbuf.s)"] - vcore)
+    emit("vds_mn2_vt", op["v(vref)"] / vt)
+
+
+# ---- startup -------------------------------------------------------------------
+def post_startup():
+    d = run_dir()
+    op = read_prints(os.path.join(d, "startup_op.txt"), ["v(vref)"])
+    tr = read_columns(os.path.join(d, "startup_tran.txt"), 2)
+    emit("settle_ms", settle_ms(tr[:, 0], tr[:, 1], op["v(vref)"]))
+    emit("vref_final_v", op["v(vref)"])
+
+
+# ---- psrr ----------------------------------------------------------------------
+def post_psrr():
+    d = run_dir()
+    ac = read_columns(os.path.join(d, "psrr_ac.txt"), 3)
+    f = ac[:, 0]
+    h = ac[:, 1] + 1j * ac[:, 2]
+    emit("psrr_100hz_db", psrr_db(f, h, 100.0))
+    emit("psrr_dc_db", psrr_db(f, h, f[0]))
+    emit("psrr_1khz_db", psrr_db(f, h, 1e3))
+
+
+# ---- line ----------------------------------------------------------------------
+def post_line():
+    d = run_dir()
+    dc = read_columns(os.path.join(d, "line_dc.txt"), 2)
+    emit("line_mv_per_v", line_mv_per_v(dc[:, 0], dc[:, 1], 1.5, 1.95))
+    emit("low_supply_mv_per_v", line_mv_per_v(dc[:, 0], dc[:, 1], 1.2, 1.8))
+
+
+# ---- stab ----------------------------------------------------------------------
+def post_stab():
+    d = run_dir()
+    ac = read_columns(os.path.join(d, "stab_t.txt"), 3)
+    m = loop_margins(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
+    emit("pm_deg", m["pm_deg"])
+    emit("ugf_hz", m["ugf_hz"])
+    emit("gm_db", m["gm_db"])
+
+
+BENCHES = {"func": post_func, "startup": post_startup, "psrr": post_psrr,
+           "line": post_line, "stab": post_stab}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m kitref2t.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except MeasureError as exc:
+        print(f"post {argv[0]}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

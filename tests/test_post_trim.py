@@ -1,0 +1,296 @@
+"""Tests of kitref2t.post (bench figures) and kitref2t.trim (the trim bench's
+parse and pick), on inputs with known answers.
+
+The ngspice outputs are written by the tests themselves into a temporary run
+folder, from the formulas given beside each case; tests/cases/post_*.txt are
+small fixed files the project wrote for the garbled-input cases.
+"""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from kitref2t import post, trim
+from kitref2t.measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+K_Q = 8.617333262e-5
+
+
+def write_cols(path, cols):
+    np.savetxt(path, np.column_stack(cols), fmt="%.12e")
+
+
+# ----------------------------------------------------------------- read_prints
+
+def test_read_prints_known(tmp_path):
+    p = tmp_path / "op.txt"
+    p.write_text("v(vref) = 2.19e-01\nv(xdut.vcore) = 2.18e-01\nnoise line\n")
+    vals = post.read_prints(str(p), ["v(vref)", "v(xdut.vcore)"])
+    assert vals == {"v(vref)": 0.219, "v(xdut.vcore)": 0.218}
+
+
+def test_read_prints_missing_name(tmp_path):
+    p = tmp_path / "op.txt"
+    p.write_text("v(vref) = 2.19e-01\n")
+    with pytest.raises(MeasureError, match="v\\(xdut.vcore\\)"):
+        post.read_prints(str(p), ["v(vref)", "v(xdut.vcore)"])
+
+
+def test_read_prints_garbled():
+    with pytest.raises(MeasureError, match="garbled"):
+        post.read_prints(os.path.join(CASES, "post_op_garbled.txt"), ["v(vref)"])
+
+
+def test_read_prints_nan():
+    with pytest.raises(MeasureError, match="finite"):
+        post.read_prints(os.path.join(CASES, "post_op_nan.txt"), ["v(vref)"])
+
+
+def test_read_prints_no_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.read_prints(str(tmp_path / "absent.txt"), ["v(vref)"])
+
+
+# ------------------------------------------------------------------ post func
+
+OP_NAMES = {
+    "v(vref)": 0.2196, "v(xdut.vcore)": 0.2180, "v(xdut.vch)": 0.6700,
+    "v(xdut.vcl)": 0.2773, "v(xdut.xcore.nx)": 0.5100, "v(xdut.xcore.nd)": 0.0740,
+    "v(xdut.xcore.nh)": 1.7999, "v(xdut.xcore.nt)": 0.8800, "v(vdd)": 1.8,
+    "v(xdut.xbuf.s)": 1.0685, "v(xdut.vcas)": 1.0812, "v(xdut.xcbias.nt)": 0.9160,
+}
+
+
+def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, restart_tau=0.2e-3):
+    with open(os.path.join(d, "func_op.txt"), "w") as fh:
+        for k, v in OP_NAMES.items():
+            fh.write(f"{k} = {v:.10e}\n")
+    t = np.linspace(0, 40e-3, 8001)
+    # EN falls over 20 ms to 20.001 ms; VREF falls after it
+    v = np.where(t <= 20.001e-3, vset, 0.0)
+    on = t >= 22e-3 + 1e-6
+    # after EN rises: an exponential approach from 0 with time constant tau
+    v = np.where(on, vset * (1 - np.exp(-(t - 22e-3 - 1e-6) / restart_tau)), v)
+    low = (t > 20.001e-3) & (t < 22.001e-3)
+    i = np.where(low, ioff, idd)
+    en = np.where(low, 0.0, 1.8)
+    # Vsup's current is negative when the source delivers
+    write_cols(os.path.join(d, "func_tran.txt"), [t, v, -i, en])
+
+
+def run_post(monkeypatch, d, bench, temp=27.0, capsys=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(d))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
+    rc = post.main([bench])
+    return rc
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        k, _, v = line.partition(" = ")
+        out[k] = float(v)
+    return out
+
+
+def test_func_known(tmp_path, monkeypatch, capsys):
+    func_files(str(tmp_path))
+    assert run_post(monkeypatch, tmp_path, "func") == 0
+    f = figures(capsys.readouterr().out)
+    assert f["vref_v"] == pytest.approx(0.22, rel=1e-5)
+    assert f["idd_na"] == pytest.approx(58.0, rel=1e-5)   # sign of i(Vsup) turned
+    assert f["off_na"] == pytest.approx(0.3, rel=1e-5)
+    # 1% band of an exponential: t = tau * ln(100) = 0.921 ms (grid 5 us)
+    assert f["restart_ms"] == pytest.approx(0.2 * math.log(100), abs=0.01)
+    vt = K_Q * 300.15
+    assert f["vds_m2_vt"] == pytest.approx(0.0740 / vt, rel=1e-5)
+    assert f["vds_mc2_vt"] == pytest.approx((0.2180 - 0.0740) / vt, rel=1e-5)
+    assert f["vds_m1_vt"] == pytest.approx((0.5100 - 0.2180) / vt, rel=1e-5)
+    assert f["vds_mc1_vt"] == pytest.approx((0.8800 - 0.5100) / vt, rel=1e-5)
+
+
+def test_func_temperature_scales_vt(tmp_path, monkeypatch, capsys):
+    func_files(str(tmp_path))
+    assert run_post(monkeypatch, tmp_path, "func", temp=70.0) == 0
+    f = figures(capsys.readouterr().out)
+    assert f["vds_m2_vt"] == pytest.approx(0.0740 / (K_Q * 343.15), rel=1e-5)
+
+
+def test_func_never_restarts_fails(tmp_path, monkeypatch, capsys):
+    # VREF stays at 0 after EN rises: the restart figure cannot be measured
+    func_files(str(tmp_path), restart_tau=1.0)
+    assert run_post(monkeypatch, tmp_path, "func") == 1
+    assert "post func" in capsys.readouterr().err
+
+
+def test_func_short_record_fails(tmp_path, monkeypatch, capsys):
+    func_files(str(tmp_path))
+    p = tmp_path / "func_tran.txt"
+    rows = p.read_text().splitlines()
+    p.write_text("\n".join(rows[:4000]) + "\n")   # ends at 20 ms
+    assert run_post(monkeypatch, tmp_path, "func") == 1
+
+
+def test_func_garbled_tran_fails(tmp_path, monkeypatch):
+    func_files(str(tmp_path))
+    p = tmp_path / "func_tran.txt"
+    rows = p.read_text().splitlines()
+    rows[100] = rows[100].replace("e", "x", 1)
+    p.write_text("\n".join(rows) + "\n")
+    assert run_post(monkeypatch, tmp_path, "func") == 1
+
+
+def test_func_no_temp_fails(tmp_path, monkeypatch):
+    func_files(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert post.main(["func"]) == 1
+
+
+# --------------------------------------------------------------- post startup
+
+def startup_files(d, final, wave):
+    (d / "startup_op.txt").write_text(f"v(vref) = {final:.10e}\n")
+    t = np.linspace(0, 10e-3, 5001)
+    write_cols(str(d / "startup_tran.txt"), [t, wave(t)])
+
+
+def test_startup_known(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path, 0.22, lambda t: 0.22 * (1 - np.exp(-t / 0.3e-3)))
+    assert run_post(monkeypatch, tmp_path, "startup") == 0
+    f = figures(capsys.readouterr().out)
+    assert f["settle_ms"] == pytest.approx(0.3 * math.log(100), abs=0.005)
+
+
+def test_startup_flat_zero_fails(tmp_path, monkeypatch):
+    startup_files(tmp_path, 0.22, lambda t: 0.0 * t)
+    assert run_post(monkeypatch, tmp_path, "startup") == 1
+
+
+def test_startup_late_creep_fails(tmp_path, monkeypatch):
+    # fast to 0.21 V, then a slow creep that is still 2% low at the end
+    startup_files(tmp_path, 0.22, lambda t: 0.21 + 0.0056 * t / 10e-3)
+    assert run_post(monkeypatch, tmp_path, "startup") == 1
+
+
+# ------------------------------------------------------------------ post psrr
+
+def test_psrr_known(tmp_path, monkeypatch, capsys):
+    # h = 1e-3 / (1 + j f / 100 Hz): 60 dB at DC, 63.01 dB at 100 Hz
+    f = np.logspace(0, 6, 61)
+    h = 1e-3 / (1 + 1j * f / 100.0)
+    write_cols(str(tmp_path / "psrr_ac.txt"), [f, h.real, h.imag])
+    assert run_post(monkeypatch, tmp_path, "psrr") == 0
+    out = figures(capsys.readouterr().out)
+    assert out["psrr_100hz_db"] == pytest.approx(60 + 10 * math.log10(2), abs=1e-3)
+    assert out["psrr_dc_db"] == pytest.approx(60.0, abs=1e-3)
+
+
+# ------------------------------------------------------------------ post line
+
+def test_line_known(tmp_path, monkeypatch, capsys):
+    # VREF = 0.22 + 20 uV/V * (VDD - 1.8), swept downward as the deck does
+    vdd = np.linspace(1.95, 1.2, 76)
+    write_cols(str(tmp_path / "line_dc.txt"), [vdd, 0.22 + 20e-6 * (vdd - 1.8)])
+    assert run_post(monkeypatch, tmp_path, "line") == 0
+    out = figures(capsys.readouterr().out)
+    assert out["line_mv_per_v"] == pytest.approx(0.02, rel=1e-5)
+    assert out["low_supply_mv_per_v"] == pytest.approx(0.02, rel=1e-5)
+
+
+def test_post_unknown_bench():
+    assert post.main(["nobench"]) == 2
+
+
+# ----------------------------------------------------------------------- trim
+
+def trim_log(vref, vdd=1.8, drop=None, repeat=None, plot_repeat=None, garble=None):
+    """Echo lines as the trim deck prints them; vref(code, temp) gives VREF."""
+    lines, n = [], 0
+    for phase, v, temps in (("search", 1.8, trim.SEARCH_TEMPS), ("tc", vdd, trim.TC_TEMPS)):
+        for code in trim.CODES:
+            for t in temps:
+                n += 1
+                key = (phase, code, t)
+                if key == drop:
+                    continue
+                plot = f"op{n}"
+                if key == plot_repeat:
+                    plot = f"op{n - 1}"
+                line = (f"pt phase={phase} code={code} temp={t:g} vdd={v} "
+                        f"plot={plot} vref={vref(code, t):.9f}")
+                if key == garble:
+                    line = line.replace("vref=", "vref=0.2x")
+                lines.append(line)
+                if key == repeat:
+                    lines.append(line.replace(f"plot={plot}", f"plot=op{n}b"))
+    return "\n".join(lines) + "\n"
+
+
+def linear_core(code, t):
+    # slope falls with the code and crosses zero between codes 6 and 7:
+    # dV/dT = (6.4 - code) * 10 uV/C, so code 6 has the least |V(70) - V(0)|
+    return 0.22 + (6.4 - code) * 10e-6 * (t - 27.0) - 0.003 * code
+
+
+def test_trim_known_answer():
+    search, sweep = trim.parse(trim_log(linear_core), 1.8)
+    code, _ = trim.pick_trim_code(search, trim.CODES, trim.SEARCH_TEMPS)
+    assert code == 6
+    # box TC of a straight line: |slope| / Vmean; Vmean is V at 35 C
+    vmean = linear_core(6, 35.0)
+    assert trim.tc_at(sweep, 6) == pytest.approx(0.4 * 10e-6 / vmean * 1e6, rel=1e-5)
+    assert trim.tc_at(sweep, 5) == pytest.approx(1.4 * 10e-6 / linear_core(5, 35.0) * 1e6, rel=1e-5)
+    assert trim.v27(sweep, 5) == pytest.approx(linear_core(5, 27.0), abs=1e-9)
+
+
+def test_trim_corner_supply_used():
+    search, sweep = trim.parse(trim_log(linear_core, vdd=1.5), 1.5)
+    assert len(search) == 32 and len(sweep) == 16 * 15
+
+
+def test_trim_missing_point_fails():
+    search, sweep = trim.parse(trim_log(linear_core, drop=("tc", 6, 35.0)), 1.8)
+    with pytest.raises(MeasureError, match="missing"):
+        trim.tc_at(sweep, 6)
+
+
+def test_trim_missing_search_point_fails():
+    search, _ = trim.parse(trim_log(linear_core, drop=("search", 3, 70.0)), 1.8)
+    with pytest.raises(MeasureError, match="missing"):
+        trim.pick_trim_code(search, trim.CODES, trim.SEARCH_TEMPS)
+
+
+def test_trim_repeated_point_fails():
+    with pytest.raises(MeasureError, match="repeated"):
+        trim.parse(trim_log(linear_core, repeat=("tc", 4, 10.0)), 1.8)
+
+
+def test_trim_repeated_plot_fails():
+    # a failed op leaves the previous plot current: its name repeats
+    with pytest.raises(MeasureError, match="plot .* repeated"):
+        trim.parse(trim_log(linear_core, plot_repeat=("tc", 9, 50.0)), 1.8)
+
+
+def test_trim_garbled_line_fails():
+    with pytest.raises(MeasureError, match="point line"):
+        trim.parse(trim_log(linear_core, garble=("search", 2, 0.0)), 1.8)
+
+
+def test_trim_wrong_supply_fails():
+    with pytest.raises(MeasureError, match="unexpected supply"):
+        trim.parse(trim_log(linear_core, vdd=1.5), 1.8)
+
+
+def test_trim_command_without_environment_fails():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    r = subprocess.run([sys.executable, "-m", "kitref2t.trim"], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 1
+    assert "SIGNOFF_HEADER is not set" in r.stderr
