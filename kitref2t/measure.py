@@ -99,6 +99,25 @@ def box_tc_ppm(temps, vrefs):
     return (v.max() - v.min()) / (vmean * span) * 1e6
 
 
+def end_tc_ppm(t_lo, v_lo, t_hi, v_hi, v_nom):
+    """Signed end-to-end temperature coefficient in ppm/C.
+
+    TC = (V(t_hi) - V(t_lo)) / (v_nom * (t_hi - t_lo)) * 1e6: positive when
+    VREF rises with temperature. The trim uses it for the direction that a
+    part needs correcting in and for how far each end of the code reaches.
+    Needs finite numbers, t_hi above t_lo and a positive v_nom.
+    """
+    a = _arr([t_lo, v_lo, t_hi, v_hi, v_nom], "end_tc_ppm arguments")
+    if a.size != 5:
+        raise MeasureError("end_tc_ppm: needs five numbers")
+    t_lo, v_lo, t_hi, v_hi, v_nom = (float(x) for x in a)
+    if not t_hi > t_lo:
+        raise MeasureError(f"t_hi {t_hi:g} C is not above t_lo {t_lo:g} C")
+    if v_nom <= 0:
+        raise MeasureError(f"v_nom {v_nom:g} V is not positive")
+    return (v_hi - v_lo) / (v_nom * (t_hi - t_lo)) * 1e6
+
+
 def psrr_db(freqs, h, f):
     """PSRR in dB at frequency f from the transfer h = VREF/VDD.
 

@@ -18,6 +18,13 @@ the run with a non-zero exit (design review D8).
 Prints: tc_ppm_per_c, code, vref_untrimmed_v, vref_trimmed_v,
 tc_untrimmed_ppm_per_c, and for the two extreme codes at the corner's
 supply and 27 C, vref_code0_v and vref_code15_v.
+
+The trim's reach in each direction (design review R2-1), from the signed
+end-to-end TC e(code) = (V(70) - V(0)) / (V(27) * 70 C) at the corner's
+supply: tc_untrimmed_end_ppm_per_c = e(5), the TC a part brings before
+trim; trim_reach_up_ppm_per_c = e(0) - e(5), how much positive TC codes
+below 5 can add; trim_reach_down_ppm_per_c = e(5) - e(15), how much codes
+above 5 can take away. The trim acts through ln(W2), so the two differ.
 """
 
 import os
@@ -25,7 +32,7 @@ import re
 import subprocess
 import sys
 
-from kitref2t.measure import MeasureError, box_tc_ppm, pick_trim_code
+from kitref2t.measure import MeasureError, box_tc_ppm, end_tc_ppm, pick_trim_code
 
 DEFAULT_CODE = 5
 CODES = range(16)
@@ -110,8 +117,25 @@ def tc_at(sweep, code):
     return box_tc_ppm(TC_TEMPS, [sweep[(code, t)] for t in TC_TEMPS])
 
 
+def end_tc_at(sweep, code):
+    lo, hi = TC_TEMPS[0], TC_TEMPS[-1]
+    for t in (lo, hi):
+        if (code, t) not in sweep:
+            raise MeasureError(f"code {code}: missing temperature {t:g} C")
+    return end_tc_ppm(lo, sweep[(code, lo)], hi, sweep[(code, hi)], v27(sweep, code))
+
+
+def reach(sweep):
+    """(untrimmed end TC, reach up, reach down) in ppm/C, as in the module's text."""
+    e0, e5, e15 = (end_tc_at(sweep, c) for c in (0, DEFAULT_CODE, 15))
+    return e5, e0 - e5, e5 - e15
+
+
 def v27(sweep, code):
     # 27 C lies between the 25 and 30 C points: linear interpolation
+    for t in (25.0, 30.0):
+        if (code, t) not in sweep:
+            raise MeasureError(f"code {code}: missing temperature {t:g} C")
     a, b = sweep[(code, 25.0)], sweep[(code, 30.0)]
     return a + (b - a) * (27.0 - 25.0) / 5.0
 
@@ -154,6 +178,10 @@ def main():
         print(f"vref_trimmed_v = {v27(sweep, code):.6g}")
         print(f"vref_code0_v = {v27(sweep, 0):.6g}")
         print(f"vref_code15_v = {v27(sweep, 15):.6g}")
+        e5, up, down = reach(sweep)
+        print(f"tc_untrimmed_end_ppm_per_c = {e5:.6g}")
+        print(f"trim_reach_up_ppm_per_c = {up:.6g}")
+        print(f"trim_reach_down_ppm_per_c = {down:.6g}")
     except (MeasureError, subprocess.TimeoutExpired) as exc:
         print(f"trim: {exc}", file=sys.stderr)
         return 1

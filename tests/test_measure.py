@@ -14,6 +14,7 @@ import pytest
 from kitref2t.measure import (
     MeasureError,
     box_tc_ppm,
+    end_tc_ppm,
     line_mv_per_v,
     loop_margins,
     pick_trim_code,
@@ -92,6 +93,28 @@ def test_box_tc_bow():
 def test_box_tc_bad(t, v):
     with pytest.raises(MeasureError):
         box_tc_ppm(t, v)
+
+
+# ------------------------------------------------------------------ end_tc_ppm
+
+def test_end_tc_known_slope_and_sign():
+    # +1.4 mV over 0 to 70 C at 0.3 V: +66.67 ppm/C; swapping the ends flips the sign
+    assert end_tc_ppm(0.0, 0.2993, 70.0, 0.3007, 0.3) == pytest.approx(66.6667, abs=1e-3)
+    assert end_tc_ppm(0.0, 0.3007, 70.0, 0.2993, 0.3) == pytest.approx(-66.6667, abs=1e-3)
+    # the nominal voltage divides: twice the voltage, half the TC
+    assert end_tc_ppm(0.0, 0.2993, 70.0, 0.3007, 0.6) == pytest.approx(33.3333, abs=1e-3)
+
+
+@pytest.mark.parametrize("args", [
+    (70.0, 0.30, 0.0, 0.31, 0.3),           # temperatures swapped
+    (0.0, 0.30, 0.0, 0.31, 0.3),            # one temperature
+    (0.0, 0.30, 70.0, 0.31, 0.0),           # zero nominal
+    (0.0, float("nan"), 70.0, 0.31, 0.3),
+    (0.0, "0.3x", 70.0, 0.31, 0.3),
+])
+def test_end_tc_bad(args):
+    with pytest.raises(MeasureError):
+        end_tc_ppm(*args)
 
 
 # --------------------------------------------------------------------- psrr_db

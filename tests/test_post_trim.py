@@ -250,6 +250,26 @@ def test_trim_known_answer():
     assert trim.v27(sweep, 5) == pytest.approx(linear_core(5, 27.0), abs=1e-9)
 
 
+def test_trim_reach_known_answer():
+    # linear_core: e(code) = (6.4 - code) * 10 uV/C / V(code, 27 C), in ppm/C
+    _, sweep = trim.parse(trim_log(linear_core), 1.8)
+    e = {c: (6.4 - c) * 10e-6 / linear_core(c, 27.0) * 1e6 for c in (0, 5, 15)}
+    e5, up, down = trim.reach(sweep)
+    assert e5 == pytest.approx(e[5], rel=1e-6) and e5 > 0
+    assert up == pytest.approx(e[0] - e[5], rel=1e-6) and up > 0
+    assert down == pytest.approx(e[5] - e[15], rel=1e-6) and down > 0
+    # a core whose slope rises with the code flips every sign
+    _, flipped = trim.parse(trim_log(lambda c, t: linear_core(15 - c, t)), 1.8)
+    f5, fup, fdown = trim.reach(flipped)
+    assert fup < 0 and fdown < 0
+
+
+def test_trim_reach_missing_end_fails():
+    _, sweep = trim.parse(trim_log(linear_core, drop=("tc", 15, 70.0)), 1.8)
+    with pytest.raises(MeasureError, match="missing"):
+        trim.reach(sweep)
+
+
 def test_trim_corner_supply_used():
     search, sweep = trim.parse(trim_log(linear_core, vdd=1.5), 1.5)
     assert len(search) == 32 and len(sweep) == 16 * 15

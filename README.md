@@ -69,6 +69,8 @@ fixed-seed samples at tt.
 | Model against transistors | within 2 mV | not built | pending |
 | Stretch: PSRR at 100 Hz | at least 75 dB | 43.6 dB (ss_cold, 0 C) | missed, schematic (stretch) |
 | Stretch: line, 1.2 to 1.8 V, typical | at most 1.5 mV/V | 0.0092 mV/V | met, schematic (stretch) |
+| Project row: end-to-end TC before trim (code 5), corners and mismatch | -75 to +75 ppm/C | -62.8 ppm/C (ss_cold) to +26.9 ppm/C (tt sample 10) | met, schematic |
+| Project rows: trim reach from code 5, up / down, corners and mismatch | at least 150 ppm/C each | 315 / 291 ppm/C (ss_cold) | met, schematic |
 | VREF at 27 C before / after trim, corners | reported | 0.172 to 0.260 V / 0.172 to 0.263 V | schematic |
 | VREF sigma before / after trim, tt mismatch | reported | 5.7 mV / 5.9 mV | schematic |
 

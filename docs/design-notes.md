@@ -47,7 +47,11 @@ The first trim put the typical zero-TC code near 7 or 8, where codes up to
 typical zero-TC code is 5, the benches' default. After the later changes
 below M1 went from 48 to 43 to 39 fingers: 43 gave code 6 at tt, 37 gave 4,
 39 gives 5 (trim bench, tt). The whole run (`signoff run`) picks code 5 at
-tt and ff_hot and 4 at ss_cold, with 21.6 to 42.8 ppm/C after trim.
+tt and ff_hot and 4 at ss_cold, with 21.6 to 42.8 ppm/C after trim. The
+trim's reach from code 5 is held by the project's rows trim_reach_up and
+trim_reach_down (at least 150 ppm/C each way, twice the +-75 ppm/C that
+trim_untrimmed_end_tc allows before trim): 315 and 291 ppm/C at worst
+(ss_cold, schematic, signoff run signoff/kitref2t.toml).
 
 ## PSRR at 0 C (design review D5 and the cascodes)
 

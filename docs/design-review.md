@@ -19,7 +19,7 @@ operating-point figures named below.
 | D9 model fit from codes 0 and 15 alone | not built | model bench | not built (signoff/pending: model, model_agreement, model_fault) |
 | D10 lvt input pair at ff_hot | pair is pfet_01v8 | func: vsd_mp1_v, vds_mn2_vt at ff_hot | held: Vsd(MP1) 0.97 V and Vds(MN2) 5.8 Vt at ff_hot; 0.77 V and 11.0 Vt at ss_cold |
 | D11 M2 and MC2 share vcore | vcl from MB3 (MC2's 1/1 bin) at about 20 times MC2's current density | func: vds_m2_vt, vds_mc2_vt | partly held: Vds(M2) 3.0, 2.9, 3.1 Vt and Vds(MC2) 5.3, 8.1, 2.6 Vt at tt, ss_cold, ff_hot; at ff_hot vcore is 0.17 V, under the 0.24 V the fix asks, and MC2 has 2.6 Vt |
-| R2-1 trim centred too high leaves too little range for positive TC | typical zero-TC code at the logarithmic centre, 5, the benches' default; range checked in each direction | trim bench (trim.log of each corner and sample) | held: the trim picks code 5 at tt and ff_hot and 4 at ss_cold; the end-to-end TC at code 5 lies between -63 and +27 ppm/C over the corners and the ten tt samples, and codes 0 and 15 reach at least +252 and -354 ppm/C at every corner and sample, so each direction covers over four times the largest untrimmed TC |
+| R2-1 trim centred too high leaves too little range for positive TC | typical zero-TC code at the logarithmic centre, 5, the benches' default; range checked in each direction by the project's rows trim_untrimmed_end_tc (code 5 within +-75 ppm/C), trim_reach_up and trim_reach_down (each at least 150 ppm/C, twice that bound), each also over the ten tt mismatch samples | trim bench: tc_untrimmed_end_ppm_per_c, trim_reach_up_ppm_per_c, trim_reach_down_ppm_per_c | held (schematic, signoff run signoff/kitref2t.toml): the trim picks code 5 at tt and ff_hot and 4 at ss_cold; the end-to-end TC at code 5 lies between -62.8 and +26.9 ppm/C over the corners and samples; codes 0 to 4 add at least 315 ppm/C (ss_cold) and codes 6 to 15 take away at least 291 ppm/C (ss_cold), so each direction covers over four times the largest untrimmed TC |
 
 R2-1 in short: the trim acts through ln(W2), so its steps shrink as the code
 rises; a zero-TC code at 7 or 8 leaves codes 8 to 15 able to correct far less
