@@ -110,19 +110,22 @@ def parse(text, vdd):
     return search, sweep
 
 
-def tc_at(sweep, code):
-    missing = [t for t in TC_TEMPS if (code, t) not in sweep]
+def vrefs_at(sweep, code, temps):
+    """VREF of one code at the given temperatures; a missing point fails."""
+    missing = [t for t in temps if (code, t) not in sweep]
     if missing:
         raise MeasureError(f"code {code}: missing temperatures {missing}")
-    return box_tc_ppm(TC_TEMPS, [sweep[(code, t)] for t in TC_TEMPS])
+    return [sweep[(code, t)] for t in temps]
+
+
+def tc_at(sweep, code):
+    return box_tc_ppm(TC_TEMPS, vrefs_at(sweep, code, TC_TEMPS))
 
 
 def end_tc_at(sweep, code):
     lo, hi = TC_TEMPS[0], TC_TEMPS[-1]
-    for t in (lo, hi):
-        if (code, t) not in sweep:
-            raise MeasureError(f"code {code}: missing temperature {t:g} C")
-    return end_tc_ppm(lo, sweep[(code, lo)], hi, sweep[(code, hi)], v27(sweep, code))
+    v_lo, v_hi = vrefs_at(sweep, code, (lo, hi))
+    return end_tc_ppm(lo, v_lo, hi, v_hi, v27(sweep, code))
 
 
 def reach(sweep):
@@ -133,10 +136,7 @@ def reach(sweep):
 
 def v27(sweep, code):
     # 27 C lies between the 25 and 30 C points: linear interpolation
-    for t in (25.0, 30.0):
-        if (code, t) not in sweep:
-            raise MeasureError(f"code {code}: missing temperature {t:g} C")
-    a, b = sweep[(code, 25.0)], sweep[(code, 30.0)]
+    a, b = vrefs_at(sweep, code, (25.0, 30.0))
     return a + (b - a) * (27.0 - 25.0) / 5.0
 
 
