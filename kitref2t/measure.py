@@ -108,6 +108,9 @@ def end_tc_ppm(t_lo, v_lo, t_hi, v_hi, v_nom):
     Needs finite numbers, t_hi above t_lo and a positive v_nom.
     """
     a = _arr([t_lo, v_lo, t_hi, v_hi, v_nom], "end_tc_ppm arguments")
+    if a.size != 5:
+        # five equal-length arrays flatten to more than five numbers
+        raise MeasureError("end_tc_ppm: each argument must be one number")
     t_lo, v_lo, t_hi, v_hi, v_nom = (float(x) for x in a)
     if not t_hi > t_lo:
         raise MeasureError(f"t_hi {t_hi:g} C is not above t_lo {t_lo:g} C")

@@ -111,6 +111,7 @@ def test_end_tc_known_slope_and_sign():
     (0.0, 0.30, 70.0, 0.31, 0.0),           # zero nominal
     (0.0, float("nan"), 70.0, 0.31, 0.3),
     (0.0, "0.3x", 70.0, 0.31, 0.3),
+    ([0.0, 0.0], [0.30, 0.30], [70.0, 70.0], [0.31, 0.31], [0.3, 0.3]),  # arrays, not numbers
 ])
 def test_end_tc_bad(args):
     with pytest.raises(MeasureError):
