@@ -41,6 +41,8 @@ XMB2 vch vch  vcl vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1
 XMB3 vcl vcl  vss vss sky130_fd_pr__nfet_01v8     w=1    l=1    as=0.29   ad=0.29   ps=2.58 pd=2.58 mult=2 m=2
 * estimated wire loads
 Cw_vch vch vss 10f
+* MB1's tub, estimated: deep n-well at vch to the substrate; 1430 um^2, 160 um
+XDTB  vss  vch  sky130_fd_pr__model__parasitic__diode_ps2dn area=1430 perim=160
 Cw_vcl vcl vss 10f
 Cw_nh  nh  vss 5f
 Cw_nt  nt  vss 5f

@@ -95,6 +95,9 @@ XM2D7 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad
 XMS3  ns3  trim3 vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=8 m=8
 * estimated wire loads (the drawn core replaces them)
 Cw_vcore vcore vss 20f
+* M1's tub, estimated: deep n-well at vcore to the substrate (its p-well is at
+* vcore too, so the p-well junction carries no charge); 700 um^2, 111 um
+XDT1  vss  vcore sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=111
 Cw_nx    nx    vss 10f
 Cw_nd    nd    vss 10f
 Cw_nh    nh    vss 5f
