@@ -59,45 +59,53 @@ XMC1B nh   vcas nt   vss  sky130_fd_pr__nfet_01v8_lvt w=5    l=1    as=1.45  ad=
 * MC1: cascode over M1, lvt 5/1 x8, body at VSS: few fingers, as its gate
 * loads vch, which charges from picoamps at power-up (M1's Vds stays ~8 Vt)
 XMC1  nt   vch  nx   vss  sky130_fd_pr__nfet_01v8_lvt w=5    l=1    as=1.45  ad=1.45  ps=10.58 pd=10.58 mult=8 m=8
-* M1: zero-Vgs lvt 5/1 x39, body at its source (isolated p-well)
-XM1   nx   vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=1   as=1.45  ad=1.45  ps=10.58 pd=10.58 mult=39 m=39
 * MC2: cascode over M2, gate at vcl; 1/1 x 16, the bin of kr_cbias's MB3;
 * its gate is most of vcl's load at power-up (start-up, design notes)
 XMC2  vcore vcl  nd   vss  sky130_fd_pr__nfet_01v8     w=1    l=1    as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=16 m=16
-* M2 fixed part: 3 units of 16 fingers, each unit its own instance
-XM2F0 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2F1 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2F2 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-* always-on switch of the fixed part: 3 fingers, gate at VDD
-XMSF  nsf  vdd  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=3 m=3
-* trim segment 0 (weight 1): one unit, one switch finger
-XM2A0 nd   vcore ns0 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XMS0  ns0  trim0 vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* M1: zero-Vgs lvt 5/0.15, 5 units of 8 fingers, body at its source
+XM1U0 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U1 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U2 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U3 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U4 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+* M2 fixed part: 8 units of 8 fingers 1/0.18
+XM2F0 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2F1 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2F2 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2F3 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2F4 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2F5 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2F6 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2F7 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XMSF nsf vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+* trim segment 0 (weight 1)
+XM2S0U0 nd vcore ns0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XMS0 ns0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * trim segment 1 (weight 2)
-XM2B0 nd   vcore ns1 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2B1 nd   vcore ns1 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XMS1  ns1  trim1 vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=2 m=2
+XM2S1U0 nd vcore ns1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S1U1 nd vcore ns1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XMS1 ns1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2
 * trim segment 2 (weight 4)
-XM2C0 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2C1 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2C2 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2C3 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XMS2  ns2  trim2 vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=4 m=4
+XM2S2U0 nd vcore ns2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S2U1 nd vcore ns2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S2U2 nd vcore ns2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S2U3 nd vcore ns2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XMS2 ns2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=4 m=4
 * trim segment 3 (weight 8)
-XM2D0 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D1 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D2 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D3 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D4 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D5 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D6 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D7 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XMS3  ns3  trim3 vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=8 m=8
+XM2S3U0 nd vcore ns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S3U1 nd vcore ns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S3U2 nd vcore ns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S3U3 nd vcore ns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S3U4 nd vcore ns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S3U5 nd vcore ns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S3U6 nd vcore ns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XM2S3U7 nd vcore ns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XMS3 ns3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
 * estimated wire loads (the drawn core replaces them)
 Cw_vcore vcore vss 20f
 * M1's tub, estimated: deep n-well at vcore to the substrate (its p-well is at
 * vcore too, so the p-well junction carries no charge); 700 um^2, 111 um
-XDT1  vss  vcore sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=111
+XDT1  vss  vcore sky130_fd_pr__model__parasitic__diode_ps2dn area=470 perim=88
 Cw_nx    nx    vss 10f
 Cw_nd    nd    vss 10f
 Cw_nh    nh    vss 5f
