@@ -19,6 +19,8 @@ Rt2  VDD TRIM2 1k
 Rt3  TRIM3 0 1k
 Cload VREF 0 5p
 xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF kitref2t
+* vcore's admittance: a 1 A AC probe, zero at DC and in the transient
+Iprobe 0 xdut.vcore dc 0 ac 1
 
 * Gear integration: the trapezoidal rule rings point to point on this
 * circuit's picoamp nodes and showed a +-5 nA false supply current that
@@ -31,6 +33,9 @@ set wr_singlescale
 * for the headroom prints
 op
 print v(VREF) v(xdut.vcore) v(xdut.vch) v(xdut.vcl) v(xdut.xcore.nx) v(xdut.xcore.nd) v(xdut.xcore.nh) v(xdut.xcore.nt) v(VDD) v(xdut.vbp) v(xdut.xbuf.s) v(xdut.vcas) v(xdut.xcbias.nt) > func_op.txt
+* vcore's impedance for its time constant
+ac dec 20 0.1 100k
+wrdata func_zcore.txt v(xdut.vcore)
 * power-up from zero: every node starts at 0 V
 tran 5u 40m 0 20u uic
 wrdata func_tran.txt v(VREF) i(Vsup) v(EN)

@@ -17,7 +17,7 @@ Cload VREF 0 5p
 xibias VDD 0 EN en_b vbp vcas kr_ibias
 xcbias VDD 0 en_b vcas vch vcl kr_cbias
 * kr_core's vcas and vch ports on VDD: the plain (uncascoded) core
-xcore  VDD 0 en_b VDD VDD vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore kr_core
+xcore  VDD 0 en_b VDD VDD vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore VREF kr_core
 xbuf   VDD 0 vbp en_b vcore VREF VREF kr_buf
 .control
 set num_threads=1

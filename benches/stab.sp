@@ -16,7 +16,7 @@ Rt2  VDD TRIM2 1k
 Rt3  TRIM3 0 1k
 xibias VDD 0 EN en_b vbp vcas kr_ibias
 xcbias VDD 0 en_b vcas vch vcl kr_cbias
-xcore  VDD 0 en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore kr_core
+xcore  VDD 0 en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore out kr_core
 xbuf   VDD 0 vbp en_b vcore inn out kr_buf
 Vz inn out dc 0 ac 0
 Iz 0 out dc 0 ac 0

@@ -9,6 +9,6 @@
 .subckt kitref2t VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VREF
 xibias VDD VSS EN en_b vbp vcas kr_ibias
 xcbias VDD VSS en_b vcas vch vcl kr_cbias
-xcore  VDD VSS en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore kr_core
+xcore  VDD VSS en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore VREF kr_core
 xbuf   VDD VSS vbp en_b vcore VREF VREF kr_buf
 .ends kitref2t

@@ -48,7 +48,7 @@
 * Body of M1 and MC1: M1's body is its source (isolated p-well over deep
 * n-well, both at vcore in the layout) so no body effect divides vcore.
 *
-.subckt kr_core vdd vss en_b vcas vch vcl trim0 trim1 trim2 trim3 vcore
+.subckt kr_core vdd vss en_b vcas vch vcl trim0 trim1 trim2 trim3 vcore vtub
 * header: 2/1 pfet, on with en_b low; its drop at 80 pA is microvolts
 XMH   nh   en_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    as=0.58  ad=0.58  ps=4.58  pd=4.58
 * MC1B: outer cascode, lvt 5/1 x12, gate at vcas (kr_ibias's cascode gate,
@@ -62,22 +62,21 @@ XMC1  nt   vch  nx   vss  sky130_fd_pr__nfet_01v8_lvt w=5    l=1    as=1.45  ad=
 * MC2: cascode over M2, gate at vcl; 1/1 x 16, the bin of kr_cbias's MB3;
 * its gate is most of vcl's load at power-up (start-up, design notes)
 XMC2  vcore vcl  nd   vss  sky130_fd_pr__nfet_01v8     w=1    l=1    as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=16 m=16
-* M1: zero-Vgs lvt 5/0.15, 5 units of 8 fingers, body at its source
-XM1U0 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
-XM1U1 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
-XM1U2 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
-XM1U3 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
-XM1U4 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
-* M2 fixed part: 8 units of 8 fingers 1/0.18
+* M1: zero-Vgs lvt 5/0.5, 8 units of 8 fingers, body at its source
+XM1U0 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U1 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U2 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U3 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U4 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U5 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U6 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+XM1U7 nx vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=8 m=8
+* M2 fixed part: 4 units of 8 fingers 1/0.18
 XM2F0 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
 XM2F1 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
 XM2F2 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
 XM2F3 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
-XM2F4 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
-XM2F5 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
-XM2F6 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
-XM2F7 nd vcore nsf vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
-XMSF nsf vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XMSF nsf vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=4 m=4
 * trim segment 0 (weight 1)
 XM2S0U0 nd vcore ns0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
 XMS0 ns0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -103,9 +102,10 @@ XM2S3U7 nd vcore ns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2
 XMS3 ns3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
 * estimated wire loads (the drawn core replaces them)
 Cw_vcore vcore vss 20f
-* M1's tub, estimated: deep n-well at vcore to the substrate (its p-well is at
-* vcore too, so the p-well junction carries no charge); 700 um^2, 111 um
-XDT1  vss  vcore sky130_fd_pr__model__parasitic__diode_ps2dn area=470 perim=88
+* M1's tub, estimated: p-well at vcore in a deep n-well on vtub (VREF at the
+* top level, which follows vcore), so the tub's charge comes from the buffer;
+* the p-well junction between vcore and vtub is bootstrapped and left out
+XDT1  vss  vtub  sky130_fd_pr__model__parasitic__diode_ps2dn area=840 perim=130
 Cw_nx    nx    vss 10f
 Cw_nd    nd    vss 10f
 Cw_nh    nh    vss 5f

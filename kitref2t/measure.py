@@ -140,6 +140,41 @@ def psrr_db(freqs, h, f):
     return float(np.interp(np.log10(f), np.log10(fr), -20 * np.log10(mag)))
 
 
+def node_time_constant(freqs, z):
+    """(g, c, tau) of a node from its driving-point impedance z(f).
+
+    The admittance y = 1/z = g + j*omega*c of a node held by a device in weak
+    inversion (g = I/(n*Vt)) and loaded by c: g is Re(y) at the lowest
+    frequency, the pole is where Im(y) first equals Re(y) (log-interpolated
+    between points), tau = 1/(2*pi*f_pole) and c = g*tau. Fails on garbled
+    input, a negative or zero g, or a sweep that never reaches the pole.
+    """
+    fr = _arr(freqs, "freqs")
+    zz = _arr(z, "z", dtype=complex)
+    _same_len(fr, zz, "freqs", "z")
+    _increasing(fr, "freqs")
+    if fr[0] <= 0:
+        raise MeasureError("freqs: must be positive")
+    if np.any(zz == 0):
+        raise MeasureError("z: zero impedance at some frequency")
+    y = 1 / zz
+    g = float(y[0].real)
+    if g <= 0:
+        raise MeasureError(f"Re(y) at {fr[0]:g} Hz is {g:g} S, not positive")
+    ratio = y.imag / y.real
+    above = np.nonzero(ratio >= 1)[0]
+    if above.size == 0:
+        raise MeasureError(f"Im(y) never reaches Re(y) up to {fr[-1]:g} Hz: no pole in the sweep")
+    i = int(above[0])
+    if i == 0:
+        raise MeasureError(f"Im(y) already exceeds Re(y) at {fr[0]:g} Hz: sweep starts above the pole")
+    lr0, lr1 = math.log(max(ratio[i - 1], 1e-30)), math.log(ratio[i])
+    lf0, lf1 = math.log(fr[i - 1]), math.log(fr[i])
+    f_pole = math.exp(lf0 + (0.0 - lr0) * (lf1 - lf0) / (lr1 - lr0))
+    tau = 1 / (2 * math.pi * f_pole)
+    return g, g * tau, tau
+
+
 def settle_ms(t, v, final, tol=0.01, end_tol=0.005, window=(0.08, 0.60)):
     """Start-up settling time in ms.
 

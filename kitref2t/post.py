@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from kitref2t.measure import (MeasureError, line_mv_per_v, loop_margins,
-                              psrr_db, read_columns, settle_ms)
+                              node_time_constant, psrr_db, read_columns, settle_ms)
 
 K_Q = 8.617333262e-5  # Boltzmann constant over the electron charge, V/K
 
@@ -89,15 +89,6 @@ def post_func():
     t, vref, isup = tr[:, 0], tr[:, 1], -tr[:, 2]
     if t[-1] < 40e-3 * 0.999:
         raise MeasureError(f"transient ended at {t[-1]:g} s, before 40 ms")
-    v_set = window_mean(t, vref, *FUNC_SETTLED)
-    emit("vref_v", v_set)
-    emit("idd_na", window_mean(t, isup, *FUNC_SETTLED) * 1e9)
-    emit("off_na", window_mean(t, isup, *FUNC_OFF) * 1e9)
-    emit("vref_off_v", window_mean(t, vref, *FUNC_OFF))
-    # restart: last time after EN rises that VREF is outside 1% of its
-    # settled value, measured from the EN edge
-    after = t >= FUNC_EN_ON
-    emit("restart_ms", settle_ms(t[after] - FUNC_EN_ON, vref[after], v_set))
     # operating point: the core's and the buffer's headroom
     vcore, vch, vcl = op["v(xdut.vcore)"], op["v(xdut.vch)"], op["v(xdut.vcl)"]
     nx, nd, nh = op["v(xdut.xcore.nx)"], op["v(xdut.xcore.nd)"], op["v(xdut.xcore.nh)"]
@@ -114,6 +105,22 @@ def post_func():
     emit("vds_mc2_vt", (vcore - nd) / vt)
     emit("vsd_mp1_v", op["v(xdut.xbuf.s)"] - vcore)
     emit("vds_mn2_vt", op["v(vref)"] / vt)
+    # vcore's time constant: g = I_M1/(n*Vt) from M2 in weak inversion, so
+    # tau = C_vcore*n*Vt/I_M1 = C_vcore/g
+    ac = read_columns(os.path.join(d, "func_zcore.txt"), 3)
+    g, c, tau = node_time_constant(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
+    emit("c_vcore_ff", c * 1e15)
+    emit("g_vcore_ns", g * 1e9)
+    emit("tau_vcore_ms", tau * 1e3)
+    v_set = window_mean(t, vref, *FUNC_SETTLED)
+    emit("vref_v", v_set)
+    emit("idd_na", window_mean(t, isup, *FUNC_SETTLED) * 1e9)
+    emit("off_na", window_mean(t, isup, *FUNC_OFF) * 1e9)
+    emit("vref_off_v", window_mean(t, vref, *FUNC_OFF))
+    # restart: last time after EN rises that VREF is outside 1% of its
+    # settled value, measured from the EN edge
+    after = t >= FUNC_EN_ON
+    emit("restart_ms", settle_ms(t[after] - FUNC_EN_ON, vref[after], v_set))
 
 
 # ---- startup -------------------------------------------------------------------

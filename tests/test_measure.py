@@ -17,6 +17,7 @@ from kitref2t.measure import (
     end_tc_ppm,
     line_mv_per_v,
     loop_margins,
+    node_time_constant,
     pick_trim_code,
     psrr_db,
     read_columns,
@@ -389,3 +390,67 @@ def test_trim_nan_fails():
     pts[9] = (pts[9][0], pts[9][1], float("nan"))
     with pytest.raises(MeasureError):
         pick_trim_code(pts)
+
+
+# ---------------------------------------------------------- node_time_constant
+
+def rc_node(f, g, c):
+    return 1 / (g + 2j * math.pi * np.asarray(f) * c)
+
+
+def test_time_constant_known_node():
+    f = np.logspace(-1, 5, 121)
+    g, c, tau = node_time_constant(f, rc_node(f, 2e-10, 4e-13))
+    assert g == pytest.approx(2e-10, rel=1e-6)
+    assert tau == pytest.approx(2e-3, rel=2e-3)
+    assert c == pytest.approx(4e-13, rel=2e-3)
+
+
+def test_time_constant_catches_a_factor_of_two():
+    f = np.logspace(-1, 5, 121)
+    _, _, tau_a = node_time_constant(f, rc_node(f, 2e-10, 4e-13))
+    _, _, tau_b = node_time_constant(f, rc_node(f, 2e-10, 8e-13))
+    assert tau_b / tau_a == pytest.approx(2.0, rel=5e-3)
+
+
+def test_time_constant_first_pole_wins_in_both_orders():
+    # two nodes' impedances in parallel: the first crossing sets tau, whichever
+    # node is listed first
+    f = np.logspace(-1, 5, 241)
+    slow, fast = rc_node(f, 1e-10, 1e-12), rc_node(f, 1e-10, 1e-13)
+    for za, zb in ((slow, fast), (fast, slow)):
+        z = 1 / (1 / za + 1 / zb)
+        _, _, tau = node_time_constant(f, z)
+        assert tau == pytest.approx(1.1e-12 / 2e-10, rel=5e-3)
+
+
+def test_time_constant_no_pole_in_sweep_fails():
+    f = np.logspace(-1, 1, 21)
+    with pytest.raises(MeasureError, match="no pole"):
+        node_time_constant(f, rc_node(f, 1e-6, 1e-15))
+
+
+def test_time_constant_sweep_above_pole_fails():
+    f = np.logspace(3, 5, 21)
+    with pytest.raises(MeasureError, match="above the pole"):
+        node_time_constant(f, rc_node(f, 1e-10, 1e-12))
+
+
+def test_time_constant_negative_conductance_fails():
+    f = np.logspace(-1, 5, 61)
+    with pytest.raises(MeasureError, match="not positive"):
+        node_time_constant(f, rc_node(f, -1e-10, 1e-12))
+
+
+def test_time_constant_garbled_input_fails():
+    f = np.logspace(-1, 5, 61)
+    z = rc_node(f, 1e-10, 1e-12)
+    z[10] = np.nan
+    with pytest.raises(MeasureError):
+        node_time_constant(f, z)
+    with pytest.raises(MeasureError):
+        node_time_constant(f[:-1], rc_node(f, 1e-10, 1e-12))
+    with pytest.raises(MeasureError):
+        node_time_constant(f[::-1], rc_node(f, 1e-10, 1e-12))
+    with pytest.raises(MeasureError):
+        node_time_constant(["a", "b"], [1, 2])

@@ -82,6 +82,10 @@ def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, restart_tau=0.2e-3):
     en = np.where(low, 0.0, 1.8)
     # Vsup's current is negative when the source delivers
     write_cols(os.path.join(d, "func_tran.txt"), [t, v, -i, en])
+    # vcore: 0.2 nS in parallel with 300 fF, a 1.5 ms time constant
+    f = np.logspace(-1, 5, 121)
+    z = 1 / (0.2e-9 + 2j * math.pi * f * 300e-15)
+    write_cols(os.path.join(d, "func_zcore.txt"), [f, z.real, z.imag])
 
 
 def run_post(monkeypatch, d, bench, temp=27.0, capsys=None):
@@ -113,6 +117,9 @@ def test_func_known(tmp_path, monkeypatch, capsys):
     assert f["vds_mc2_vt"] == pytest.approx((0.2180 - 0.0740) / vt, rel=1e-5)
     assert f["vds_m1_vt"] == pytest.approx((0.5100 - 0.2180) / vt, rel=1e-5)
     assert f["vds_mc1_vt"] == pytest.approx((0.8800 - 0.5100) / vt, rel=1e-5)
+    assert f["tau_vcore_ms"] == pytest.approx(1.5, rel=3e-3)
+    assert f["c_vcore_ff"] == pytest.approx(300, rel=3e-3)
+    assert f["g_vcore_ns"] == pytest.approx(0.2, rel=1e-6)
 
 
 def test_func_temperature_scales_vt(tmp_path, monkeypatch, capsys):
@@ -127,6 +134,13 @@ def test_func_never_restarts_fails(tmp_path, monkeypatch, capsys):
     func_files(str(tmp_path), restart_tau=1.0)
     assert run_post(monkeypatch, tmp_path, "func") == 1
     assert "post func" in capsys.readouterr().err
+
+
+def test_func_missing_admittance_fails(tmp_path, monkeypatch, capsys):
+    func_files(str(tmp_path))
+    os.remove(tmp_path / "func_zcore.txt")
+    assert run_post(monkeypatch, tmp_path, "func") == 1
+    assert "func_zcore.txt" in capsys.readouterr().err
 
 
 def test_func_short_record_fails(tmp_path, monkeypatch, capsys):
