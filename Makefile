@@ -34,7 +34,7 @@ test:
 	$(MAKE) --no-print-directory pending; \
 	exit $$rc
 
-# sizing tables of the core's device pairs (generated CSVs and PNGs in docs/tables/)
+# sizing tables of the core's device pairs (generated CSVs and PNGs in doc/tables/)
 tables:
 	$(PYTHON) -m kitref2t.tables
 
