@@ -323,3 +323,33 @@ def pick_trim_code(points, codes=range(16), temps=(0.0, 70.0)):
         if best is None or d < best[1]:
             best = (c, d)
     return best[0], table
+
+
+# ---- trim segments -------------------------------------------------------------
+def segment_current(ids):
+    """Current of one trim segment in A from its switch fingers' drain currents.
+
+    Sum of |id| over the fingers: an extracted finger may carry its drain and
+    source in either order, which only turns the sign of its id. Fails on an
+    empty list (a segment with no switch), NaN or inf.
+    """
+    a = _arr(ids, "switch finger currents")
+    return float(np.abs(a).sum())
+
+
+def segment_off_pct(on, off):
+    """Off current over on current of each trim segment, in percent.
+
+    on and off hold one current per segment (A), at the codes that turn every
+    segment on and off. Fails on unequal lengths, an on current that is not
+    positive (that segment cannot conduct) or a negative off current.
+    """
+    a_on = _arr(on, "on currents")
+    a_off = _arr(off, "off currents")
+    _same_len(a_on, a_off, "on currents", "off currents")
+    dead = np.nonzero(a_on <= 0)[0]
+    if dead.size:
+        raise MeasureError(f"segment {int(dead[0])}: on current {a_on[dead[0]]:g} A is not positive")
+    if np.any(a_off < 0):
+        raise MeasureError("off currents: negative value")
+    return [float(x) for x in a_off / a_on * 100.0]

@@ -2,8 +2,8 @@
 
 Run as `python3 -m kitref2t.trim` by signoff (a command bench) from the
 project's root, with SIGNOFF_HEADER (models, corner, options),
-SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (the run folder) and
-SIGNOFF_VDD set. One ngspice run solves the operating point of the whole
+SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (the run folder),
+SIGNOFF_VDD and SIGNOFF_TEMP set. One ngspice run solves the operating point of the whole
 IP (blocks/kitref2t.spice, TRIM pins driven through 1 kOhm, VREF into 5 pF):
   - at 1.8 V, every code 0..15 at 0 and 70 C: the code is the one with the
     least |V(70) - V(0)| (the production trim, done at 1.8 V);
@@ -25,6 +25,19 @@ supply: tc_untrimmed_end_ppm_per_c = e(5), the TC a part brings before
 trim; trim_reach_up_ppm_per_c = e(0) - e(5), how much positive TC codes
 below 5 can add; trim_reach_down_ppm_per_c = e(5) - e(15), how much codes
 above 5 can take away. The trim acts through ln(W2), so the two differ.
+
+Trim segment currents (design review D6), at the corner's own supply and
+temperature, codes 0 and 15. kr_core's devices are found in
+$SIGNOFF_NETLIST by net, not by name, so the drawn core's renumbered
+devices are read too: the switches are the MOS whose gate is the port
+trim<k>, the segment is the MOS with a channel terminal on the switches'
+other net. The segment's units are read rather than its switch because an
+off segment's current mostly leaves through its sources' junctions, which
+the switch never sees. Prints, for k = 0..3, seg<k>_on_na (code 15),
+seg<k>_off_na (code 0), seg<k>_off_pct (off over on) and
+seg<k>_switch_off_na (the off switch's own drain current), and
+seg_off_pct_max, the worst of the four. A missing switch, or one that
+drives no unit, fails the run.
 """
 
 import os
@@ -32,7 +45,8 @@ import re
 import subprocess
 import sys
 
-from kitref2t.measure import MeasureError, box_tc_ppm, end_tc_ppm, pick_trim_code
+from kitref2t.measure import (MeasureError, box_tc_ppm, end_tc_ppm, pick_trim_code,
+                              segment_current, segment_off_pct, worst)
 
 DEFAULT_CODE = 5
 CODES = range(16)
@@ -40,6 +54,15 @@ SEARCH_TEMPS = (0.0, 70.0)
 TC_TEMPS = [float(t) for t in range(0, 71, 5)]
 SEARCH_VDD = 1.8
 POINT = re.compile(r"^pt phase=(search|tc) code=(\d+) temp=(\S+) vdd=(\S+) plot=(\S+) vref=(\S+)\s*$")
+
+TOP_CELL = "kitref2t"
+DUT = "xdut"
+CORE_CELL = "kr_core"
+BITS = range(4)
+SEGMENT_CODES = (0, 15)
+ROLES = ("switch", "unit")
+SWITCH = re.compile(r"^sw code=(\d+) bit=(\d+) role=(switch|unit) temp=(\S+) vdd=(\S+) "
+                    r"plot=(\S+) dev=(\S+) id=(\S+)\s*$")
 
 
 def env(name):
@@ -49,7 +72,182 @@ def env(name):
     return v
 
 
-def deck(header, netlist, top, vdd):
+# ------------------------------------------------------------------------------
+# Trim switches in the netlist
+# ------------------------------------------------------------------------------
+def spice_cards(text):
+    """Cards of a SPICE file, continuations joined, comments dropped."""
+    cards = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if cards:
+                cards[-1] += " " + stripped[1:]
+            continue
+        cards.append(stripped)
+    # "l = 1" and "l=1" are the same parameter
+    return [re.sub(r"\s*=\s*", "=", c) for c in cards]
+
+
+def positional(words):
+    """Words of a card before its first parameter."""
+    out = []
+    for w in words:
+        if "=" in w:
+            break
+        out.append(w)
+    return out
+
+
+def read_subckts(paths):
+    """Subcircuits defined in the files and in what they .include: name -> (ports, cards)."""
+    subckts, done = {}, set()
+    todo = [os.path.abspath(p) for p in paths]
+    while todo:
+        path = todo.pop(0)
+        if path in done:
+            continue
+        done.add(path)
+        try:
+            with open(path, encoding="utf-8", errors="replace") as fh:
+                cards = spice_cards(fh.read())
+        except OSError as exc:
+            raise MeasureError(f"{path}: cannot read ({exc})") from None
+        current = None
+        for card in cards:
+            words = card.split()
+            if words[0].lower() in (".include", ".inc") and len(words) > 1:
+                todo.append(os.path.join(os.path.dirname(path), words[1].strip("'\"")))
+                continue
+            # SPICE names are case-insensitive; only file names keep their case
+            card = card.lower()
+            words = card.split()
+            if words[0] == ".subckt" and len(words) > 1:
+                ports = [w for w in positional(words[2:]) if not w.endswith(":")]
+                current = (words[1], ports, [])
+            elif words[0] == ".ends":
+                if current:
+                    subckts.setdefault(current[0], (current[1], current[2]))
+                current = None
+            elif current:
+                current[2].append(card)
+    return subckts
+
+
+def instances(subckts, cell, target, chain):
+    """Instance paths of target under cell."""
+    out = []
+    for card in subckts[cell][1]:
+        words = card.split()
+        if words[0][0] != "x":
+            continue
+        nodes = positional(words[1:])
+        if not nodes:
+            raise MeasureError(f"{cell}: instance without a subcircuit: {card!r}")
+        model = nodes[-1]
+        if model not in subckts:
+            continue
+        if len(nodes) - 1 != len(subckts[model][0]):
+            raise MeasureError(f"{cell}: {words[0]} has {len(nodes) - 1} nodes, "
+                               f"{model} has {len(subckts[model][0])} ports")
+        if model == target:
+            out.append(chain + [words[0]])
+        else:
+            out += instances(subckts, model, target, chain + [words[0]])
+    return out
+
+
+def flatten(subckts, cell, netmap, chain, devices, opaque):
+    """MOS devices under cell as (ngspice name, drain, gate, source) on the top cell's nets.
+
+    netmap maps the cell's ports to the nets above; an inner net is named by
+    its instance path. Instances of subcircuits that are not defined go to
+    opaque as (name, nets).
+    """
+    def net(n):
+        if n in netmap:
+            return netmap[n]
+        return n if n == "0" else ".".join(chain + [n])
+
+    for card in subckts[cell][1]:
+        words = card.split()
+        nodes = positional(words[1:])
+        if words[0][0] == "m":
+            if len(nodes) < 5:
+                raise MeasureError(f"{cell}: MOS card with fewer than four nodes: {card!r}")
+            devices.append(("m." + ".".join(chain + [words[0]]), *(net(n) for n in nodes[:3])))
+        elif words[0][0] == "x":
+            if not nodes:
+                raise MeasureError(f"{cell}: instance without a subcircuit: {card!r}")
+            model, nets = nodes[-1], [net(n) for n in nodes[:-1]]
+            if model not in subckts:
+                opaque.append((words[0], nets))
+                continue
+            ports = subckts[model][0]
+            if len(ports) != len(nets):
+                raise MeasureError(f"{cell}: {words[0]} has {len(nets)} nodes, {model} has {len(ports)} ports")
+            flatten(subckts, model, dict(zip(ports, nets)), chain + [words[0]], devices, opaque)
+
+
+def trim_segments(subckts):
+    """Bit -> {"switch": names, "unit": names} of kr_core's trim segments.
+
+    The switch fingers are the MOS whose gate is the port trim<bit>. Each has
+    one channel terminal on a port (VSS) and one on the segment's source net;
+    the units are the other MOS with a channel terminal on that net.
+    """
+    for cell in (TOP_CELL, CORE_CELL):
+        if cell not in subckts:
+            raise MeasureError(f"subcircuit {cell} not found")
+    paths = instances(subckts, TOP_CELL, CORE_CELL, [DUT])
+    if len(paths) != 1:
+        raise MeasureError(f"{TOP_CELL} holds {len(paths)} instances of {CORE_CELL}, expected 1")
+    ports = subckts[CORE_CELL][0]
+    devices, opaque = [], []
+    flatten(subckts, CORE_CELL, {p: p for p in ports}, paths[0], devices, opaque)
+
+    switches = {}
+    for bit in BITS:
+        port = f"trim{bit}"
+        if port not in ports:
+            raise MeasureError(f"{CORE_CELL} has no port {port}")
+        switches[bit] = [d for d in devices if d[2] == port]
+        if not switches[bit]:
+            raise MeasureError(f"no MOS in {CORE_CELL} has its gate on {port}: switch {bit} is missing")
+    switch_names = {d[0] for bit in BITS for d in switches[bit]}
+
+    segments, taken = {}, set()
+    for bit in BITS:
+        nets = set()
+        for name, drain, _, source in switches[bit]:
+            inner = [t for t in (drain, source) if t not in ports and t != "0"]
+            if len(inner) != 1:
+                raise MeasureError(f"switch {bit}: {name} has {len(inner)} channel terminals "
+                                   "off the ports, expected 1 (the segment's source net)")
+            nets.add(inner[0])
+        units = [d[0] for d in devices if d[0] not in switch_names and (d[1] in nets or d[3] in nets)]
+        if not units:
+            raise MeasureError(f"switch {bit} drives no unit (nets {sorted(nets)})")
+        if taken & set(units):
+            raise MeasureError(f"segment {bit} shares units with another segment")
+        taken |= set(units)
+        hidden = [n for n, nodes in opaque if set(nodes) & (nets | {f"trim{bit}"})]
+        if hidden:
+            raise MeasureError(f"segment {bit}: {hidden[0]} is an instance of an unknown subcircuit")
+        names = [d[0] for d in switches[bit]]
+        if len(set(names)) != len(names) or len(set(units)) != len(units):
+            raise MeasureError(f"segment {bit}: a device is listed twice")
+        segments[bit] = {"switch": names, "unit": units}
+    return segments
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def deck(header, netlist, top, vdd, temp, segments):
     lines = [
         "* kitref2t trim bench (written by kitref2t/trim.py)",
         f".include {header}",
@@ -77,8 +275,78 @@ def deck(header, netlist, top, vdd):
 
     lines += points("search", SEARCH_VDD, SEARCH_TEMPS)
     lines += points("tc", vdd, TC_TEMPS)
+    lines += segment_points(segments, vdd, temp)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def segment_points(segments, vdd, temp):
+    """Every switch's and unit's drain current at codes 0 and 15, corner's supply and temperature."""
+    out = [f"alter Vsup dc = {vdd}"]
+    for code in SEGMENT_CODES:
+        out += [f"alter Vb{b} dc = {vdd if code >> b & 1 else 0}" for b in BITS]
+        out += [f"option temp={temp:g}", "op"]
+        for bit in BITS:
+            for role in ROLES:
+                for i, dev in enumerate(segments[bit][role]):
+                    # one vector name a device: a failed let cannot echo an old value
+                    name = f"{role}{code}_{bit}_{i}"
+                    out += [f"let {name} = @{dev}[id]",
+                            f'echo "sw code={code} bit={bit} role={role} temp={temp:g} vdd={vdd} '
+                            f'plot=$curplot dev={dev} id=$&{name}"']
+    return out
+
+
+def parse_segments(text, segments, vdd, temp):
+    """Currents from the sw lines: code -> role -> [current of bit 0..3] in A."""
+    point_plots = {m.group(5) for m in map(POINT.match, text.splitlines()) if m}
+    ids, plots = {}, {}
+    for line in text.splitlines():
+        if not line.startswith("sw "):
+            continue
+        m = SWITCH.match(line)
+        if not m:
+            raise MeasureError(f"unparsed segment line {line!r}")
+        code, bit, role, t, v, plot, dev, current = m.groups()
+        try:
+            code, bit, t, v, current = int(code), int(bit), float(t), float(v), float(current)
+        except ValueError:
+            raise MeasureError(f"garbled segment line {line!r}") from None
+        if code not in SEGMENT_CODES or bit not in segments or dev not in segments[bit][role]:
+            raise MeasureError(f"unexpected segment line {line!r}")
+        if abs(t - temp) > 1e-9 or abs(v - vdd) > 1e-9:
+            raise MeasureError(f"segment line at an unexpected temperature or supply: {line!r}")
+        if plot in point_plots or plots.setdefault(code, plot) != plot:
+            raise MeasureError(f"plot {plot} of code {code} repeated or mixed: an operating point failed")
+        if (code, dev) in ids:
+            raise MeasureError(f"{dev} at code {code} repeated")
+        ids[(code, dev)] = current
+    if len(set(plots.values())) != len(plots):
+        raise MeasureError("codes 0 and 15 share a plot: an operating point failed")
+    out = {}
+    for code in SEGMENT_CODES:
+        out[code] = {role: [] for role in ROLES}
+        for bit in BITS:
+            for role in ROLES:
+                devs = segments[bit][role]
+                missing = [d for d in devs if (code, d) not in ids]
+                if missing:
+                    raise MeasureError(f"code {code}, segment {bit}: no current for {missing}")
+                out[code][role].append(segment_current([ids[(code, d)] for d in devs]))
+    return out
+
+
+def segment_figures(currents):
+    """(name, value) of the segment prints, from parse_segments' result."""
+    on, off = currents[15]["unit"], currents[0]["unit"]
+    pct = segment_off_pct(on, off)
+    figures = []
+    for bit in BITS:
+        figures += [(f"seg{bit}_on_na", on[bit] * 1e9), (f"seg{bit}_off_na", off[bit] * 1e9),
+                    (f"seg{bit}_off_pct", pct[bit]),
+                    (f"seg{bit}_switch_off_na", currents[0]["switch"][bit] * 1e9)]
+    figures.append(("seg_off_pct_max", worst(pct, "max")[0]))
+    return figures
 
 
 def parse(text, vdd):
@@ -145,15 +413,17 @@ def main():
         header, netlist, rundir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
         try:
             vdd = float(env("SIGNOFF_VDD"))
+            temp = float(env("SIGNOFF_TEMP"))
         except ValueError:
-            raise MeasureError("SIGNOFF_VDD is not a number") from None
+            raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
         top = os.path.abspath(os.path.join("blocks", "kitref2t.spice"))
         for p in (header, netlist, top):
             if not os.path.isfile(p):
                 raise MeasureError(f"{p}: no such file")
+        segments = trim_segments(read_subckts([header, netlist, top]))
         path = os.path.join(rundir, "trim.sp")
         with open(path, "w", encoding="ascii") as fh:
-            fh.write(deck(os.path.abspath(header), os.path.abspath(netlist), top, vdd))
+            fh.write(deck(os.path.abspath(header), os.path.abspath(netlist), top, vdd, temp, segments))
         r = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=rundir, capture_output=True,
                            text=True, timeout=1500)
         with open(os.path.join(rundir, "trim.log"), "w", encoding="utf-8") as fh:
@@ -164,6 +434,7 @@ def main():
         if errs:
             raise MeasureError(f"ngspice reported an error: {errs[0]!r}; see trim.log")
         search, sweep = parse(r.stdout, vdd)
+        figures = segment_figures(parse_segments(r.stdout, segments, vdd, temp))
         code, table = pick_trim_code(search, CODES, SEARCH_TEMPS)
         for c in CODES:
             if c not in {k[0] for k in sweep}:
@@ -182,6 +453,8 @@ def main():
         print(f"tc_untrimmed_end_ppm_per_c = {e5:.6g}")
         print(f"trim_reach_up_ppm_per_c = {up:.6g}")
         print(f"trim_reach_down_ppm_per_c = {down:.6g}")
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
     except (MeasureError, subprocess.TimeoutExpired) as exc:
         print(f"trim: {exc}", file=sys.stderr)
         return 1
