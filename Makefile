@@ -4,7 +4,7 @@ CONFIG := signoff/kitref2t.toml
 BENCHES := func startup psrr line stab trim
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff pending tables psrr-plain clean
+.PHONY: all sim test pytest signoff pending tables psrr-plain crossings clean
 
 all: sim
 
@@ -42,6 +42,11 @@ tables:
 # the cascode's worth, and the size of the planted PSRR fault
 psrr-plain:
 	signoff sim $(CONFIG) psrr_plain --corner tt --at temp=0,70
+
+# shortest benches at the range crossings, outside CI: process against supply and
+# temperature, and the wire-load and tub estimates x0.5 and x2 (build/crossings/)
+crossings:
+	$(PYTHON) -m kitref2t.crossings
 
 clean:
 	rm -rf build
