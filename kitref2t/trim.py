@@ -3,8 +3,9 @@
 Run as `python3 -m kitref2t.trim` by signoff (a command bench) from the
 project's root, with SIGNOFF_HEADER (models, corner, options),
 SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (the run folder),
-SIGNOFF_VDD and SIGNOFF_TEMP set. One ngspice run solves the operating point of the whole
-IP (blocks/kitref2t.spice, TRIM pins driven through 1 kOhm, VREF into 5 pF):
+SIGNOFF_VDD and SIGNOFF_TEMP set. One ngspice run solves the operating
+point of the whole IP (blocks/kitref2t.spice, TRIM pins driven through
+1 kOhm, VREF into 5 pF):
   - at 1.8 V, every code 0..15 at 0 and 70 C: the code is the one with the
     least |V(70) - V(0)| (the production trim, done at 1.8 V);
   - at the corner's supply, every code at 0 to 70 C in 5 C steps: the TC
