@@ -4,9 +4,13 @@ CONFIG := signoff/kitref2t.toml
 BENCHES := func startup psrr line stab trim
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff pending tables psrr-plain clean
+.PHONY: all layout sim test pytest signoff pending tables psrr-plain clean
 
-all: sim
+all: layout sim
+
+# the drawn core: build/gds/kr_core.gds and its plot docs/kr_core_layout.png
+layout:
+	$(PYTHON) layout/kr_core.py
 
 # every bench at the typical corner, one at a time; prints what each bench prints
 sim:
@@ -16,7 +20,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the pending list is printed after
-signoff:
+signoff: layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  signoff run $$c || rc=1; \

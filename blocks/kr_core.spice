@@ -3,108 +3,84 @@
 * M1 (nfet_01v8_lvt, zero Vgs) feeds the diode M2 (nfet_01v8); vcore is their
 * threshold difference plus a PTAT term set by the size ratio:
 *   vcore = Vth2 - (n2/n1)*Vth1 + n2*Vt*ln(K),  K = (W1/L1)/(W2/L2)
-* Pair chosen from the sizing tables (kitref2t/tables.py, docs/tables/):
-* the lvt is long (L = 1 um: threshold about 0.48 V, little DIBL, so M1's
-* Vds hardly moves vcore) and M2 is short and narrow (0.42/0.18 um, where the
-* halo implant lifts the nfet_01v8 threshold to about 0.73 V). The pair's
-* zero-TC vcore is 0.13 to 0.32 V over corners (docs/tables/zero_tc_pairs.csv,
-* the bin that moves most with process sets that spread) with a box TC of
-* 4 to 13 ppm/C at its own zero-TC ratio; the reverse assignment of the plan
-* (short lvt over a long nfet) has no zero TC above about 0.1 V.
+* Pair from the sizing tables (kitref2t/tables.py, docs/tables/): M1 short
+* (5/0.15 um lvt) over M2 1/0.18 um, the pair with the highest worst-corner
+* zero-TC vcore in docs/tables/zero_tc_pairs.csv (0.226 V at M1's Vds of
+* 1 V); the DIBL that L = 0.15 brings is what the cascode MC1 is for.
 *
 * Sizes (unit bundles: an instance with mult=N m=N is N parallel fingers whose
 * mismatch draw is scaled by 1/sqrt(N), the kit's own convention; every matched
 * unit is its own instance):
-*   M1   39 fingers 5/1 lvt                  about 55 pA at tt, 27 C;
-*        39 puts the typical zero-TC code at 5 (43 gave 6, 37 gave 4)
-*   M2   fixed 3 units + trim 1, 2, 4, 8 units, a unit = 16 fingers 0.42/0.18
-*        W2(code) = Wf + code*Wu, Wu/Wf = 1/3: the trim picks code 5 at tt
-*        (the default) and ff_hot and 4 at ss_cold; from code 5, codes 0 and
-*        15 move the TC by over four times the largest untrimmed TC in each
-*        direction (docs/design-review.md, R2-1)
+*   M1   40 fingers 5/0.15 lvt
+*   M2   fixed 8 units + trim 1, 2, 4, 8 units, a unit = 8 fingers 1/0.18
+*        W2(code) = Wf + code*Wu, Wu/Wf = 1/8
 *   MS*  series switches, nfet_01v8 of the segment's own bin, one finger per
-*        16 unit fingers (weight-scaled); an off switch has Vgs = 0 and a
-*        segment gate at vcore, so it leaks about exp(-vcore/nVt) of a unit
-*        finger divided by 16: an estimate of under 0.5 % of the segment at
-*        ff, 70 C; the per-segment current print is not built yet
+*        unit (weight-scaled); an off switch has Vgs = 0 and a segment gate
+*        at vcore, so it leaks about exp(-vcore/nVt) of a unit finger
+*        divided by 8
 * Cascodes:
 *   MC1  lvt 5/1 x 8, gate at vch: holds M1's drain (no DIBL or CLM path from
 *        the rail into M1)
-*   MC1B lvt 5/1 x 12, gate at vcas from kr_ibias: holds MC1's drain, so that
+*   MC1B lvt 5/1 x 2, gate at vcas from kr_ibias: holds MC1's drain, so that
 *        neither MC1's Cgd nor the header couples the rail into vch
 *   MC2  nfet_01v8 1/1 x 16, gate at vcl: holds M2's drain. vcl is the Vgs
 *        of kr_cbias's MB3, 2 fingers of the same 1/1 bin at about 20 times
 *        MC2's current density, so Vds(M2) = Vgs(MB3) - Vgs(MC2) is about
-*        n*Vt*ln(20) less MC2's body effect, whatever the process. That
-*        ratio gave the least curvature at tt: ratios of 8, 16, 32, 64 gave
-*        a trimmed box TC of 30, 45, 62, 96 ppm/C (Vds(M2) is PTAT and
-*        M2's DIBL at L = 0.18 turns it into a hot-end droop), and about 20
-*        keeps Vds(M2) near 3 Vt at 27 C. The 1/1
-*        bin matches 4x better per finger than M2's 0.42/0.18 (sigma Vth
-*        about 16 against 58 mV, 20-seed run): with 0.42/0.18 replicas a
-*        mismatch sample took vcl 160 mV low and left M2 in triode
-*        (design notes)
+*        n*Vt*ln(20) less MC2's body effect, whatever the process
 * Header MH (pfet_01v8, gate en_b) cuts the branch when EN is low.
-* Body of M1 and MC1: M1's body is its source (isolated p-well over deep
-* n-well, both at vcore in the layout) so no body effect divides vcore.
+* Body of M1: its source, in an isolated p-well over deep n-well, both at
+* vcore in the layout (layout/kr_core.py), so no body effect divides vcore.
+* The layout's own wiring and the tub's junction to the substrate come from
+* extraction (signoff/kr_core.toml), so this netlist carries no estimate.
 *
 .subckt kr_core vdd vss en_b vcas vch vcl trim0 trim1 trim2 trim3 vcore
 * header: 2/1 pfet, on with en_b low; its drop at 80 pA is microvolts
 XMH   nh   en_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    as=0.58  ad=0.58  ps=4.58  pd=4.58
-* MC1B: outer cascode, lvt 5/1 x12, gate at vcas (kr_ibias's cascode gate,
+* MC1B: outer cascode, lvt 5/1 x2, gate at vcas (kr_ibias's cascode gate,
 * a nanoamp node referred to VSS): holds MC1's drain near 0.7 V so MC1's Cgd
 * no longer couples the rail into vch (at 0 C vch followed the rail at -13 dB
 * through it and PSRR fell to 30 dB)
-XMC1B nh   vcas nt   vss  sky130_fd_pr__nfet_01v8_lvt w=5    l=1    as=1.45  ad=1.45  ps=10.58 pd=10.58 mult=12 m=12
+XMC1B nh   vcas nt   vss  sky130_fd_pr__nfet_01v8_lvt w=5    l=1    as=1.45  ad=1.45  ps=10.58 pd=10.58 mult=2 m=2
 * MC1: cascode over M1, lvt 5/1 x8, body at VSS: few fingers, as its gate
 * loads vch, which charges from picoamps at power-up (M1's Vds stays ~8 Vt)
 XMC1  nt   vch  nx   vss  sky130_fd_pr__nfet_01v8_lvt w=5    l=1    as=1.45  ad=1.45  ps=10.58 pd=10.58 mult=8 m=8
-* M1: zero-Vgs lvt 5/1 x39, body at its source (isolated p-well)
-XM1   nx   vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=1   as=1.45  ad=1.45  ps=10.58 pd=10.58 mult=39 m=39
+* M1: zero-Vgs lvt 5/0.15 x40, body at its source (isolated p-well)
+XM1   nx   vcore vcore vcore sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=40 m=40
 * MC2: cascode over M2, gate at vcl; 1/1 x 16, the bin of kr_cbias's MB3;
 * its gate is most of vcl's load at power-up (start-up, design notes)
 XMC2  vcore vcl  nd   vss  sky130_fd_pr__nfet_01v8     w=1    l=1    as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=16 m=16
-* M2 fixed part: 3 units of 16 fingers, each unit its own instance
-XM2F0 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2F1 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2F2 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-* always-on switch of the fixed part: 3 fingers, gate at VDD
-XMSF  nsf  vdd  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=3 m=3
+* M2 fixed part: 8 units of 8 fingers, each unit its own instance
+XM2F0 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2F1 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2F2 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2F3 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2F4 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2F5 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2F6 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2F7 nd   vcore nsf vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+* always-on switch of the fixed part: 8 fingers, gate at VDD
+XMSF  nsf  vdd   vss vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58 mult=8 m=8
 * trim segment 0 (weight 1): one unit, one switch finger
-XM2A0 nd   vcore ns0 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XMS0  ns0  trim0 vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XM2A0 nd   vcore ns0 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XMS0  ns0  trim0 vss vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58
 * trim segment 1 (weight 2)
-XM2B0 nd   vcore ns1 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2B1 nd   vcore ns1 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XMS1  ns1  trim1 vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=2 m=2
+XM2B0 nd   vcore ns1 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2B1 nd   vcore ns1 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XMS1  ns1  trim1 vss vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58 mult=2 m=2
 * trim segment 2 (weight 4)
-XM2C0 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2C1 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2C2 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2C3 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XMS2  ns2  trim2 vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=4 m=4
+XM2C0 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2C1 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2C2 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2C3 nd   vcore ns2 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XMS2  ns2  trim2 vss vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58 mult=4 m=4
 * trim segment 3 (weight 8)
-XM2D0 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D1 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D2 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D3 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D4 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D5 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D6 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XM2D7 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=16 m=16
-XMS3  ns3  trim3 vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 mult=8 m=8
-* estimated wire loads (the drawn core replaces them)
-Cw_vcore vcore vss 20f
-* M1's tub, estimated: deep n-well at vcore to the substrate (its p-well is at
-* vcore too, so the p-well junction carries no charge); 700 um^2, 111 um
-XDT1  vss  vcore sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=111
-Cw_nx    nx    vss 10f
-Cw_nd    nd    vss 10f
-Cw_nh    nh    vss 5f
-Cw_nt    nt    vss 5f
-Cw_ns    nsf   vss 5f
-Cw_ns0   ns0   vss 2f
-Cw_ns1   ns1   vss 2f
-Cw_ns2   ns2   vss 3f
-Cw_ns3   ns3   vss 4f
+XM2D0 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2D1 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2D2 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2D3 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2D4 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2D5 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2D6 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XM2D7 nd   vcore ns3 vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
+XMS3  ns3  trim3 vss vss  sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29   ad=0.29   ps=2.58  pd=2.58 mult=8 m=8
 .ends kr_core
