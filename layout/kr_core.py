@@ -42,6 +42,7 @@ M2_GRID = (5, 5)
 
 PORTS = ["vdd", "vss", "en_b", "vcas", "vch", "vcl",
          "trim0", "trim1", "trim2", "trim3", "vcore"]
+PROBED = ["nh", "nt", "nx", "nd", "nsf"] + [f"ns{k}" for k in range(TRIM_BITS)]
 SEGMENT_NET = {"fixed": "nsf", **{f"seg{k}": f"ns{k}" for k in range(TRIM_BITS)}}
 SWITCH_GATE = {"nsf": "vdd", **{f"ns{k}": f"trim{k}" for k in range(TRIM_BITS)}}
 
@@ -452,8 +453,12 @@ def build():
     x_vcore = ring[0] - 0.5
     x_nd = x_vcore - 0.55
     right = max(ring[2], max(row.x1 for row in switches.values()) + PAD_OUT + 0.5)
-    x_src = {net: right + 0.55 + k * 0.55 for k, net in enumerate(SEGMENT_NET.values())}
-    x_vdd = max(x_src.values()) + 0.7
+    # nsf, held low by its always-on switch, is the bus beside vdd: a trim
+    # segment that is off leaves its bus floating, and vdd's ripple on it
+    # reaches vcore (1.2 fF cost 4.8 dB of PSRR at tt, 0 C, extracted)
+    buses = [f"ns{k}" for k in range(TRIM_BITS)] + ["nsf"]
+    x_src = {net: right + 0.55 + k * 0.55 for k, net in enumerate(buses)}
+    x_vdd = x_src["nsf"] + 0.7
 
     mc2_y = ring[3] + 1.4
     mc2_nd, mc2_vcore = mc2_y - FAR_TRACK, mc2_y + mc2.w + NEAR_TRACK
@@ -472,7 +477,7 @@ def build():
                        "vch", "down", "left", tracks={"nx": nx_top, "nt": nt_y})
     row_mc1b = draw_row(sheet, x_left, mc1b_y, mc1b, regions_for(mc1b.fingers, "nt", "nh"), ["vcas"] * mc1b.fingers,
                         "vcas", "down", "left", tracks={"nt": nt_y, "nh": nh_y})
-    y_vdd = max(mh_y + mh.w + NEAR_TRACK, mc2_vcore + TRACK_PITCH + 0.2)
+    y_vdd = max(mh_y + mh.w + NEAR_TRACK, mc2_vcore + 2 * TRACK_PITCH + 0.2)
     row_mh = draw_row(sheet, x_left, mh_y, mh, regions_for(mh.fingers, "vdd", "nh"), ["en_b"] * mh.fingers,
                       "en_b", "down", "left", tracks={"nh": nh_y, "vdd": y_vdd})
     # the header's n-well and its tap, beside it
@@ -532,6 +537,8 @@ def build():
     # ---- guard ring; the array's tap ring joins it in li under the buses
     guard = (tub[0] - GUARD_IN - TAP_W, y_guard, x_vdd + GUARD_IN + TAP_W, y_vdd + GUARD_IN + TAP_W)
     tap_ring(sheet, *guard, "p", mcons=True)
+    # vss shield between the vdd rail and MC2's vcore track
+    sheet.hwire("met1", (mc2_vcore + y_vdd) / 2, x_vcore - 0.5, guard[2])
     sheet.hwire("li", ring[1] + TAP_W / 2, ring[2] - 0.1, guard[2] - 0.1, CONT)
     labels.append(("met1", "vss", guard[0] + TAP_W / 2, (guard[1] + guard[3]) / 2))
 
@@ -544,6 +551,8 @@ def build():
 
     for layer, text, x, y in labels:
         sheet.label(layer, text, x, y)
+    missing = set(PORTS + PROBED) - {text for _, text, _, _ in labels}
+    assert not missing, f"nets without a label: {sorted(missing)}"
     names = [("M1 tub", (tub[0] + tub[2]) / 2, tub[1] + 0.8), ("MC1", x_left + 0.3, mc1_y + mc1.w / 2),
              ("MC1B", x_left + 0.3, mc1b_y + mc1b.w / 2), ("MH", x_left + 0.3, mh_y + mh.w / 2),
              ("MC2", array_x0 + 0.3, mc2_y + mc2.w / 2), ("M2 array", (ring[0] + ring[2]) / 2, ring[1] + 0.8),
