@@ -1,4 +1,7 @@
-* core: ripple on VDD to the drawn core's output, 1 Hz to 1 MHz
+*------------------------------------------------------------------------------
+* core.sp  Supply ripple to the drawn core's output
+*------------------------------------------------------------------------------
+* Ripple on VDD to vcore, 1 Hz to 1 MHz.
 * kr_core (extracted) is biased by the schematic kr_ibias and kr_cbias, and
 * vcore drives the buffer's input, the buffer wired as a follower into the
 * receiver's 5 pF as in blocks/kitref2t.spice. EN and the high TRIM pins are

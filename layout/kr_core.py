@@ -453,9 +453,10 @@ def build():
     x_vcore = ring[0] - 0.5
     x_nd = x_vcore - 0.55
     right = max(ring[2], max(row.x1 for row in switches.values()) + PAD_OUT + 0.5)
-    # nsf, held low by its always-on switch, is the bus beside vdd: a trim
-    # segment that is off leaves its bus floating, and vdd's ripple on it
-    # reaches vcore (1.2 fF cost 4.8 dB of PSRR at tt, 0 C, extracted)
+    # nsf, held low by its always-on switch, is the bus beside vdd. An off
+    # trim segment leaves its bus floating, and vdd's ripple on it reaches
+    # vcore: 1.2 fF from vdd to ns3 cost 4.8 dB of PSRR (core bench at tt,
+    # 0 C, extracted netlist with and without that capacitor).
     buses = [f"ns{k}" for k in range(TRIM_BITS)] + ["nsf"]
     x_src = {net: right + 0.55 + k * 0.55 for k, net in enumerate(buses)}
     x_vdd = x_src["nsf"] + 0.7
