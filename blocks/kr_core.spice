@@ -66,21 +66,4 @@ XM2D6 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29 
 XM2D7 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=8  m=8
 XMS3  ns3   trim3 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=8 m=8
 
-* wire load estimates
-Cw_vcore vcore vss 20f
-Cw_nx    nx    vss 10f
-Cw_nd    nd    vss 10f
-Cw_nh    nh    vss 5f
-Cw_nt    nt    vss 5f
-Cw_nsf   nsf   vss 5f
-Cw_ns0   ns0   vss 2f
-Cw_ns1   ns1   vss 2f
-Cw_ns2   ns2   vss 3f
-Cw_ns3   ns3   vss 4f
-
-* M1's tub estimate: deep n-well on vtub (VREF at the top level) to the
-* substrate. VREF follows vcore, so the p-well junction between vcore and
-* vtub carries no charge and the buffer, not M1, charges the tub.
-XDT1  vss   vtub  sky130_fd_pr__model__parasitic__diode_ps2dn area=840 perim=130
-
 .ends kr_core
