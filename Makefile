@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 all: layout sim
 
-# the drawn core: build/gds/kr_core.gds and its plot docs/kr_core_layout.png
+# the drawn core: build/gds/kr_core.gds and its plot doc/kr_core_layout.png
 layout:
 	$(PYTHON) layout/kr_core.py
 

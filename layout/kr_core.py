@@ -10,7 +10,7 @@ import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS_PATH = os.path.join(ROOT, "build", "gds", "kr_core.gds")
-PNG_PATH = os.path.join(ROOT, "docs", "kr_core_layout.png")
+PNG_PATH = os.path.join(ROOT, "doc", "kr_core_layout.png")
 CELL = "kr_core"
 
 
@@ -28,20 +28,20 @@ class Device:
 
 DEVICES = {
     "MH":   Device("pfet_01v8",     2.0, 1.0,  1),
-    "MC1B": Device("nfet_01v8_lvt", 5.0, 1.0,  2),
+    "MC1B": Device("nfet_01v8_lvt", 5.0, 1.0,  12),
     "MC1":  Device("nfet_01v8_lvt", 5.0, 1.0,  8),
-    "M1":   Device("nfet_01v8_lvt", 5.0, 0.15, 40),
+    "M1":   Device("nfet_01v8_lvt", 5.0, 0.5,  64),
     "MC2":  Device("nfet_01v8",     1.0, 1.0,  16),
     "M2":   Device("nfet_01v8",     1.0, 0.18, 8),
     "MS":   Device("nfet_01v8",     1.0, 0.18, 1),
 }
-M2_FIXED_UNITS = 8
+M2_FIXED_UNITS = 4
 TRIM_BITS = 4
 M1_ROWS = 2
 M2_GRID = (5, 5)
 
 PORTS = ["vdd", "vss", "en_b", "vcas", "vch", "vcl",
-         "trim0", "trim1", "trim2", "trim3", "vcore"]
+         "trim0", "trim1", "trim2", "trim3", "vcore", "vtub"]
 PROBED = ["nh", "nt", "nx", "nd", "nsf"] + [f"ns{k}" for k in range(TRIM_BITS)]
 SEGMENT_NET = {"fixed": "nsf", **{f"seg{k}": f"ns{k}" for k in range(TRIM_BITS)}}
 SWITCH_GATE = {"nsf": "vdd", **{f"ns{k}": f"trim{k}" for k in range(TRIM_BITS)}}
@@ -329,9 +329,9 @@ def regions_for(fingers, source, drain):
 def draw_tub(sheet, x0, y0):
     """M1 in its isolated p-well: one row, or two back to back on a shared nx
     track; p-tap ring at vcore, n-well ring over the deep n-well edge with
-    its n-tap ring, both rings under one met1 frame. Returns the tub's outer
-    edge (the n-well ring), the nx track (y, x of the riser) and the deep
-    n-well box."""
+    its n-tap ring at vtub, each ring under its own met1. Returns the tub's
+    outer edge (the n-well ring), the nx track (y, x of the riser), the deep
+    n-well box and the p-tap and n-tap rings' outer edges."""
     m1 = DEVICES["M1"]
     per_row = m1.fingers // M1_ROWS
     assert M1_ROWS in (1, 2), "M1 is drawn as one row or two rows back to back"
@@ -372,9 +372,7 @@ def draw_tub(sheet, x0, y0):
     sheet.rect("dnwell", *dnwell)
     ntap = (dnwell[0] + 0.5, dnwell[1] + 0.5, dnwell[2] - 0.5, dnwell[3] - 0.5)
     tap_ring(sheet, *ntap, "n", mcons=True)
-    for box in frame(ntap, ptap[0] + TAP_W - ntap[0]):
-        sheet.rect("met1", *box)
-    return outer, (nx_y, riser), dnwell
+    return outer, (nx_y, riser), dnwell, ptap, ntap
 
 
 def frame(box, width):
@@ -439,7 +437,7 @@ def build():
     labels = []
 
     # ---- M1 tub at the origin, guard ring and switch row under the right side
-    tub, (nx_y, riser), dnwell = draw_tub(sheet, 0.0, 0.0)
+    tub, (nx_y, riser), dnwell, ptap, ntap = draw_tub(sheet, 0.0, 0.0)
     y_guard = tub[1] - GUARD_IN - TAP_W
     array_x0 = tub[2] + 3.2
     switches, switch_tracks = draw_switches(sheet, array_x0, y_guard)
@@ -519,12 +517,14 @@ def build():
         sheet.vwire("met2", x_src[net], ty, max(sources[net] for _, _, sources in array if net in sources))
         labels.append(("met1", net, row.strips[net][0], ty))
 
-    # vcore from the tub's frame to the gate bus, under the array
+    # vcore from the tub's p-tap ring to the gate bus, on met2 over the n-tap ring
     y_v = min(ring_y0 - 0.3, min(row.pad[1] for row, _, _ in array) - 0.6)
-    sheet.hwire("met1", y_v, tub[2] - 1.0, x_vcore)
-    sheet.via1(x_vcore, y_v)
+    x_ptap = ptap[2] - TAP_W / 2
+    sheet.via1(x_ptap, y_v)
+    sheet.hwire("met2", y_v, x_ptap, x_vcore)
     sheet.vwire("met2", x_vcore, y_v, mc2_vcore)
-    labels.append(("met1", "vcore", (tub[2] + x_vcore) / 2, y_v))
+    labels.append(("met2", "vcore", (tub[2] + x_vcore) / 2, y_v))
+    labels.append(("met1", "vtub", ntap[0] + TAP_W / 2, (ntap[1] + ntap[3]) / 2))
 
     # ---- vdd rail across the top and down the right side to MSF's gate
     sheet.hwire("met1", y_vdd, row_mh.strips["vdd"][0] - 0.16, x_vdd + 0.16)
