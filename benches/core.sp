@@ -4,9 +4,9 @@
 * Ripple on VDD to vcore, 1 Hz to 1 MHz.
 * kr_core (extracted) is biased by the schematic kr_ibias and kr_cbias, and
 * vcore drives the buffer's input, the buffer wired as a follower into the
-* receiver's 5 pF as in blocks/kitref2t.spice. EN and the high TRIM pins are
-* fed from the rail through 1 kOhm (they ripple with it), the low TRIM pins
-* from VSS; trim code 5 (0101).
+* receiver's 5 pF as in blocks/kitref2t.spice, with M1's tub (vtub) on VREF.
+* EN and the high TRIM pins are fed from the rail through 1 kOhm (they ripple
+* with it), the low TRIM pins from VSS; trim code 5 (0101).
 .include $ROOT/blocks/kr_ibias.spice
 .include $ROOT/blocks/kr_cbias.spice
 .include $ROOT/blocks/kr_buf.spice
@@ -18,7 +18,7 @@ Rt2   VDD TRIM2 1k
 Rt3   TRIM3 0 1k
 xibias VDD 0 EN en_b vbp vcas kr_ibias
 xcbias VDD 0 en_b vcas vch vcl kr_cbias
-xdut   VDD 0 en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore kr_core
+xdut   VDD 0 en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore VREF kr_core
 xbuf   VDD 0 vbp en_b vcore VREF VREF kr_buf
 Cload VREF 0 5p
 .control

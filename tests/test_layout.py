@@ -46,14 +46,25 @@ def centroid(grid, name):
     return (sum(r for r, _ in places) / len(places), sum(c for _, c in places) / len(places))
 
 
-def test_centroid_grid_counts_and_centre():
-    units = {"fixed": 8, "seg0": 1, "seg1": 2, "seg2": 4, "seg3": 8}
-    grid = kr.centroid_grid(units, 5, 5)
+@pytest.mark.parametrize("rows, columns, dummies", [(5, 5, 6), (3, 7, 2), (7, 3, 2)])
+def test_centroid_grid_counts_and_centre(rows, columns, dummies):
+    units = {"fixed": 4, "seg0": 1, "seg1": 2, "seg2": 4, "seg3": 8}
+    grid = kr.centroid_grid(units, rows, columns)
+    assert [len(row) for row in grid] == [columns] * rows
     counts = Counter(cell for row in grid for cell in row)
-    assert counts == Counter(units, dummy=2)
-    assert grid[2][2] == "seg0"
+    assert counts == Counter(units, dummy=dummies)
+    middle = ((rows - 1) / 2, (columns - 1) / 2)
+    assert grid[rows // 2][columns // 2] == "seg0"
     for name in counts:
-        assert centroid(grid, name) == pytest.approx((2.0, 2.0))
+        assert centroid(grid, name) == pytest.approx(middle)
+
+
+def test_table_grid_holds_every_unit():
+    units = kr.segment_units()
+    assert units == {"fixed": kr.M2_FIXED_UNITS, "seg0": 1, "seg1": 2, "seg2": 4, "seg3": 8}
+    grid = kr.centroid_grid(units, *kr.M2_GRID)
+    counts = Counter(cell for row in grid for cell in row)
+    assert all(counts[name] == count for name, count in units.items())
 
 
 def test_centroid_grid_even_grid():
@@ -72,6 +83,12 @@ def test_centroid_grid_refuses_two_odd_groups():
 def test_centroid_grid_refuses_overflow():
     with pytest.raises(ValueError, match="do not fit"):
         kr.centroid_grid({"fixed": 8, "seg0": 1}, 2, 4)
+
+
+def test_centroid_grid_refuses_odd_spare_on_even_grid():
+    # 19 units in 4 x 5 leave one dummy: seg0 and the dummy are both odd
+    with pytest.raises(ValueError, match="point-symmetric"):
+        kr.centroid_grid({"fixed": 4, "seg0": 1, "seg1": 2, "seg2": 4, "seg3": 8}, 4, 5)
 
 
 # ---- Drawn gates against the table -----------------------------------------------
@@ -116,6 +133,14 @@ def schematic_widths():
         key = (model, float(values["l"]), drain, words[2], source, words[4])
         totals[key] += float(values["w"]) * int(values.get("m", 1))
     return totals
+
+
+def test_ports_match_schematic():
+    for line in open(os.path.join(ROOT, "blocks", "kr_core.spice")):
+        if line.startswith(".subckt"):
+            assert line.split()[2:] == kr.PORTS
+            return
+    pytest.fail("no .subckt line in blocks/kr_core.spice")
 
 
 def test_schematic_matches_table():
