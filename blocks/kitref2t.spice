@@ -11,4 +11,8 @@ xibias VDD VSS EN en_b vbp vcas kr_ibias
 xcbias VDD VSS en_b vcas vch vcl kr_cbias
 xcore  VDD VSS en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore VREF kr_core
 xbuf   VDD VSS vbp en_b vcore VREF VREF kr_buf
+
+* M1's tub sidewall estimate: Magic extracts the deep n-well on vtub (VREF)
+* as area capacitance only; the kit's junction adds about 80 fF of perimeter
+XDT1S  VSS VREF sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=97.4
 .ends kitref2t
