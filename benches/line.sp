@@ -1,16 +1,20 @@
-* line: VREF against VDD from 1.2 to 1.95 V (DC). EN and the high TRIM pins
-* follow the rail through 1 kOhm; trim code 5 (0101); VREF drives 5 pF.
-* {vdd} is the corner's supply; the sweep covers the whole range at every
-* corner, and the line figures are read over 1.5 to 1.95 V and 1.2 to 1.8 V.
+*------------------------------------------------------------------------------
+* line.sp  VREF against VDD from 1.2 to 1.95 V
+*------------------------------------------------------------------------------
 .include $ROOT/blocks/kitref2t.spice
+
+* EN and the high trim pins follow the rail; trim code 5 (0101)
 Vsup VDD 0 dc {vdd}
 Ren  VDD EN 1k
 Rt0  VDD TRIM0 1k
 Rt1  TRIM1 0 1k
 Rt2  VDD TRIM2 1k
 Rt3  TRIM3 0 1k
+
 Cload VREF 0 5p
 xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF kitref2t
+
+* the whole range at every corner; post reads 1.5 to 1.95 V and 1.2 to 1.8 V
 .control
 set num_threads=1
 set wr_singlescale
