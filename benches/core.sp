@@ -17,7 +17,7 @@ Rt1   TRIM1 0 1k
 Rt2   VDD TRIM2 1k
 Rt3   TRIM3 0 1k
 xibias VDD 0 EN en_b vbp vcas kr_ibias
-xcbias VDD 0 en_b vcas vch vcl kr_cbias
+xcbias VDD 0 vbp vch vcl kr_cbias
 xdut   VDD 0 en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore VREF kr_core
 xbuf   VDD 0 vbp en_b vcore VREF VREF kr_buf
 Cload VREF 0 5p

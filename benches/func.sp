@@ -34,7 +34,7 @@ set wr_singlescale
 
 * operating point at full supply
 op
-print v(VREF) v(xdut.vcore) v(xdut.vch) v(xdut.vcl) v(xdut.xcore.nx) v(xdut.xcore.nd) v(xdut.xcore.nh) v(xdut.xcore.nt) v(VDD) v(xdut.vbp) v(xdut.xbuf.s) v(xdut.vcas) v(xdut.xcbias.nt) > func_op.txt
+print v(VREF) v(xdut.vcore) v(xdut.vch) v(xdut.vcl) v(xdut.xcore.nx) v(xdut.xcore.nd) v(xdut.xcore.nh) v(xdut.xcore.nt) v(VDD) v(xdut.vbp) v(xdut.xbuf.s) v(xdut.vcas) > func_op.txt
 
 * vcore impedance
 ac dec 20 0.1 100k

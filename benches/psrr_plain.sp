@@ -18,7 +18,7 @@ Rt3  TRIM3 0 1k
 Cload VREF 0 5p
 
 xibias VDD 0 EN en_b vbp vcas kr_ibias
-xcbias VDD 0 en_b vcas vch vcl kr_cbias
+xcbias VDD 0 vbp vch vcl kr_cbias
 xcore  VDD 0 en_b VDD VDD vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore VREF kr_core
 xbuf   VDD 0 vbp en_b vcore VREF VREF kr_buf
 XDT1S  0 VREF sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=97.4

@@ -17,7 +17,7 @@ Rt3  TRIM3 0 1k
 * output: both feedback paths, out to inn and out through M1's tub (vtub) to
 * vcore, start on the fb side.
 xibias VDD 0 EN en_b vbp vcas kr_ibias
-xcbias VDD 0 en_b vcas vch vcl kr_cbias
+xcbias VDD 0 vbp vch vcl kr_cbias
 xcore  VDD 0 en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore fb kr_core
 xbuf   VDD 0 vbp en_b vcore fb out kr_buf
 XDT1S  0 out sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=97.4

@@ -3,12 +3,12 @@
 *   en_b  EN inverted (kr_ibias), turns off every branch when EN is low
 *   vbp   the buffer tail's mirror gate (kr_ibias)
 *   vcas  the outer cascode gate, a nanoamp node referred to VSS (kr_ibias)
-*   vch, vcl  the core's cascode gates (kr_cbias, the smaller 2-T stack)
+*   vch, vcl  the core's cascode gates (kr_cbias, fed from vbp)
 *   vcore the core's output, the buffer's input
 * The buffer is a unity-gain follower: its out is wired to its inn here.
 .subckt kitref2t VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VREF
 xibias VDD VSS EN en_b vbp vcas kr_ibias
-xcbias VDD VSS en_b vcas vch vcl kr_cbias
+xcbias VDD VSS vbp vch vcl kr_cbias
 xcore  VDD VSS en_b vcas vch vcl TRIM0 TRIM1 TRIM2 TRIM3 vcore VREF kr_core
 xbuf   VDD VSS vbp en_b vcore VREF VREF kr_buf
 

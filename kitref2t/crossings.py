@@ -38,7 +38,7 @@ CROSSINGS = [
 
 # bench, extra --at values, figures read from its post
 FUNC_HEADROOM = ["vcore_v", "vch_v", "vcl_v", "vcas_v", "vds_m1_vt", "vds_mc1_vt",
-                 "vds_mc1b_vt", "vds_mb1_vt", "vds_m2_vt", "vds_mc2_vt", "vsd_mp1_v",
+                 "vds_mc1b_vt", "vsd_mfb_v", "vds_m2_vt", "vds_mc2_vt", "vsd_mp1_v",
                  "vds_mn2_vt"]
 BENCHES = [
     ("func",    [],             ["vref_v", "idd_na", "restart_ms"] + FUNC_HEADROOM),

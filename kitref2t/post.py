@@ -84,7 +84,7 @@ def post_func():
     op = read_prints(os.path.join(d, "func_op.txt"), [
         "v(vref)", "v(xdut.vcore)", "v(xdut.vch)", "v(xdut.vcl)", "v(xdut.xcore.nx)",
         "v(xdut.xcore.nd)", "v(xdut.xcore.nh)", "v(xdut.xcore.nt)", "v(vdd)",
-        "v(xdut.xbuf.s)", "v(xdut.vcas)", "v(xdut.xcbias.nt)"])
+        "v(xdut.xbuf.s)", "v(xdut.vcas)"])
     tr = read_columns(os.path.join(d, "func_tran.txt"), 4)
     t, vref, isup = tr[:, 0], tr[:, 1], -tr[:, 2]
     if t[-1] < 40e-3 * 0.999:
@@ -100,7 +100,7 @@ def post_func():
     emit("vcas_v", op["v(xdut.vcas)"])
     emit("vds_mc1_vt", (nt - nx) / vt)
     emit("vds_mc1b_vt", (nh - nt) / vt)
-    emit("vds_mb1_vt", (op["v(xdut.xcbias.nt)"] - vch) / vt)
+    emit("vsd_mfb_v", op["v(vdd)"] - vch)
     emit("vds_m2_vt", nd / vt)
     emit("vds_mc2_vt", (vcore - nd) / vt)
     emit("vsd_mp1_v", op["v(xdut.xbuf.s)"] - vcore)

@@ -63,7 +63,7 @@ OP_NAMES = {
     "v(vref)": 0.2196, "v(xdut.vcore)": 0.2180, "v(xdut.vch)": 0.6700,
     "v(xdut.vcl)": 0.2773, "v(xdut.xcore.nx)": 0.5100, "v(xdut.xcore.nd)": 0.0740,
     "v(xdut.xcore.nh)": 1.7999, "v(xdut.xcore.nt)": 0.8800, "v(vdd)": 1.8,
-    "v(xdut.xbuf.s)": 1.0685, "v(xdut.vcas)": 1.0812, "v(xdut.xcbias.nt)": 0.9160,
+    "v(xdut.xbuf.s)": 1.0685, "v(xdut.vcas)": 1.0812,
 }
 
 
