@@ -4,7 +4,7 @@ CONFIG := signoff/kitref2t.toml
 BENCHES := func startup psrr line stab trim
 PYTHON ?= python3
 
-.PHONY: all layout sim test pytest signoff pending tables psrr-plain crossings clean
+.PHONY: all layout sim test pytest signoff pending tables psrr-plain psrr-split crossings clean
 
 all: layout sim
 
@@ -46,6 +46,11 @@ tables:
 # the cascode's worth, and the size of the planted PSRR fault
 psrr-plain:
 	signoff sim $(CONFIG) psrr_plain --corner tt --at temp=0,70
+
+# the PSRR deck split by block (the bias blocks or the core on a quiet rail):
+# each part's share of the ripple at VREF, vcas, vch and vcl at 100 Hz
+psrr-split:
+	signoff sim $(CONFIG) psrr_split --corner ss_cold --at temp=0
 
 # shortest benches at the range crossings, outside CI: process against supply and
 # temperature, and the wire-load and tub estimates x0.5 and x2 (build/crossings/)
