@@ -1,1 +1,3 @@
-"""kitref2t: measurements and tools for the cascoded 2-T voltage reference."""
+# ------------------------------------------------------------------------------
+# __init__.py  Measurements and tools of the kitref2t reference
+# ------------------------------------------------------------------------------

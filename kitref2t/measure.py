@@ -1,19 +1,18 @@
-"""Measurements of the kitref2t reference from what the ngspice benches write.
-
-Every function checks its input and raises MeasureError on anything it cannot
-measure (missing, empty, garbled, NaN or out-of-range data): a measurement
-that cannot run fails, it never returns a pass or a zero.
-"""
-
+# ------------------------------------------------------------------------------
+# measure.py  Measurements from the ngspice bench outputs
+# ------------------------------------------------------------------------------
 import math
 
 import numpy as np
 
 
+# Raise this on missing, empty, garbled, NaN or out-of-range data. A
+# measurement that cannot run must fail, never return a pass or a zero.
 class MeasureError(ValueError):
     """A measurement could not be made from the data given."""
 
 
+# ---- input checks ------------------------------------------------------------
 def _arr(x, name, dtype=float):
     """1-D finite array of at least one point."""
     try:
@@ -37,18 +36,11 @@ def _increasing(x, name):
         raise MeasureError(f"{name}: needs at least 2 strictly increasing points")
 
 
+# ---- wrdata files ------------------------------------------------------------
 def read_columns(path, ncols):
-    """Read an ngspice wrdata file into a 2-D array of shape (rows, ncols).
-
-    The file is whitespace-separated floats, one row per point. ncols is the
-    exact number of columns every row must have: plain wrdata writes each
-    vector as an (x, y) pair, so k real vectors give 2k columns; with
-    `set wr_singlescale` the first column is the scale and k real vectors give
-    k + 1 columns. A complex vector (.ac) takes two columns, real and
-    imaginary. Blank lines are skipped; a `wr_vecnames` header is a
-    non-numeric token and fails. Fails on a missing or empty file, a row of
-    another width, a non-numeric token, NaN or inf, or fewer than 2 rows.
-    """
+    """Array (rows, ncols) of an ngspice wrdata file of at least 2 rows."""
+    # Plain wrdata writes k real vectors as 2k columns (x, y pairs), with
+    # wr_singlescale k + 1. A complex vector takes two columns, re and im.
     if not isinstance(ncols, int) or ncols < 1:
         raise MeasureError(f"ncols must be a positive integer, got {ncols!r}")
     try:
@@ -66,6 +58,7 @@ def read_columns(path, ncols):
         if len(tokens) != ncols:
             raise MeasureError(
                 f"{path}:{num}: {len(tokens)} columns, expected {ncols}")
+        # a wr_vecnames header fails here as a non-numeric token
         try:
             row = [float(tok) for tok in tokens]
         except ValueError:
@@ -80,13 +73,9 @@ def read_columns(path, ncols):
     return np.array(rows)
 
 
+# ---- bench figures -----------------------------------------------------------
 def box_tc_ppm(temps, vrefs):
-    """Box-method temperature coefficient in ppm/C.
-
-    TC = (Vmax - Vmin) / (Vmean * (Tmax - Tmin)) * 1e6 over the given points,
-    Vmean the mean of vrefs. Needs equal lengths, at least 2 distinct
-    temperatures and a positive mean voltage.
-    """
+    """Box-method TC in ppm/C, (Vmax - Vmin) / (Vmean * (Tmax - Tmin)) * 1e6."""
     t = _arr(temps, "temps")
     v = _arr(vrefs, "vrefs")
     _same_len(t, v, "temps", "vrefs")
@@ -100,13 +89,7 @@ def box_tc_ppm(temps, vrefs):
 
 
 def end_tc_ppm(t_lo, v_lo, t_hi, v_hi, v_nom):
-    """Signed end-to-end temperature coefficient in ppm/C.
-
-    TC = (V(t_hi) - V(t_lo)) / (v_nom * (t_hi - t_lo)) * 1e6: positive when
-    VREF rises with temperature. The trim uses it for the direction that a
-    part needs correcting in and for how far each end of the code reaches.
-    Needs finite numbers, t_hi above t_lo and a positive v_nom.
-    """
+    """Signed end-to-end TC in ppm/C, positive when VREF rises with temperature."""
     a = _arr([t_lo, v_lo, t_hi, v_hi, v_nom], "end_tc_ppm arguments")
     if a.size != 5:
         # five equal-length arrays flatten to more than five numbers
@@ -120,12 +103,7 @@ def end_tc_ppm(t_lo, v_lo, t_hi, v_hi, v_nom):
 
 
 def psrr_db(freqs, h, f):
-    """PSRR in dB at frequency f from the transfer h = VREF/VDD.
-
-    PSRR = -20*log10(|h|), h complex or a magnitude, interpolated linearly in
-    log10(frequency) on the dB values. Fails if f lies outside the sweep,
-    freqs are not strictly increasing and positive, or any |h| is zero or NaN.
-    """
+    """PSRR in dB at f from h = VREF/VDD, complex or a magnitude, read in log10(f)."""
     fr = _arr(freqs, "freqs")
     mag = np.abs(_arr(h, "h", dtype=complex))
     _same_len(fr, mag, "freqs", "h")
@@ -143,11 +121,8 @@ def psrr_db(freqs, h, f):
 def node_time_constant(freqs, z):
     """(g, c, tau) of a node from its driving-point impedance z(f).
 
-    The admittance y = 1/z = g + j*omega*c of a node held by a device in weak
-    inversion (g = I/(n*Vt)) and loaded by c: g is Re(y) at the lowest
-    frequency, the pole is where Im(y) first equals Re(y) (log-interpolated
-    between points), tau = 1/(2*pi*f_pole) and c = g*tau. Fails on garbled
-    input, a negative or zero g, or a sweep that never reaches the pole.
+    g is Re(1/z) at the lowest frequency, the pole is where Im(1/z) first
+    reaches Re(1/z), and c = g * tau.
     """
     fr = _arr(freqs, "freqs")
     zz = _arr(z, "z", dtype=complex)
@@ -168,6 +143,8 @@ def node_time_constant(freqs, z):
     i = int(above[0])
     if i == 0:
         raise MeasureError(f"Im(y) already exceeds Re(y) at {fr[0]:g} Hz: sweep starts above the pole")
+
+    # pole frequency, log-interpolated between the points either side
     lr0, lr1 = math.log(max(ratio[i - 1], 1e-30)), math.log(ratio[i])
     lf0, lf1 = math.log(fr[i - 1]), math.log(fr[i])
     f_pole = math.exp(lf0 + (0.0 - lr0) * (lf1 - lf0) / (lr1 - lr0))
@@ -176,16 +153,9 @@ def node_time_constant(freqs, z):
 
 
 def settle_ms(t, v, final, tol=0.01, end_tol=0.005, window=(0.08, 0.60)):
-    """Start-up settling time in ms.
+    """Start-up settling time in ms, the last exit from final's tol band.
 
-    Returns the last time at which |v - final| > tol*|final|, found where the
-    error crosses into the band, linearly interpolated between samples; 0 if
-    v never leaves the band. t is in seconds. `final` comes from an operating
-    point of the same circuit, not from the waveform, so a dead or creeping
-    output cannot pass: fails if the end value v[-1] differs from final by
-    more than end_tol*|final|, if final or v[-1] lies outside `window` (V),
-    if v is still outside the band at the end, or if t is not strictly
-    increasing, the arrays are empty, of unequal length, or hold NaN.
+    t is in seconds, final and window in volts.
     """
     ta = _arr(t, "t")
     va = _arr(v, "v")
@@ -194,6 +164,9 @@ def settle_ms(t, v, final, tol=0.01, end_tol=0.005, window=(0.08, 0.60)):
     final = float(final)
     if not math.isfinite(final):
         raise MeasureError("final: NaN or inf")
+
+    # final must come from an operating point of the same circuit, not from
+    # the waveform, so a dead or creeping output fails these checks.
     lo, hi = window
     end = va[-1]
     for name, val in (("final (op)", final), ("end value", end)):
@@ -203,6 +176,8 @@ def settle_ms(t, v, final, tol=0.01, end_tol=0.005, window=(0.08, 0.60)):
         raise MeasureError(
             f"end value {end:.6g} V differs from the op value {final:.6g} V "
             f"by more than {end_tol:.3%}: not settled or settling to a wrong value")
+
+    # last exit from the band, interpolated between samples
     err = np.abs(va - final) - tol * abs(final)
     out = np.nonzero(err > 0)[0]
     if out.size == 0:
@@ -215,12 +190,9 @@ def settle_ms(t, v, final, tol=0.01, end_tol=0.005, window=(0.08, 0.60)):
 
 
 def line_mv_per_v(vdd, vref, lo, hi):
-    """Line sensitivity in mV/V.
+    """Line sensitivity in mV/V, the span of vref over lo <= vdd <= hi.
 
-    (max - min of vref over points with lo <= vdd <= hi) / (hi - lo) * 1e3.
-    The sweep must cover lo to hi (within 1 uV, for a .dc end point that
-    misses by rounding) and hold at least 3 points inside; vdd need not be
-    sorted.
+    vdd need not be sorted.
     """
     s = _arr(vdd, "vdd")
     r = _arr(vref, "vref")
@@ -228,6 +200,7 @@ def line_mv_per_v(vdd, vref, lo, hi):
     lo, hi = float(lo), float(hi)
     if not hi > lo:
         raise MeasureError(f"range {lo:g} to {hi:g} V is empty")
+    # 1 uV of slack, for a .dc end point that misses lo or hi by rounding
     eps = 1e-6
     if s.min() > lo + eps or s.max() < hi - eps:
         raise MeasureError(
@@ -239,28 +212,16 @@ def line_mv_per_v(vdd, vref, lo, hi):
     return float((sel.max() - sel.min()) / (hi - lo) * 1e3)
 
 
+# ---- loop gain ---------------------------------------------------------------
 def _cross(x, y, level, i):
     """Fraction of segment i at which y crosses level (linear)."""
     return (y[i] - level) / (y[i] - y[i + 1])
 
 
 def loop_margins(freqs, t):
-    """Phase margin, unity-gain frequency and gain margin of a loop gain t.
+    """pm_deg, ugf_hz and gm_db of a loop gain t(f) from Tian's probe.
 
-    t is the complex loop gain over frequency (Tian's probe), a return ratio
-    whose phase is near 0 deg at low frequency for negative feedback; a
-    phase beyond +-90 deg at the lowest frequency (probe sign reversed)
-    fails. The phase is unwrapped from the low-frequency end. Everything is
-    interpolated linearly in log10(frequency), magnitude in dB.
-      ugf_hz: first frequency where |t| falls through 1.
-      pm_deg: 180 + phase of t at ugf_hz.
-      gm_db: -20*log10|t| at the first frequency above ugf_hz where the phase
-        falls through -180 deg; 999 (standing for +inf) if it never does
-        within the sweep. If pm_deg <= 0 the phase already passed -180 below
-        ugf_hz; gm_db is then taken at that first crossing and is negative.
-    Fails if |t| starts at or below 1 at the lowest frequency or never
-    crosses 1, freqs are not strictly increasing and positive, or t holds
-    NaN or zero.
+    t is a return ratio, near 0 deg at low frequency for negative feedback.
     """
     fr = _arr(freqs, "freqs")
     tc = _arr(t, "t", dtype=complex)
@@ -270,6 +231,8 @@ def loop_margins(freqs, t):
         raise MeasureError("freqs: must be positive")
     if np.any(tc == 0):
         raise MeasureError("t: zero loop gain at some frequency")
+
+    # dB and unwrapped phase, read linearly in log10(f)
     x = np.log10(fr)
     db = 20 * np.log10(np.abs(tc))
     ph = np.degrees(np.unwrap(np.angle(tc)))
@@ -279,6 +242,8 @@ def loop_margins(freqs, t):
             "(check the probe sign)")
     if db[0] <= 0:
         raise MeasureError(f"|t| = {10 ** (db[0] / 20):.3g} <= 1 at the lowest frequency")
+
+    # unity-gain crossing
     down = np.nonzero((db[:-1] > 0) & (db[1:] <= 0))[0]
     if down.size == 0:
         raise MeasureError("|t| never falls through 1 within the sweep")
@@ -287,6 +252,9 @@ def loop_margins(freqs, t):
     x_u = x[i] + a * (x[i + 1] - x[i])
     ph_u = ph[i] + a * (ph[i + 1] - ph[i])
     pm = 180.0 + ph_u
+
+    # With pm <= 0 the phase already passed -180 deg below the unity-gain
+    # frequency, so gm is read at that first crossing and comes out negative.
     if pm > 0:
         # search from the unity crossing onward, starting at the interpolated point
         xs = np.concatenate(([x_u], x[i + 1:]))
@@ -296,6 +264,7 @@ def loop_margins(freqs, t):
         xs, ps, ds = x, ph, db
     fall = np.nonzero((ps[:-1] > -180) & (ps[1:] <= -180))[0]
     if fall.size == 0:
+        # 999 dB stands for no -180 deg crossing within the sweep
         gm = 999.0
     else:
         k = fall[0]
@@ -304,10 +273,12 @@ def loop_margins(freqs, t):
     return {"pm_deg": float(pm), "ugf_hz": float(10 ** x_u), "gm_db": gm}
 
 
+# ---- selection ---------------------------------------------------------------
 def worst(values, kind):
-    """Worst value and its index: the smallest for kind 'min' (a lower
-    limit), the largest for kind 'max' (an upper limit); the first index on
-    a tie. Fails on empty input, NaN or an unknown kind."""
+    """Worst value and its index, the least for 'min' and the greatest for 'max'.
+
+    The first index wins a tie.
+    """
     if kind not in ("min", "max"):
         raise MeasureError(f"kind must be 'min' or 'max', got {kind!r}")
     a = _arr(values, "values")
@@ -316,12 +287,9 @@ def worst(values, kind):
 
 
 def pick_trim_code(points, codes=range(16), temps=(0.0, 70.0)):
-    """Trim code with the least VREF change between the two temperatures.
+    """Trim code with the least |V(temps[1]) - V(temps[0])|, the lower on a tie.
 
-    points is a list of (code, temp, vref). Every (code, temp) of codes x
-    temps must appear exactly once; a missing, repeated or unknown point, or
-    a non-finite vref, fails. Returns (code, table): code minimises
-    |V(temps[1]) - V(temps[0])|, the lower code on a tie; table maps
+    points are (code, temp, vref). Returns (code, table), table mapping
     code -> (V(temps[0]), V(temps[1])).
     """
     codes = [int(c) for c in codes]
@@ -330,6 +298,8 @@ def pick_trim_code(points, codes=range(16), temps=(0.0, 70.0)):
         raise MeasureError(f"temps must be 2 distinct temperatures, got {temps}")
     if not codes or len(set(codes)) != len(codes):
         raise MeasureError("codes must be non-empty and distinct")
+
+    # every (code, temp) of codes x temps once, no other point
     seen = {}
     for p in points:
         try:
@@ -351,6 +321,7 @@ def pick_trim_code(points, codes=range(16), temps=(0.0, 70.0)):
     missing = [(c, temps[j]) for c in codes for j in (0, 1) if (c, j) not in seen]
     if missing:
         raise MeasureError(f"missing points (code, temp): {missing}")
+
     table = {c: (seen[(c, 0)], seen[(c, 1)]) for c in sorted(codes)}
     best = None
     for c in sorted(codes):
@@ -360,25 +331,17 @@ def pick_trim_code(points, codes=range(16), temps=(0.0, 70.0)):
     return best[0], table
 
 
-# ---- trim segments -------------------------------------------------------------
+# ---- trim segments -----------------------------------------------------------
 def segment_current(ids):
-    """Current of one trim segment in A from its switch fingers' drain currents.
-
-    Sum of |id| over the fingers: an extracted finger may carry its drain and
-    source in either order, which only turns the sign of its id. Fails on an
-    empty list (a segment with no switch), NaN or inf.
-    """
+    """Current of one trim segment in A from its fingers' drain currents."""
+    # Add |id|, because an extracted finger may have drain and source swapped,
+    # which only turns the sign of its id.
     a = _arr(ids, "switch finger currents")
     return float(np.abs(a).sum())
 
 
 def segment_off_pct(on, off):
-    """Off current over on current of each trim segment, in percent.
-
-    on and off hold one current per segment (A), at the codes that turn every
-    segment on and off. Fails on unequal lengths, an on current that is not
-    positive (that segment cannot conduct) or a negative off current.
-    """
+    """Off current over on current of each trim segment, in percent."""
     a_on = _arr(on, "on currents")
     a_off = _arr(off, "off currents")
     _same_len(a_on, a_off, "on currents", "off currents")
