@@ -1,11 +1,6 @@
-"""Figures of the kitref2t benches from what their ngspice decks wrote.
-
-Run as `python3 -m kitref2t.post BENCH` from the project's root after the
-deck of BENCH ran in $SIGNOFF_DIR; it prints `name = number` lines. Any
-file, column or value it cannot read makes it exit non-zero with a message:
-a figure that cannot be measured is never printed as a pass or a zero.
-"""
-
+# ------------------------------------------------------------------------------
+# post.py  Bench figures from the ngspice outputs
+# ------------------------------------------------------------------------------
 import math
 import os
 import re
@@ -19,6 +14,7 @@ from kitref2t.measure import (MeasureError, line_mv_per_v, loop_margins,
 K_Q = 8.617333262e-5  # Boltzmann constant over the electron charge, V/K
 
 
+# ---- run folder and prints ---------------------------------------------------
 def run_dir():
     d = os.environ.get("SIGNOFF_DIR")
     if not d:
@@ -71,8 +67,7 @@ def window_mean(t, y, t0, t1):
 
 
 # ---- func --------------------------------------------------------------------
-# Deck timing (benches/func.sp): settled window before EN goes low at 20 ms,
-# EN low until 22 ms, record to 40 ms.
+# windows of benches/func.sp: EN low from 20 to 22 ms, record to 40 ms
 FUNC_SETTLED = (18e-3, 20e-3)
 FUNC_OFF = (21e-3, 22e-3)
 FUNC_EN_ON = 22e-3 + 1e-6
@@ -89,7 +84,8 @@ def post_func():
     t, vref, isup = tr[:, 0], tr[:, 1], -tr[:, 2]
     if t[-1] < 40e-3 * 0.999:
         raise MeasureError(f"transient ended at {t[-1]:g} s, before 40 ms")
-    # operating point: the core's and the buffer's headroom
+
+    # headroom of the core and the buffer
     vcore, vch, vcl = op["v(xdut.vcore)"], op["v(xdut.vch)"], op["v(xdut.vcl)"]
     nx, nd, nh = op["v(xdut.xcore.nx)"], op["v(xdut.xcore.nd)"], op["v(xdut.xcore.nh)"]
     nt = op["v(xdut.xcore.nt)"]
@@ -105,6 +101,7 @@ def post_func():
     emit("vds_mc2_vt", (vcore - nd) / vt)
     emit("vsd_mp1_v", op["v(xdut.xbuf.s)"] - vcore)
     emit("vds_mn2_vt", op["v(vref)"] / vt)
+
     # vcore's time constant: g = I_M1/(n*Vt) from M2 in weak inversion, so
     # tau = C_vcore*n*Vt/I_M1 = C_vcore/g
     ac = read_columns(os.path.join(d, "func_zcore.txt"), 3)
@@ -112,18 +109,19 @@ def post_func():
     emit("c_vcore_ff", c * 1e15)
     emit("g_vcore_ns", g * 1e9)
     emit("tau_vcore_ms", tau * 1e3)
+
+    # settled, off and restart
     v_set = window_mean(t, vref, *FUNC_SETTLED)
     emit("vref_v", v_set)
     emit("idd_na", window_mean(t, isup, *FUNC_SETTLED) * 1e9)
     emit("off_na", window_mean(t, isup, *FUNC_OFF) * 1e9)
     emit("vref_off_v", window_mean(t, vref, *FUNC_OFF))
-    # restart: last time after EN rises that VREF is outside 1% of its
-    # settled value, measured from the EN edge
+    # restart: the last exit from VREF's 1% band, timed from the EN edge
     after = t >= FUNC_EN_ON
     emit("restart_ms", settle_ms(t[after] - FUNC_EN_ON, vref[after], v_set))
 
 
-# ---- startup -------------------------------------------------------------------
+# ---- startup -----------------------------------------------------------------
 def post_startup():
     d = run_dir()
     op = read_prints(os.path.join(d, "startup_op.txt"), ["v(vref)"])
@@ -132,7 +130,7 @@ def post_startup():
     emit("vref_final_v", op["v(vref)"])
 
 
-# ---- psrr ----------------------------------------------------------------------
+# ---- psrr --------------------------------------------------------------------
 def post_psrr():
     d = run_dir()
     ac = read_columns(os.path.join(d, "psrr_ac.txt"), 3)
@@ -143,7 +141,7 @@ def post_psrr():
     emit("psrr_1khz_db", psrr_db(f, h, 1e3))
 
 
-# ---- line ----------------------------------------------------------------------
+# ---- line --------------------------------------------------------------------
 def post_line():
     d = run_dir()
     dc = read_columns(os.path.join(d, "line_dc.txt"), 2)
@@ -151,7 +149,7 @@ def post_line():
     emit("low_supply_mv_per_v", line_mv_per_v(dc[:, 0], dc[:, 1], 1.2, 1.8))
 
 
-# ---- stab ----------------------------------------------------------------------
+# ---- stab --------------------------------------------------------------------
 def post_stab():
     d = run_dir()
     ac = read_columns(os.path.join(d, "stab_t.txt"), 3)
@@ -161,6 +159,7 @@ def post_stab():
     emit("gm_db", m["gm_db"])
 
 
+# ---- command -----------------------------------------------------------------
 BENCHES = {"func": post_func, "startup": post_startup, "psrr": post_psrr,
            "line": post_line, "stab": post_stab}
 
@@ -170,6 +169,8 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m kitref2t.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    # A figure that cannot be measured exits non-zero with a message, so it is
+    # never printed as a pass or a zero.
     try:
         BENCHES[argv[0]]()
     except MeasureError as exc:
