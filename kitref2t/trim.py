@@ -1,46 +1,6 @@
-"""The trim bench: production two-temperature trim of kitref2t, then its TC.
-
-Run as `python3 -m kitref2t.trim` by signoff (a command bench) from the
-project's root, with SIGNOFF_HEADER (models, corner, options),
-SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (the run folder),
-SIGNOFF_VDD and SIGNOFF_TEMP set. One ngspice run solves the operating
-point of the whole IP (blocks/kitref2t.spice, TRIM pins driven through
-1 kOhm, VREF into 5 pF):
-  - at 1.8 V, every code 0..15 at 0 and 70 C: the code is the one with the
-    least |V(70) - V(0)| (the production trim, done at 1.8 V);
-  - at the corner's supply, every code at 0 to 70 C in 5 C steps: the TC
-    after trim is the box TC at the chosen code, the TC before trim the box
-    TC at the default code 5.
-Every point is echoed with its code, temperature, supply and the name of the
-plot its operating point made; a point whose plot name repeats (a failed op
-keeps the old plot), a missing or repeated point, or an unparsed line fails
-the run with a non-zero exit (design review D8).
-
-Prints: tc_ppm_per_c, code, vref_untrimmed_v, vref_trimmed_v,
-tc_untrimmed_ppm_per_c, and for the two extreme codes at the corner's
-supply and 27 C, vref_code0_v and vref_code15_v.
-
-The trim's reach in each direction (design review R2-1), from the signed
-end-to-end TC e(code) = (V(70) - V(0)) / (V(27) * 70 C) at the corner's
-supply: tc_untrimmed_end_ppm_per_c = e(5), the TC a part brings before
-trim; trim_reach_up_ppm_per_c = e(0) - e(5), how much positive TC codes
-below 5 can add; trim_reach_down_ppm_per_c = e(5) - e(15), how much codes
-above 5 can take away. The trim acts through ln(W2), so the two differ.
-
-Trim segment currents (design review D6), at the corner's own supply and
-temperature, codes 0 and 15. kr_core's devices are found in
-$SIGNOFF_NETLIST by net, not by name, so the drawn core's renumbered
-devices are read too: the switches are the MOS whose gate is the port
-trim<k>, the segment is the MOS with a channel terminal on the switches'
-other net. The segment's units are read rather than its switch because an
-off segment's current mostly leaves through its sources' junctions, which
-the switch never sees. Prints, for k = 0..3, seg<k>_on_na (code 15),
-seg<k>_off_na (code 0), seg<k>_off_pct (off over on) and
-seg<k>_switch_off_na (the off switch's own drain current), and
-seg_off_pct_max, the worst of the four. A missing switch, or one that
-drives no unit, fails the run.
-"""
-
+# ------------------------------------------------------------------------------
+# trim.py  Two-temperature trim bench and trim segment currents
+# ------------------------------------------------------------------------------
 import os
 import re
 import subprocess
@@ -49,6 +9,9 @@ import sys
 from kitref2t.measure import (MeasureError, box_tc_ppm, end_tc_ppm, pick_trim_code,
                               segment_current, segment_off_pct, worst)
 
+# The production trim picks the code at 0 and 70 C on 1.8 V. The TC before
+# and after trim is then read at the corner's supply, at DEFAULT_CODE and at
+# the picked code.
 DEFAULT_CODE = 5
 CODES = range(16)
 SEARCH_TEMPS = (0.0, 70.0)
@@ -56,6 +19,7 @@ TC_TEMPS = [float(t) for t in range(0, 71, 5)]
 SEARCH_VDD = 1.8
 POINT = re.compile(r"^pt phase=(search|tc) code=(\d+) temp=(\S+) vdd=(\S+) plot=(\S+) vref=(\S+)\s*$")
 
+# trim segments, read at codes 0 and 15
 TOP_CELL = "kitref2t"
 DUT = "xdut"
 CORE_CELL = "kr_core"
@@ -73,9 +37,7 @@ def env(name):
     return v
 
 
-# ------------------------------------------------------------------------------
-# Trim switches in the netlist
-# ------------------------------------------------------------------------------
+# ---- trim switches in the netlist --------------------------------------------
 def spice_cards(text):
     """Cards of a SPICE file, continuations joined, comments dropped."""
     cards = []
@@ -200,6 +162,8 @@ def trim_segments(subckts):
     one channel terminal on a port (VSS) and one on the segment's source net;
     the units are the other MOS with a channel terminal on that net.
     """
+    # Find devices by net, not by name, so the drawn core's renumbered
+    # devices are read too.
     for cell in (TOP_CELL, CORE_CELL):
         if cell not in subckts:
             raise MeasureError(f"subcircuit {cell} not found")
@@ -245,9 +209,7 @@ def trim_segments(subckts):
     return segments
 
 
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
+# ---- deck --------------------------------------------------------------------
 def deck(header, netlist, top, vdd, temp, segments):
     lines = [
         "* kitref2t trim bench (written by kitref2t/trim.py)",
@@ -298,6 +260,7 @@ def segment_points(segments, vdd, temp):
     return out
 
 
+# ---- echo lines --------------------------------------------------------------
 def parse_segments(text, segments, vdd, temp):
     """Currents from the sw lines: code -> role -> [current of bit 0..3] in A."""
     point_plots = {m.group(5) for m in map(POINT.match, text.splitlines()) if m}
@@ -339,6 +302,8 @@ def parse_segments(text, segments, vdd, temp):
 
 def segment_figures(currents):
     """(name, value) of the segment prints, from parse_segments' result."""
+    # Read the units, not the switch, because an off segment's current mostly
+    # leaves through its sources' junctions, which the switch never sees.
     on, off = currents[15]["unit"], currents[0]["unit"]
     pct = segment_off_pct(on, off)
     figures = []
@@ -360,6 +325,7 @@ def parse(text, vdd):
         if not m:
             raise MeasureError(f"unparsed point line {line!r}")
         phase, code, temp, v, plot, vref = m.groups()
+        # a failed op keeps the previous plot, so its name repeats
         if plot in plots:
             raise MeasureError(f"plot {plot} repeated: an operating point failed ({line!r})")
         plots.add(plot)
@@ -379,6 +345,7 @@ def parse(text, vdd):
     return search, sweep
 
 
+# ---- figures -----------------------------------------------------------------
 def vrefs_at(sweep, code, temps):
     """VREF of one code at the given temperatures; a missing point fails."""
     missing = [t for t in temps if (code, t) not in sweep]
@@ -398,7 +365,11 @@ def end_tc_at(sweep, code):
 
 
 def reach(sweep):
-    """(untrimmed end TC, reach up, reach down) in ppm/C, as in the module's text."""
+    """(untrimmed end TC, reach up, reach down) in ppm/C: e(5), e(0) - e(5), e(5) - e(15).
+
+    e is the signed end-to-end TC at the corner's supply. The trim acts
+    through ln(W2), so the reach up and down differ.
+    """
     e0, e5, e15 = (end_tc_at(sweep, c) for c in (0, DEFAULT_CODE, 15))
     return e5, e0 - e5, e5 - e15
 
@@ -409,6 +380,7 @@ def v27(sweep, code):
     return a + (b - a) * (27.0 - 25.0) / 5.0
 
 
+# ---- command -----------------------------------------------------------------
 def main():
     try:
         header, netlist, rundir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
@@ -417,6 +389,8 @@ def main():
             temp = float(env("SIGNOFF_TEMP"))
         except ValueError:
             raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+
+        # netlist and deck
         top = os.path.abspath(os.path.join("blocks", "kitref2t.spice"))
         for p in (header, netlist, top):
             if not os.path.isfile(p):
@@ -425,6 +399,8 @@ def main():
         path = os.path.join(rundir, "trim.sp")
         with open(path, "w", encoding="ascii") as fh:
             fh.write(deck(os.path.abspath(header), os.path.abspath(netlist), top, vdd, temp, segments))
+
+        # one ngspice run
         r = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=rundir, capture_output=True,
                            text=True, timeout=1500)
         with open(os.path.join(rundir, "trim.log"), "w", encoding="utf-8") as fh:
@@ -434,6 +410,8 @@ def main():
         errs = [l for l in (r.stdout + r.stderr).splitlines() if re.search(r"\berror\b", l, re.I)]
         if errs:
             raise MeasureError(f"ngspice reported an error: {errs[0]!r}; see trim.log")
+
+        # picked code and figures
         search, sweep = parse(r.stdout, vdd)
         figures = segment_figures(parse_segments(r.stdout, segments, vdd, temp))
         code, table = pick_trim_code(search, CODES, SEARCH_TEMPS)
