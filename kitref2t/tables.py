@@ -1,86 +1,6 @@
-"""Sizing tables of the kitref2t core (make tables: python3 -m kitref2t.tables).
-
-Why the core's pair is M1 = nfet_01v8_lvt W/L 5/1 over M2 = nfet_01v8
-0.42/0.18 (blocks/kr_core.spice), from the numbers of zero_tc_pairs.csv
-(M1 at |Vds| 0.3 / 1.0 V; M1 runs near 0.35 V in the core):
-  - zero-TC VREF at 27 C 0.205 / 0.211 V at tt, 0.316 / 0.322 V at ss,
-    0.130 / 0.137 V at ff: 0.13 to 0.32 V over corners; box TC at the best
-    ratio 10 / 7, 15 / 13 and 6.5 / 3.8 ppm/C; ln(smax/smin) 0.46 / 0.49.
-  - M2 = 0.42/0.18 gives every M1 in the table its highest zero-TC VREF at
-    ss. It is also the bin whose threshold moves most with process
-    (vth_vs_w.csv: +64 mV at ss, -53 mV at ff), which is what spreads its
-    VREF from 0.13 to 0.32 V.
-  - Over M2 0.42/0.18, M1 at L = 0.15 is left out for DIBL: its zero-TC
-    VREF moves 21 to 35 mV between |Vds| 0.3 and 1.0 V, against 5 to 12 mV
-    at L >= 0.5. At L = 8 the worst-corner box TC at the zero-TC ratio is
-    92 to 111 ppm/C, and at W/L 1/2 it is 51 to 64 ppm/C.
-  - Take the pairs whose tt VREF moves under 10 mV between those two Vds
-    and whose box TC is under 20 ppm/C at every corner. Of these, the ones with
-    the highest zero-TC VREF (0.20 V or more at tt) are M1 5/0.5, 5/1 and
-    1/0.5 over 0.42/0.18, and 5/0.5 over 1/0.18. The chosen pair has the
-    smallest spread among them: 0.46 to 0.49, against 0.51 to 0.93. M1 5/2
-    over 0.42/0.18 spreads less (0.39 to 0.43), but its box TC reaches
-    26 ppm/C.
-  - No pair reaches 0.25 V at every corner. The highest worst-corner
-    zero-TC VREF is 0.226 V (M1 5/0.15 at 1.0 V over M2 1/0.18, spread
-    0.36), and that M1 is a short-L one.
-  - The reverse assignment, a short-L lvt (L = 0.15) over a long nfet_01v8
-    (L = 4 or 8), has a zero TC at every corner in none of its 24 rows.
-    Where a corner does have one, its VREF is at most 0.105 V (ff; 0.064 V
-    at tt). This is with gmin = 1e-15 S.
-
-Every table comes from schematic ngspice runs of single kit devices (models
-through `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER`,
-`.options gmin=1e-15`: the default 1e-12 S across every junction would add a
-picoamp per volt to picoamp currents). Decks are written to a temporary
-folder, at most two ngspice runs at a time. Files written to doc/tables/:
-
-  zero_vgs_current.csv  drain current at Vgs = 0 (gate, source and body tied;
-                        pfet with gate, source and body at 1.8 V) per um of
-                        width and per square (I*L/W), |Vds| 0.3 and 1.0 V,
-                        nfet_01v8_lvt, nfet_01v8, pfet_01v8, L 0.15/0.5/1/4,
-                        W 1/5, at tt 27 C, ss 0 C, ff 70 C
-  gm_id.csv             gm/ID against ID/(W/L), W/L = 5/1, |Vds| = 0.5 V,
-                        |Vgs| 0 to 1.0 V in 10 mV steps, tt 27 C; gm is the
-                        central difference of the DC sweep. Below |Vgs| of
-                        about 0.3 V the pfet 5/1 carries only its drain
-                        junction's leakage (about 4 fA): gm/ID there is near
-                        zero and its digits are numerical noise
-  vth_vs_w.csv          @m[vth] at |Vds| = 0.1 V, |Vgs| = 0.5 V, body at
-                        source, nfet_01v8 and nfet_01v8_lvt over W and L, at
-                        tt, ss and ff, 27 C, with the ss-tt and ff-tt shifts
-  zero_tc_pairs.csv     zero-TC pairs (below), sorted by the process spread
-                        of the zero-TC ratio, pairs with none last
-  zero_tc_pairs.png     zero-TC VREF at tt against that spread
-
-Zero-TC pairs, from decoupled tables per corner (tt, ss, ff; 0 to 70 C in
-5 C steps, plus 27 C; the supply does not enter, M1's Vds is fixed):
-  - M1 = nfet_01v8_lvt at Vgs = 0, body at its source, |Vds| 0.3 or 1.0 V:
-    its current per finger I1(T);
-  - M2 = diode-connected nfet_01v8 fed from a current source swept from
-    1e-18 to 1e-5 A, 8 points a decade: Vgs2(I, T);
-  - VREF(T) = Vgs2(s*I1(T), T), interpolated linearly in ln(I), where s is
-    the current per M2 unit over the current per M1 finger (the mirror or
-    size ratio the core sets);
-  - s0: the first s, on 241 points from 1e-3 to 1e3, where V(70) - V(0)
-    changes sign (log-interpolated between the two points), counting only
-    points where VREF at 27 C is at least kT/q (25.9 mV). Below that, M2 is
-    not saturated and carries femtoamps near its own junction leakage. V(70)
-    and V(0) then differ by tenths of a millivolt with either sign, so such
-    sign changes are not zero TCs;
-  - at s0: VREF at 27 C; the box TC over all temperatures at the best s
-    within a factor of 2 of s0; and ln(max s0 / min s0) over the three
-    corners, the process
-    sensitivity of the zero-TC ratio (D. Osipov and S. Paul, "Simulation-Based
-    Design Procedure for sub 1 V CMOS Current Reference", section III,
-    step 1). A corner with no zero TC in that range leaves its cells empty,
-    and then the spread is empty too.
-
-The run fails (non-zero exit) if an ngspice run fails, an analysis is
-missing or repeats its plot (a failed analysis keeps the old plot), a result
-file is missing or garbled, or a value that must be there is NaN.
-"""
-
+# ------------------------------------------------------------------------------
+# tables.py  Sizing tables of the core's device pairs
+# ------------------------------------------------------------------------------
 import concurrent.futures
 import csv
 import itertools
@@ -117,13 +37,14 @@ ZV_CORNERS = (("tt", 27.0), ("ss", 0.0), ("ff", 70.0))
 GM_W, GM_L, GM_VDS = 5, 1, 0.5
 GM_STEP = 0.01
 
-# table 3: threshold
+# table 3: threshold against W and L
 VTH_FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt")
 VTH_W = (0.42, 0.55, 0.75, 1, 2, 5)
 VTH_L = (0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8)
 VTH_VDS, VTH_VGS, VTH_TEMP = 0.1, 0.5, 27.0
 
 # table 4: zero-TC pairs
+# M1 is held at a fixed |Vds|, so the supply does not enter.
 M1_L = (0.15, 0.5, 1, 2, 8)
 M1_W = (1, 5)
 M1_VDS = (0.3, 1.0)
@@ -131,9 +52,9 @@ M2_L = (0.15, 0.18, 0.25, 1, 4, 8)
 M2_W = (0.42, 1, 2)
 PAIR_TEMPS = tuple(float(t) for t in sorted(set(range(0, 71, 5)) | {27}))
 LOG10_I = (-18.0, -5.0, 0.125)          # M2 current sweep: start, stop, step (decades)
-S_GRID = np.logspace(-3, 3, 241)
+S_GRID = np.logspace(-3, 3, 241)        # s, M2's current per unit over M1's per finger
 S_NEAR = np.exp(np.linspace(-math.log(2), math.log(2), 121))
-CHOSEN = ((5.0, 1.0), (0.42, 0.18))     # (W1, L1), (W2, L2) of kr_core
+CHOSEN = ((5.0, 1.0), (0.42, 0.18))     # (W1, L1), (W2, L2) marked in the plot and summary
 VT27 = 8.617333262e-5 * 300.15          # kT/q at 27 C, V: least VREF of a zero TC
 
 
@@ -141,8 +62,7 @@ class TablesError(MeasureError):
     """A table could not be made."""
 
 
-# ---- decks and runs ---------------------------------------------------------
-
+# ---- decks and runs ----------------------------------------------------------
 def kit_lib():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -161,6 +81,8 @@ def fet(name, flavour, d, g, s, b, w, l):
 
 
 def head(title, lib, corner):
+    # gmin 1e-15 S, because the default 1e-12 S across every junction would
+    # add a picoamp per volt to picoamp currents
     return [f"* kitref2t sizing tables: {title} (written by kitref2t/tables.py)",
             f".lib {lib} {corner}",
             ".options gmin=1e-15"]
@@ -193,6 +115,9 @@ def run(deck, workdir):
     errs = [l for l in out.splitlines() if re.search(r"\berror\b", l, re.I)]
     if errs:
         raise TablesError(f"{name}: ngspice reported: {errs[0].strip()}")
+
+    # A failed analysis keeps the old plot, so a repeated tag or plot fails
+    # the run, and so does a tag that never ran.
     seen, plots = set(), set()
     for line in out.splitlines():
         m = MARK.match(line.strip())
@@ -217,13 +142,14 @@ def run_all(decks, workdir):
 
 
 def sign(flavour):
-    """Sign that turns i(Vdrain) into the channel current (positive into an
-    nfet's drain, out of a pfet's drain)."""
+    """Sign that turns i(Vdrain) into the channel current.
+
+    The current is positive into an nfet's drain and out of a pfet's drain.
+    """
     return 1.0 if flavour.startswith("pfet") else -1.0
 
 
-# ---- table 1: zero-Vgs current ----------------------------------------------
-
+# ---- table 1: zero-Vgs current -----------------------------------------------
 def zv_devices():
     return list(itertools.product(FLAVOURS, ZV_L, ZV_W, ZV_VDS))
 
@@ -258,7 +184,6 @@ def zv_rows(workdir):
 
 
 # ---- table 2: gm/ID ----------------------------------------------------------
-
 def gm_deck(lib):
     lines = head("gm/ID, tt 27 C", lib, "tt")
     lines += [f"Vs vs 0 {VDD}", "Vg g 0 0",
@@ -290,6 +215,8 @@ def gm_rows(workdir):
         i_d = d[:, 1 + k] * (-sign(fl))
         if np.any(i_d <= 0):
             raise TablesError(f"gm.txt: {fl} current not positive over the sweep")
+        # Below |Vgs| of about 0.3 V the pfet carries only its drain junction's
+        # leakage (about 4 fA), so gm/ID there is numerical noise near zero.
         gm = np.gradient(i_d, vgs)
         for v, i, g in zip(vgs, i_d, gm):
             rows.append([fl, f"{v:.3f}", f"{i:.5g}", f"{i / (GM_W / GM_L):.5g}",
@@ -297,8 +224,7 @@ def gm_rows(workdir):
     return (["flavour", "vgs_abs_V", "id_A", "id_per_square_A", "gm_S", "gm_over_id_per_V"], rows)
 
 
-# ---- table 3: threshold against W and L -------------------------------------
-
+# ---- table 3: threshold against W and L --------------------------------------
 def vth_devices():
     return list(itertools.product(VTH_FLAVOURS, VTH_W, VTH_L))
 
@@ -336,7 +262,6 @@ def vth_rows(workdir):
 
 
 # ---- table 4: zero-TC pairs --------------------------------------------------
-
 def m1_keys():
     return list(itertools.product(M1_W, M1_L, M1_VDS))
 
@@ -397,7 +322,10 @@ def zero_tc(tab, i1k, v2k):
     if np.any(np.isnan(v)):
         raise TablesError("the M2 current sweep does not cover s*I1 for s in 1e-3..1e3")
     dv = v[:, k70] - v[:, k0]
-    live = v[:, k27] >= VT27            # M2 saturated and above its own leakage
+    # Count only points with VREF at 27 C of kT/q or more. Below that M2 is
+    # not saturated and carries femtoamps near its own junction leakage, and
+    # V(70) - V(0) is tenths of a millivolt of either sign, not a zero TC.
+    live = v[:, k27] >= VT27
     idx = np.nonzero((np.sign(dv[:-1]) * np.sign(dv[1:]) <= 0) & live[:-1] & live[1:])[0]
     if idx.size == 0:
         return None
@@ -420,10 +348,14 @@ def pair_rows(workdir):
         for c in CORNERS:
             cells += ["", "", ""] if z[c] is None else \
                 [f"{z[c][0]:.4g}", f"{z[c][1]:.4f}", f"{z[c][2]:.1f}"]
+        # Process sensitivity of the zero-TC ratio, ln(max s0 / min s0) over
+        # the corners (D. Osipov and S. Paul, "Simulation-Based Design
+        # Procedure for sub 1 V CMOS Current Reference", section III, step 1).
         found = [z[c][0] for c in CORNERS if z[c] is not None]
         spread = math.log(max(found) / min(found)) if len(found) == len(CORNERS) else None
         cells.append("" if spread is None else f"{spread:.3f}")
         out.append((spread, cells))
+    # by spread, pairs with no zero TC at some corner last
     out.sort(key=lambda r: (r[0] is None, r[0] if r[0] is not None else 0.0))
     header = ["m1_w_um", "m1_l_um", "m1_vds_V", "m2_w_um", "m2_l_um", "i1_tt27_pA"]
     for c in CORNERS:
@@ -433,7 +365,6 @@ def pair_rows(workdir):
 
 
 # ---- output ------------------------------------------------------------------
-
 def write_csv(name, header, rows):
     path = os.path.join(OUT_DIR, name)
     with open(path, "w", encoding="ascii", newline="") as fh:
@@ -511,7 +442,7 @@ def plot_pairs(header, rows):
 
 
 def summary(header, rows):
-    """Print the figures the docstring argues from, as this run made them."""
+    """Print the marked pair's row, the best worst-corner VREF and the reverse assignment."""
     col = {h: k for k, h in enumerate(header)}
 
     def num(r, h):
