@@ -1,10 +1,6 @@
-"""Tests of kitref2t.measure on signals with known answers.
-
-tests/cases/measure_*.txt hold small wrdata-style inputs that the project
-wrote for these tests (good, empty, garbled, NaN, inf, ragged, one-row and
-header files).
-"""
-
+# ------------------------------------------------------------------------------
+# test_measure.py  Known-answer checks of the measurements
+# ------------------------------------------------------------------------------
 import math
 import os
 
@@ -25,6 +21,7 @@ from kitref2t.measure import (
     worst,
 )
 
+# small wrdata-style inputs, good and broken
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
@@ -32,8 +29,7 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-# ---------------------------------------------------------------- read_columns
-
+# ---- read_columns ------------------------------------------------------------
 def test_read_singlescale():
     d = read_columns(case("measure_dc_single.txt"), 3)
     assert d.shape == (3, 3)
@@ -68,8 +64,7 @@ def test_read_bad_input_fails(name, ncols):
         read_columns(case(name), ncols)
 
 
-# ------------------------------------------------------------------ box_tc_ppm
-
+# ---- box_tc_ppm --------------------------------------------------------------
 def test_box_tc_linear():
     t = np.arange(0.0, 70.1, 5.0)
     v = 0.3 + 20e-6 * (t - 35.0)  # 1.4 mV over 70 C at 0.3 V mean
@@ -96,8 +91,7 @@ def test_box_tc_bad(t, v):
         box_tc_ppm(t, v)
 
 
-# ------------------------------------------------------------------ end_tc_ppm
-
+# ---- end_tc_ppm --------------------------------------------------------------
 def test_end_tc_known_slope_and_sign():
     # +1.4 mV over 0 to 70 C at 0.3 V: +66.67 ppm/C; swapping the ends flips the sign
     assert end_tc_ppm(0.0, 0.2993, 70.0, 0.3007, 0.3) == pytest.approx(66.6667, abs=1e-3)
@@ -119,8 +113,7 @@ def test_end_tc_bad(args):
         end_tc_ppm(*args)
 
 
-# --------------------------------------------------------------------- psrr_db
-
+# ---- psrr_db -----------------------------------------------------------------
 F = np.logspace(0, 6, 61)
 
 
@@ -156,8 +149,7 @@ def test_psrr_bad():
         psrr_db(F[:-1], h, 100.0)
 
 
-# ------------------------------------------------------------------ settle_ms
-
+# ---- settle_ms ---------------------------------------------------------------
 T = np.linspace(0.0, 4e-3, 4001)  # 4 ms at 1 us
 VF = 0.3  # operating-point value
 TAU = 0.2e-3
@@ -223,8 +215,7 @@ def test_settle_bad_input():
         settle_ms(T[:-1], v, VF)
 
 
-# --------------------------------------------------------------- line_mv_per_v
-
+# ---- line_mv_per_v -----------------------------------------------------------
 VDD = np.linspace(1.2, 1.95, 76)
 # 1.2 mV/V inside 1.5 to 1.95 V, a steep drop below 1.5 V that must be excluded
 VREF = 0.3 + 1.2e-3 * VDD - 0.05 * np.clip(1.5 - VDD, 0, None)
@@ -250,8 +241,7 @@ def test_line_bad():
         line_mv_per_v(VDD, bad, 1.5, 1.95)
 
 
-# ---------------------------------------------------------------- loop_margins
-
+# ---- loop_margins ------------------------------------------------------------
 FL = np.logspace(0, 8, 401)
 
 
@@ -304,8 +294,7 @@ def test_loop_bad():
         loop_margins(FL[::-1], two)
 
 
-# ----------------------------------------------------------------------- worst
-
+# ---- worst -------------------------------------------------------------------
 def test_worst_both_orders():
     assert worst([0.5, 0.7], "min") == (0.5, 0)
     assert worst([0.7, 0.5], "min") == (0.5, 1)
@@ -325,8 +314,7 @@ def test_worst_bad(values, kind):
         worst(values, kind)
 
 
-# -------------------------------------------------------------- pick_trim_code
-
+# ---- pick_trim_code ----------------------------------------------------------
 def trim_table():
     # |V70 - V0| = |code - 5.3| * 0.1 mV: code 5; a dropped abs() would give 0,
     # a max pick 15
@@ -392,8 +380,7 @@ def test_trim_nan_fails():
         pick_trim_code(pts)
 
 
-# ---------------------------------------------------------- node_time_constant
-
+# ---- node_time_constant ------------------------------------------------------
 def rc_node(f, g, c):
     return 1 / (g + 2j * math.pi * np.asarray(f) * c)
 

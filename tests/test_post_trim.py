@@ -1,11 +1,6 @@
-"""Tests of kitref2t.post (bench figures) and kitref2t.trim (the trim bench's
-parse and pick), on inputs with known answers.
-
-The ngspice outputs are written by the tests themselves into a temporary run
-folder, from the formulas given beside each case; tests/cases/post_*.txt are
-small fixed files the project wrote for the garbled-input cases.
-"""
-
+# ------------------------------------------------------------------------------
+# test_post_trim.py  Bench figures and trim parse on known answers
+# ------------------------------------------------------------------------------
 import math
 import os
 import subprocess
@@ -17,6 +12,7 @@ import pytest
 from kitref2t import post, trim
 from kitref2t.measure import MeasureError
 
+# fixed files for the garbled-input cases
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 K_Q = 8.617333262e-5
@@ -26,8 +22,7 @@ def write_cols(path, cols):
     np.savetxt(path, np.column_stack(cols), fmt="%.12e")
 
 
-# ----------------------------------------------------------------- read_prints
-
+# ---- read_prints -------------------------------------------------------------
 def test_read_prints_known(tmp_path):
     p = tmp_path / "op.txt"
     p.write_text("v(vref) = 2.19e-01\nv(xdut.vcore) = 2.18e-01\nnoise line\n")
@@ -57,8 +52,7 @@ def test_read_prints_no_file(tmp_path):
         post.read_prints(str(tmp_path / "absent.txt"), ["v(vref)"])
 
 
-# ------------------------------------------------------------------ post func
-
+# ---- post func ---------------------------------------------------------------
 OP_NAMES = {
     "v(vref)": 0.2196, "v(xdut.vcore)": 0.2180, "v(xdut.vch)": 0.6700,
     "v(xdut.vcl)": 0.2773, "v(xdut.xcore.nx)": 0.5100, "v(xdut.xcore.nd)": 0.0740,
@@ -167,8 +161,7 @@ def test_func_no_temp_fails(tmp_path, monkeypatch):
     assert post.main(["func"]) == 1
 
 
-# --------------------------------------------------------------- post startup
-
+# ---- post startup ------------------------------------------------------------
 def startup_files(d, final, wave):
     (d / "startup_op.txt").write_text(f"v(vref) = {final:.10e}\n")
     t = np.linspace(0, 10e-3, 5001)
@@ -193,8 +186,7 @@ def test_startup_late_creep_fails(tmp_path, monkeypatch):
     assert run_post(monkeypatch, tmp_path, "startup") == 1
 
 
-# ------------------------------------------------------------------ post psrr
-
+# ---- post psrr ---------------------------------------------------------------
 def test_psrr_known(tmp_path, monkeypatch, capsys):
     # h = 1e-3 / (1 + j f / 100 Hz): 60 dB at DC, 63.01 dB at 100 Hz
     f = np.logspace(0, 6, 61)
@@ -206,8 +198,7 @@ def test_psrr_known(tmp_path, monkeypatch, capsys):
     assert out["psrr_dc_db"] == pytest.approx(60.0, abs=1e-3)
 
 
-# ------------------------------------------------------------------ post line
-
+# ---- post line ---------------------------------------------------------------
 def test_line_known(tmp_path, monkeypatch, capsys):
     # VREF = 0.22 + 20 uV/V * (VDD - 1.8), swept downward as the deck does
     vdd = np.linspace(1.95, 1.2, 76)
@@ -222,8 +213,7 @@ def test_post_unknown_bench():
     assert post.main(["nobench"]) == 2
 
 
-# ----------------------------------------------------------------------- trim
-
+# ---- trim --------------------------------------------------------------------
 def trim_log(vref, vdd=1.8, drop=None, repeat=None, plot_repeat=None, garble=None):
     """Echo lines as the trim deck prints them; vref(code, temp) gives VREF."""
     lines, n = [], 0
