@@ -54,7 +54,7 @@ PAIR_TEMPS = tuple(float(t) for t in sorted(set(range(0, 71, 5)) | {27}))
 LOG10_I = (-18.0, -5.0, 0.125)          # M2 current sweep: start, stop, step (decades)
 S_GRID = np.logspace(-3, 3, 241)        # s, M2's current per unit over M1's per finger
 S_NEAR = np.exp(np.linspace(-math.log(2), math.log(2), 121))
-CHOSEN = ((5.0, 1.0), (0.42, 0.18))     # (W1, L1), (W2, L2) marked in the plot and summary
+CHOSEN = ((5.0, 0.5), (1.0, 0.18))      # (W1, L1), (W2, L2) marked in the plot and summary
 VT27 = 8.617333262e-5 * 300.15          # kT/q at 27 C, V: least VREF of a zero TC
 
 
@@ -424,7 +424,7 @@ def plot_pairs(header, rows):
         ax.scatter(*zip(*pts), s=9, c="0.45", label="candidate pairs")
     if chosen:
         ax.scatter(*zip(*chosen), s=50, marker="*", c="tab:red",
-                   label="chosen: lvt 5/1 over nfet 0.42/0.18")
+                   label="chosen: lvt 5/0.5 over nfet 1/0.18")
     ax.set_xlabel("ln(s0 max / s0 min) over tt, ss, ff")
     ax.set_ylabel("zero-TC VREF at tt, 27 C (V)")
     ax.set_title("kitref2t zero-TC pairs (schematic, make tables)", fontsize=9)
