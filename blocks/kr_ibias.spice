@@ -31,15 +31,16 @@ XMC  vbp  vss  x   vss sky130_fd_pr__nfet_05v0_nvt w=30   l=2   as=8.7    ad=8.7
 * zero-Vgs source
 * lvt L = 0.15 gives the most current per um; about 0.8 pA/um at tt, 27 C,
 * so MPB's two units need 16000 um (eight pairs of 100 fingers of 10 um,
-* inside the kit's bins)
-XMZ1 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=290 ad=290 ps=2058 pd=2058 m=2
-XMZ2 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=290 ad=290 ps=2058 pd=2058 m=2
-XMZ3 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=290 ad=290 ps=2058 pd=2058 m=2
-XMZ4 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=290 ad=290 ps=2058 pd=2058 m=2
-XMZ5 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=290 ad=290 ps=2058 pd=2058 m=2
-XMZ6 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=290 ad=290 ps=2058 pd=2058 m=2
-XMZ7 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=290 ad=290 ps=2058 pd=2058 m=2
-XMZ8 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=290 ad=290 ps=2058 pd=2058 m=2
+* inside the kit's bins). Source and drain stripes are shared between
+* fingers, so each carries half a finger's diffusion, as in kr_core's M2
+XMZ1 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
+XMZ2 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
+XMZ3 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
+XMZ4 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
+XMZ5 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
+XMZ6 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
+XMZ7 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
+XMZ8 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
 
 * foot switch
 * MZ's gate sits on f, so the switch's drop does not change its Vgs
