@@ -1,139 +1,288 @@
 # kitref2t design notes
 
-Each design failure met while building the first cut, with its cause and fix.
-Figures are schematic (transistor netlists with junction areas and estimated
-wire loads; nothing is drawn yet) and name the run that made them:
-`signoff sim signoff/kitref2t.toml BENCH --corner C` while working, and
-`signoff run signoff/kitref2t.toml` for the figures of the README's table.
+## 1. Figures and runs
 
-## Simulator
+Every figure here names the run that made it. "Extracted" means kr_core
+simulated from its drawn layout (`make layout`, then Magic extraction by
+signoff) with kr_ibias, kr_cbias and kr_buf as schematic transistors, which
+is how every run of `signoff/kitref2t.toml` simulates the IP. "Schematic"
+means every block from `blocks/*.spice` (`signoff sim ... --schematic`).
+The sign-off run is `signoff run signoff/kitref2t.toml`; a single bench is
+`signoff sim signoff/kitref2t.toml BENCH --corner C --at temp=T`. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V) and ff_hot (ff, 1.95 V), and rows
+with two temperatures run at 0 and 70 C at each corner.
 
-**gmin hid picoamp currents.** ngspice's default gmin of 1e-12 S sits across
-every junction and adds about 1 pA per volt: the first zero-Vgs scans read
-ibd = -1.0e-12 A at 1 V, the size of a whole core finger's current. Fix:
-`gmin=1e-15` in `[spice] options` (signoff/kitref2t.toml), so every bench and
-the tables run with it.
+## 2. Core pair
 
-**A false supply current in the transient.** The func bench read the supply
-current switching by about 5 nA point to point and decaying over tens of
-milliseconds after EN went high again (62.6 nA against the operating point's
-57.8 nA), while every branch current agreed with the operating point: the
-trapezoidal rule ringing on the picoamp nodes. Fix: `.option method=gear` in
-benches/func.sp and benches/startup.sp; the transient then reads 57.81 nA, the
-operating point's figure (tt, 27 C).
+The plan's pair (a short lvt M1 over a narrow, long nfet_01v8 M2) has no zero
+TC above about 0.1 V in the sizing tables (`make tables`,
+`doc/tables/zero_tc_pairs.csv`). The first circuit used the swapped pair, a
+long lvt 5/1 M1 over a short, narrow nfet_01v8 0.42/0.18 M2, chosen for the
+highest zero-TC VREF. Its zero-TC VREF moved from 0.137 V at ff to 0.322 V at
+ss (M1 at Vds = 1 V), the widest spread in the table, and its M1 carried
+0.13 pA a finger at ss, 0 C, which set vcore's time constant to 1.17 ms.
 
-**Mismatch draws depend on the compatibility mode.** The same seed gave other
-device parameters with `ngbehavior=hsa` (signoff's .spiceinit) than without
-it; a debug deck reproduces a signoff sample only with signoff's .spiceinit.
+The pair was chosen again by process spread and by M1's current per farad
+on vcore. The table below, from the same CSV, compares the candidates (M1
+at its cascoded Vds of 0.3 V; s0 is M2's current per unit over M1's per
+finger at the zero TC).
 
-## Core pair (design review D1)
+| M1 (lvt) | M2 (nfet_01v8) | zero-TC VREF tt / ss / ff (V) | ln(s0 max / s0 min) | M1 finger at tt, 27 C |
+|---|---|---|---|---|
+| 5/1 | 0.42/0.18 | 0.205 / 0.316 / 0.130 | 0.458 | 1.8 pA |
+| 5/0.15 | 1/0.18 | 0.203 / 0.212 / 0.191 | 0.292 | 3.3 pA |
+| 5/0.5 | 1/0.18 | 0.221 / 0.250 / 0.183 | 0.898 | 2.8 pA |
 
-The plan's pair (short lvt M1 over a narrow, long nfet_01v8 M2) has no zero
-TC above about 0.1 V in the sizing tables (kitref2t/tables.py,
-docs/tables/zero_tc_pairs.csv). The swapped pair, a long lvt (5/1) over a
-short, narrow nfet_01v8 (0.42/0.18, where the halo lifts its threshold), has
-a zero-TC VREF of 0.211 V at tt, 0.322 V at ss and 0.137 V at ff in the tables
-(M1 at Vds = 1 V, model sweep), with a box TC of 4 to 13 ppm/C at its own
-ratio. The target of at least 0.25 V at every corner is not reached by any
-pair in the tables; the chosen pair gives the most. Cost: the long lvt carries
-picoamps (about 2 pA a 5/1 finger at tt, 27 C; 0.13 pA at ss, 0 C), which is
-what limits start-up and PSRR at ss_cold below.
+lvt 5/0.15 was tried first and lost the trim: at L = 0.15 M1's drain-induced
+current follows Vds(M1), which is PTAT through vch, and the trimmed TC at
+tt rose above the row. lvt 5/0.5, 64 fingers, keeps Vds(M1)'s effect small
+and is the pair of the drawn core. Its VREF spread over corners is about a
+third of the first pair's (0.183 to 0.250 V in the table; 0.225 to 0.232 V
+in the sign-off run, extracted), at the cost of a zero-TC ratio that moves
+more with process, which shows in the untrimmed TC (section 3).
 
-## Trim centre
+## 3. Trim
 
-The first trim put the typical zero-TC code near 7 or 8, where codes up to
-15 correct too little positive TC (the trim acts through ln(W2)). Fix: M2 =
-3 fixed units + 1, 2, 4, 8 trim units, and M1's finger count set so the
-typical zero-TC code is 5, the benches' default. After the later changes
-below M1 went from 48 to 43 to 39 fingers: 43 gave code 6 at tt, 37 gave 4,
-39 gives 5 (trim bench, tt). The whole run (`signoff run`) picks code 5 at
-tt and ff_hot and 4 at ss_cold, with 21.6 to 42.8 ppm/C after trim. The
-trim's reach from code 5 is held by the project's rows trim_reach_up and
-trim_reach_down (at least 150 ppm/C each way, twice the +-75 ppm/C that
-trim_untrimmed_end_tc allows before trim): 315 and 291 ppm/C at worst
-(ss_cold, schematic, signoff run signoff/kitref2t.toml).
+M2 is a fixed part of 4 units and trim segments of 1, 2, 4 and 8 units, each
+unit 8 fingers of 1/0.18 with its own instance, each segment switched in its
+source. The trim acts through ln(W2), so its steps shrink as the code rises.
+The typical zero-TC code sits at 5, and the project's rows hold the reach
+from code 5 in each direction.
 
-## PSRR at 0 C (design review D5 and the cascodes)
+The following table gives the trim figures of the sign-off run (extracted).
 
-**vch followed the rail.** With a single cascode MC1 the PSRR at 100 Hz was
-30 dB at tt, 0 C: MC1's drain followed the rail and its Cgd, and the Cgd of
-kr_cbias's MB1, coupled the rail into vch, a picoamp node, at about -13 dB.
-The coupling ratio is wCgd*nVt/I and does not shrink with width. Fix: outer
-cascodes MC1B (core) and MBC (kr_cbias) gated by vcas, a nanoamp node of
-kr_ibias referred to VSS, so MC1's and MB1's drains no longer move with the
-rail. At tt, 100 Hz: 58.4 dB at 0 C and 100.7 dB at 70 C now
-(`signoff run`).
+| Figure | tt | ss_cold | ff_hot | tt mismatch (10 samples) |
+|---|---|---|---|---|
+| chosen code | 6 | 9 | 2 | 7 to 8 |
+| TC after trim (ppm/C) | 39.4 | 63.3 | 37.5 | 43.4 to 49.6 |
+| code 5 end-to-end TC (ppm/C) | +9.9 | +151.4 | -144.2 | +53.3 to +94.6 |
+| reach up from code 5 (ppm/C) | 322 | 310 | 344 | 311 to 343 |
+| reach down from code 5 (ppm/C) | 358 | 343 | 380 | 346 to 383 |
 
-**The cascode's worth.** The same deck with kr_core's vcas and vch ports on
-VDD (benches/psrr_plain.sp, `make psrr-plain`, schematic, tt) gives 17.7 dB at
-0 C and 40.3 dB at 70 C at 100 Hz, against 58.4 and 100.7 dB cascoded: the
-cascodes are worth 41 to 60 dB. The planted fault (MC1's gate on VDD) takes
-tt, 0 C to 23.3 dB and the tt mismatch samples to 52.6 to 53.4 dB, so it fails
-the PSRR rows (design review D7 needs no fallback to the n-well fault).
+The reach covers twice the largest untrimmed TC in each direction, but the
+project's bound of +-75 ppm/C on code 5's end-to-end TC is missed at ss_cold
+and ff_hot and on most samples (`signoff/pending`). The samples all lie on
+one side of the nominal, which is not explained yet.
 
-**PSRR at ss_cold (open).** 43.6 dB at ss_cold, 0 C. Node by node at 100 Hz
-(ss_cold, 0 C, AC deck): vcas -26.5 dB, vch -32.9 dB, vcl -39.0 dB, vcore
--43.6 dB. Feeding one block at a time from a quiet supply shows vcas's
-ripple comes from kr_ibias: its branch carries about 0.2 nA, so vbp cannot
-follow the rail (the Vsg ripple of MPB is jwC/gm, -63 dB at DC and -40 dB at
-100 Hz), the vcas stack's current follows, and MBC's and MB1's Cgd carry
-vcas's ripple into vch. Attempts, each at ss_cold, 0 C, 100 Hz:
-1. four MFC units feeding the vcas stack and MBC at 24 fingers: 47.0 dB;
-2. a 1 pF and a 3 pF capacitor from vbp to VDD (ideal, to find the path):
-   46.8 dB (vbp's ripple is not the lever at this size);
-3. MBC at 8 fingers alone: 46.5 dB.
-None reaches 55 dB; none is kept (each costs current or margin for a few dB).
-The row stays pending with its best figure.
+**Curvature from Vds(M2).** With MB3 and MC2 at 64 times apart in current
+density the trimmed TC at tt was 96 ppm/C: Vds(M2) is PTAT and M2 (L = 0.18)
+has strong DIBL, so M2's current rose at the hot end. Ratios of 8, 16, 32
+and 64 gave 30, 45, 62 and 96 ppm/C (trim bench, tt, first pair). The ratio
+now follows the mirror (section 4).
 
-## kr_cbias mismatch
+**Trim switches.** An off segment leaked 0.53% of its on current at ff_hot
+with one switch finger per segment unit. Sharing the M2 units' source and
+drain diffusion in the layout, and counting it so in the schematic, took the
+worst segment to 0.237% at ff_hot (trim bench, extracted). The sign-off run
+gives 0.267% at ff_hot, under the 0.5% row.
 
-A mismatch sample (tt, sample 9 of the first full trim run) gave VREF =
-0.465 V at every trim code: vch 0.51 V, vcl 0.155 V, M2 in triode. MB3, one
-0.42/0.18 finger, had drawn a threshold 170 mV low. A 20-seed run of single
-devices gave sigma Vth = 58 mV for one 0.42/0.18 finger, 20 mV for 8 fingers
-and 16 mV for one 1/1 finger. Fix: MB3 and MC2 of the 1/1 bin (MB3 two
-fingers, about 11 mV), MB2 four fingers; the ratio of their current densities,
-not the bin of M2, sets Vds(M2). The tt mismatch run then gives VREF sigma
-5.7 mV before trim and TC after trim of 32.3 to 45.3 ppm/C.
+## 4. Cascode bias (kr_cbias)
 
-## Curvature from Vds(M2)
+**Mismatch of the first stack.** A mismatch sample gave VREF = 0.465 V at
+every code: vch 0.51 V, vcl 0.155 V, M2 in triode, because MB3 (one
+0.42/0.18 finger) had drawn a threshold 170 mV low. A 20-seed run gave sigma
+Vth = 58 mV for one 0.42/0.18 finger and 16 mV for one 1/1 finger. Fix: MB3
+of MC2's 1/1 bin and MB2 of several fingers.
 
-With MB3 and MC2 at 64 times apart in current density the trimmed TC at tt
-was 96 ppm/C: VREF drooped above 40 C. Vds(M2) = Vgs(MB3) - Vgs(MC2) is
-PTAT and M2 (L = 0.18) has strong DIBL, so M2's current rose at the hot end.
-Ratios of 8, 16, 32 and 64 gave 30, 45, 62 and 96 ppm/C (trim bench, tt).
-Fix: a ratio of about 20, which keeps Vds(M2) near 3 Vt at 27 C (2.9 Vt at tt,
-2.8 Vt at ss_cold, 3.0 Vt at ff_hot in the func bench).
+**The 2-T stack starved at ss_cold.** The first kr_cbias was a second 2-T
+stack: MB1 (lvt 5/1, 96 fingers at zero Vgs, body at its source in a tub at
+vch) under an outer cascode MBC, into the diodes MB2 and MB3. At ss_cold, 0 C
+MB1 carried about 1 pA, and vch and vcl, loaded by MC1's and MC2's gates and
+MB1's tub (about 1430 um^2 of deep n-well), charged so slowly that VREF had
+not settled 20 ms after power-up: the func bench could not measure at
+ss_cold, and the locked rows that read it failed. Its outer cascode MBC also
+coupled the rail into vcas through its gate area.
 
-## Start-up
+Fix: the diodes are fed by one unit of kr_ibias's pfet mirror (MFB, 2/4 on
+vbp), nanoamps where MB1 gave picoamps. MB2 is 32 fingers of M2's bin
+(1/0.18) and MB3 16 fingers of MC2's bin (1/1). The header, MBC, MB1 and its
+tub are gone, and with EN low kr_ibias holds vbp at VDD, so MFB stops. This
+departs from the second 2-T stack that the specification describes, and it
+stays listed in `signoff/pending` (cbias_2t_stack). The change was reviewed
+before it landed (`doc/design_review.rst`, RV-1 to RV-8).
 
-**vcl charged from picoamps.** After the two fixes above, VREF had not
-settled 4 ms after power-up at tt, 0 C: vcl charges only through MB1's
-current into the gates of MC2 (then 64 fingers of 1/1) and MB3, and M2 cannot
-pull vcore down until vcl is up. Attempt 1 (kept): MB1 48 to 96 fingers (its
-gate, source and body all sit at vch, so its size loads no node), MC2 64 to
-16 fingers and MB3 4 to 2 (same ratio), MC1 48 to 8 fingers (its gate loads
-vch). tt, 0 C now settles in 1.59 ms.
+Vds(M2) = vcl - Vgs(MC2) now follows the ratio of the mirror's current to
+the core's, which moves with process. The table gives the headroom of the
+sign-off run's func bench (extracted, in units of Vt).
 
-**Open at ss_cold and ff_hot, 0 C.** 4.63 ms at ss_cold, 0 C and 2.02 ms at
-ff_hot, 0 C (`signoff run`, startup bench). The waveforms show a kick at
-power-up (VREF to 0.30 to 0.34 V within 0.1 to 1 ms: nx and kr_cbias's nt
-rise with vcas and couple into vcore and vch through M1's and MB1's drain
-capacitance), then a slow return through the diodes at picoamps, with an
-undershoot of a few mV that creeps back. This is design review D2 in another
-form: the long lvt that gives the core its zero TC (D1) carries 0.13 pA a
-finger at ss, 0 C. The row stays pending.
+| Figure | ss_cold 0 C | tt 27 C | ff_hot 70 C |
+|---|---|---|---|
+| Vds(M2) | 2.87 | 3.3 | 3.74 |
+| Vds(MC2) | 6.97 | 5.4 | 3.81 |
+| Vds(M1) | 11.2 | 11.9 | 12.6 |
+| Vds(MC1) | 9.4 | 11.9 | 15.0 |
 
-## kr_ibias
+MB3 at 32 fingers had given 2.18 Vt at ss_cold and 2.98 / 4.62 Vt for M2 /
+MC2 at ff_hot, 70 C; 16 fingers balance the split at the hot end.
 
-The first kr_ibias fed its cascode gate from a diode stack; in a transient
-from power-up that gate stayed near 0 V and VREF settled at 0.42 V instead of
-the operating point's 0.22 V. Fix: the cascode MC is a native
-nfet_05v0_nvt with its gate at VSS, which conducts at Vgs = 0 and holds MZ's
-drain near 0.1 V with no bias branch, so the block has no zero-current
-state; vcas, the outer cascodes' gate, is a separate two-diode stack fed by
-one MPB unit (MFC).
+## 5. Start-up and vcore's time constant
 
-The supply current is 57.9 nA at tt, 27 C (func bench) but 2.19 uA at
-ff_hot, where the short lvt zero-Vgs array MZ carries about forty times its
-typical current; the specification binds the current at typical only.
+vcore's time constant is C_vcore * n * Vt / I_M1. The func bench finds it
+from an AC admittance run at vcore (a 1 A AC current source, zero at DC):
+g is Re(Y) at 0.1 Hz, the pole is where Im(Y) reaches Re(Y), and
+C_vcore = g * tau. The table gives the figures of the sign-off run
+(extracted).
+
+| Figure | ss_cold 0 C | tt 0 C | ff_hot 0 C | 70 C, every corner |
+|---|---|---|---|---|
+| tau_vcore (ms) | 0.70 | 0.27 | 0.11 | under 0.011 |
+| start-up from the supply (ms) | 4.20 | 1.40 | 0.23 | under 0.08 |
+| restart by EN (ms) | 3.14 | 1.06 | 0.37 | under 0.11 |
+
+All three rows miss at ss_cold, 0 C only. The attempts, each at ss_cold,
+0 C:
+
+1. Node loads cut (MB1 48 to 96 fingers, MC2 64 to 16, MC1 48 to 8): tt,
+   0 C went from over 4 ms to 1.59 ms; ss_cold stayed at 4.63 ms
+   (schematic, first pair).
+2. Core pair chosen again for current per farad (section 2): tau_vcore
+   from 1.17 ms to 0.74 ms, but the old kr_cbias then left VREF unsettled
+   (section 4).
+3. kr_cbias fed from the mirror: 4.27 ms; 4.20 ms in the sign-off run after
+   kr_ibias's cascode went to L = 2 (section 6).
+
+Probe runs on the startup deck (ss_cold, 0 C, extracted, not kept) show two
+slow modes left. kr_ibias's MZ array puts several pF on its drain x, which
+settles over about 2 ms through MC's transconductance, and the mirror
+copies the charging current into vch and vcl. The drawn core puts about
+43 um^2 of drain diffusion on nd (M2's units and the 58 dummy fingers that
+share it), and nd's slow approach holds VREF low. With x's junction and
+wire capacitance removed the deck settles in 3.42 ms, with nd's dummy
+diffusion moved to VSS as well in 1.80 ms, and with either alone in 3.4 to
+4.2 ms. Both are open leads.
+
+C_vcore itself is 253 fF extracted against 135 fF for the schematic core at
+ss_cold, 0 C (func bench, `--schematic` for the second figure). The extracted
+wires account for about 48 fF (60 fF to the tub node, which VREF bootstraps
+in part, 24 fF to nx, 12 fF to VSS), and nd's diffusion for most of the
+rest. The schematic core alone meets the 0.4 ms row (0.36 ms); the drawn one
+does not.
+
+## 6. Supply rejection
+
+**Cascodes.** With a single cascode MC1 PSRR at 100 Hz was 30 dB at tt,
+0 C: MC1's drain followed the rail and its Cgd coupled the rail into vch. The
+outer cascode MC1B (gate vcas, a node of kr_ibias referred to VSS) holds
+MC1's drain. The PSRR deck with kr_core's vcas and vch ports on VDD
+(`make psrr-plain`, schematic, tt) gave 17.7 dB at 0 C and 40.3 dB at 70 C
+against 58.4 and 100.7 dB cascoded with the first circuit.
+
+**The split deck.** `benches/psrr_split.sp` (`make psrr-split`) runs several
+copies of the IP in one AC run, each with some blocks on a quiet rail. It
+showed the first circuit's two paths at ss_cold, 0 C, 100 Hz: all blocks
+rippled 43.6 dB, only kr_ibias and kr_buf rippled 49.7 dB, only kr_cbias
+50.4 dB (its outer cascode MBC coupling the rail into vcas), only kr_core
+68.6 dB. Three recorded attempts on kr_ibias gave 47.0, 46.8 and 46.5 dB,
+and probe runs on the cascodes gave 48.7 to 50.8 dB.
+
+With kr_cbias fed from the mirror, vch's ripple became the path. vbp cannot
+follow the rail at these currents, so MFB's current carries the lag
+(Vsg(MPB) at -39.9 dB), and the two diodes put it on vch at -36 dB. A sweep
+showed Vsg(MPB) flat at -63 dB up to about 5 Hz and rising 20 dB a decade
+above. Twice or four times MPB's current gained only 1.7 and 2.6 dB, so the
+lag was not vbp's own capacitance alone. Above 5 Hz, MZ's drain capacitance
+shunts MZ, and the current that vbp's ripple draws is set by the native
+cascode MC's output resistance. Fix: MC at L = 2 (5 dB) and a mirror diode
+of two units (2 dB more), with the mirror's other units unchanged.
+
+The table gives the split deck at ss_cold, 0 C, 100 Hz (extracted core),
+before and after that fix, in dB of rejection at each node.
+
+| Copy | kr_cbias from the mirror, MC at L = 1 | after the fix |
+|---|---|---|
+| all blocks rippled: VREF | 48.6 | 58.5 |
+| all blocks rippled: vch / vcl / vcas | 36.2 / 42.6 / 32.9 | 45.6 / 52.0 / 39.6 |
+| bias blocks rippled, core quiet: VREF | 48.7 | 58.9 |
+| core rippled, bias quiet: VREF | 77.9 | 78.5 |
+
+The sign-off run gives PSRR at 100 Hz of 58.5 dB at ss_cold, 73.6 dB at tt
+and 81.6 dB at ff_hot at 0 C, and 88.5 to 89.9 dB at 70 C (extracted); the
+tt mismatch samples give 88.4 to 88.7 dB. The core bench
+(`signoff run signoff/kr_core.toml`, extracted core at vcore) gives 58.7 dB
+at ss_cold, 0 C.
+
+**vdd beside the trim buses.** An off trim segment leaves its source bus
+floating, and 1.2 fF from vdd to ns3 cost 4.8 dB of PSRR at tt, 0 C (core
+bench, extracted, with and without that capacitor). The layout places nsf,
+held low by its always-on switch, beside vdd, with a VSS shield under the
+vdd rail: tt, 0 C went from 60.6 to 67 dB on the core bench at the time.
+
+**Planted fault.** The planted PSRR fault was MC1's gate on VDD. kr_core is
+simulated extracted from its layout, so a fault in its schematic no longer
+reaches the benches. It moved to the buffer's input-pair n-well on VDD
+(`tests/faults/buf_nwell_on_vdd.patch`), which takes PSRR at 100 Hz to
+27.5 dB at ss_cold, 35.9 dB at tt and 43.8 dB at ff_hot, 0 C, and the tt
+samples to 51.8 to 52.1 dB (sign-off run, faults check).
+
+## 7. Supply current over temperature
+
+Every branch is fed by a zero-Vgs device, so the supply current follows the
+zero-Vgs current over temperature. The table gives the func bench's current
+in the sign-off run (extracted).
+
+| Corner | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| tt | 8.7 nA | 58.0 nA | 566 nA |
+| ss_cold | 2.2 nA | | 220 nA |
+| ff_hot | 37.7 nA | | 1.40 uA |
+
+The specification binds 220 nA at tt, 27 C only. The project's stretch row
+(typical, 0 and 70 C, at most 220 nA) misses at 70 C. Setting the current
+for 70 C would leave about a tenth of the present current at ss_cold, 0 C,
+where start-up and PSRR already have no margin, so the current is set for
+the cold end. kr_ibias's cascode at L = 2 holds MZ's drain at 24 mV at
+ff_hot, 70 C (against 78 mV at L = 1), which cut the current there from
+2.19 uA to 1.40 uA.
+
+## 8. Drawn core and tubs
+
+`layout/kr_core.py` draws kr_core: M1 in two rows of 32 fingers in its own
+isolated p-well (deep n-well on port vtub, wired to VREF at the top level),
+M2's units and trim segments in a 5 x 5 common-centroid grid with a dummy at
+each end of every row, the cascodes beside them, the switches outside, and a
+tap ring. The sign-off of kr_core (`signoff run signoff/kr_core.toml`)
+passes DRC (Magic and KLayout), LVS and its PSRR row; its planted fault
+(`tests/faults/seg1_on_seg2_switch.patch`) is refused by LVS.
+
+**M1's tub.** Each isolated well carried its estimated junction capacitance
+in the schematic before the layout existed. Magic extracts the deep n-well
+of the drawn tub as area capacitance only, so the top level keeps the
+kit's junction for its perimeter (`XDT1S`, 97.4 um, the layout script's
+figure) and the extraction carries the area. The tub sits on VREF, where
+the buffer drives it, and not on vcore, whose picoamps it would slow.
+
+**The stab bench.** The loop-gain probe first sat at the buffer's input,
+which left the path from VREF through the tub into vcore outside the loop,
+and the phase read 432 degrees. The probe now breaks the loop at the
+buffer's output; the phase margin is 77.6 to 85.3 degrees over 2 to 10 pF
+(sign-off run, extracted).
+
+## 9. Crossings
+
+`make crossings` runs the func, startup, psrr and stab benches once at the
+corners the ranges allow (ff at 1.5 V and 70 C, ss at 1.95 V and 70 C, ff at
+1.5 V and 0 C) and with every wire-load and tub estimate at half and twice
+its value against the three corners. It is not part of CI. The table is in
+section 9.1.
+
+## 10. Simulator
+
+**gmin hid picoamp currents.** ngspice's default gmin of 1e-12 S across every
+junction adds about 1 pA per volt, the size of a core finger's current.
+`gmin=1e-15` is set in `[spice] options`, so every bench and the tables run
+with it.
+
+**A false supply current in the transient.** The trapezoidal rule rang on
+the picoamp nodes and the func bench read the supply current 5 nA off for
+tens of milliseconds. `.option method=gear` in the func and startup benches
+removed it.
+
+**Compatibility mode.** signoff's .spiceinit selects `ngbehavior=hsa`. A
+debug deck without it draws other mismatch samples and, at ss_cold, 0 C, a
+VREF 16 mV higher. Probe decks reproduce a signoff run only with signoff's
+.spiceinit.
+
+**The first kr_ibias** fed its cascode gate from a diode stack; after
+power-up that gate stayed near 0 V and VREF settled at 0.42 V. The cascode
+is now a native nfet_05v0_nvt with its gate at VSS, which conducts at zero
+Vgs, so the block has no zero-current state.
