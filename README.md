@@ -1,110 +1,156 @@
 # kitref2t
 
 kitref2t is an always-on voltage reference IP for the wake-up receiver of a
-SKY130 radio chip: a cascoded two-transistor subthreshold core with a 4-bit
-TC trim, a cascode bias stack, a zero-Vgs bias generator and a unity-gain
-buffer. It runs from the 1.8 V rail (1.5 to 1.95 V), draws 58 nA at
-typical, and drives VREF (about 0.22 V at typical) into the receiver's 5 pF.
+SKY130 radio chip. A cascoded two-transistor subthreshold core with a 4-bit
+TC trim sets VREF (about 0.23 V), a unity-gain buffer drives it into the
+receiver's 5 pF, and the IP draws 58 nA from the 1.8 V rail (1.5 to 1.95 V)
+at typical. The core is drawn and signed off extracted; the bias blocks and
+the buffer are schematic transistors. What is not met or not built yet is
+listed in `signoff/pending`, which CI prints.
 
-This is the first cut: every block is transistors and works at typical;
-nothing is drawn yet. What is not met or not built is listed in
-`signoff/pending`, which CI prints.
+## 1. Blocks
 
-## Block diagram
+The IP is built from four leaf cells, wired by the top level
+`blocks/kitref2t.spice`.
 
 ```
           VDD ──────┬───────────────┬──────────────────┬───────────────┐
                     │               │                  │               │
    EN ──► kr_ibias  │   kr_cbias    │     kr_core      │    kr_buf     │
-         zero-Vgs   │   small 2-T   │  cascoded 2-T    │  PMOS-input   │
-         generator, │   stack:      │  core + 4-bit    │  5T OTA,      │
-         EN inverter│   vch, vcl    │  trim of M2      │  unity gain   │
+         zero-Vgs   │   mirror unit │  cascoded 2-T    │  PMOS-input   │
+         generator, │   into two    │  core + 4-bit    │  5T OTA,      │
+         EN inverter│   diodes      │  trim of M2      │  unity gain   │
                     │               │                  │               │
-   en_b ────────────┼──────►────────┼──────►───────────┼──────►        │
-   vbp  ────────────┼───────────────┼──────────────────┼──► tail       │
-   vcas ────────────┼──────► MBC    ┼──────► MC1B      │               │
+   vbp  ────────────┼──────► MFB ───┼──────────────────┼──► tail       │
+   vcas ────────────┼───────────────┼──────► MC1B      │               │
+   en_b ────────────┼───────────────┼──────► header    │               │
                     │  vch, vcl ────┼──────► MC1, MC2  │               │
    TRIM0..3 ────────┼───────────────┼──────► switches  │               │
                     │               │        vcore ────┼──► inp   out ─┼──► VREF
           VSS ──────┴───────────────┴──────────────────┴───────────────┘
 ```
 
-- `blocks/kr_core.spice`: M1 (nfet_01v8_lvt 5/1 x39, zero Vgs, body at its
-  source) over M2 (nfet_01v8 0.42/0.18, 3 fixed units + 1, 2, 4, 8 trim
-  units of 16 fingers, each switched in its source); cascodes MC1B, MC1 on
-  M1 and MC2 on M2.
-- `blocks/kr_cbias.spice`: MB1 (M1's bin, zero Vgs) into two diodes, giving
-  vch and vcl.
-- `blocks/kr_ibias.spice`: zero-Vgs lvt array with a native cascode, the
-  buffer's mirror gate vbp, the outer cascode gate vcas and the EN inverter.
-- `blocks/kr_buf.spice`: PMOS-input five-transistor OTA, compensated by its
-  load.
-- `blocks/kitref2t.spice`: the top level (VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3
-  VREF), wiring only.
+The cells are described in the following table.
 
-Ports: EN high turns the IP on; TRIM3..TRIM0 is the trim code, 5 (0101) by
-default. Trim procedure: with the part at 1.8 V, read VREF at 0 C and 70 C at
-each code and keep the code with the least change (the trim bench does this).
+| Cell | File | Contents |
+|---|---|---|
+| kr_core | `blocks/kr_core.spice`, `layout/kr_core.py` | M1 (lvt 5/0.5, 64 fingers, zero Vgs, body at its source) over M2 (nfet_01v8 1/0.18, a fixed part of 4 units and trim segments of 1, 2, 4 and 8 units of 8 fingers, each segment switched in its source); cascodes MC1B, MC1 on M1 and MC2 on M2 |
+| kr_cbias | `blocks/kr_cbias.spice` | one mirror unit (MFB) into two diodes, giving the cascode gates vch and vcl |
+| kr_ibias | `blocks/kr_ibias.spice` | zero-Vgs lvt array under a native cascode, the mirror gate vbp, the outer cascode gate vcas and the EN inverter |
+| kr_buf | `blocks/kr_buf.spice` | PMOS-input five-transistor OTA in weak inversion, compensated by its load |
 
-## Results
+The pins are given in the following table.
 
-Schematic figures (transistor netlists with junction areas and estimated
-wire loads), from `signoff run signoff/kitref2t.toml` over the corners tt
-(1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C) and ff_hot (ff, 1.95 V, 70 C); rows
-with two temperatures run at 0 and 70 C at each corner. Mismatch: ten
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.5 to 1.95 V |
+| EN | input | high turns the IP on |
+| TRIM3..TRIM0 | input | trim code, 5 (0101) is the untrimmed default |
+| VREF | output | the reference, 2 to 10 pF load |
+
+Trim procedure: with the part at 1.8 V, VREF is read at 0 C and at 70 C at
+each code, and the code with the least change is kept. The trim bench does
+exactly this.
+
+## 2. Results
+
+The figures below come from `signoff run signoff/kitref2t.toml` and
+`signoff run signoff/kr_core.toml`. "Extracted" means kr_core simulated from
+its drawn layout with the other blocks as schematic transistors, which is
+how every row of `signoff/kitref2t.toml` is judged. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.5 V) and ff_hot (ff, 1.95 V); rows with two
+temperatures run at 0 and 70 C at each corner, and the mismatch rows use ten
 fixed-seed samples at tt.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| VREF, whole circuit, typical | 0.08 to 0.6 V | 0.2165 V (tt) | met, schematic |
-| VREF, whole circuit, every corner | 0.08 to 0.6 V | 0.172 V (ff_hot) to 0.260 V (ss_cold) | met, schematic |
-| Supply current, 1.8 V, 27 C, typical | at most 220 nA | 57.9 nA | met, schematic |
-| TC after trim, box, 0 to 70 C | at most 150 ppm/C | 42.8 ppm/C (tt) | met, schematic |
-| TC after trim, mismatch | at most 150 ppm/C | 45.3 ppm/C (tt sample 10) | met, schematic |
-| PSRR at 100 Hz | at least 55 dB | 43.6 dB (ss_cold, 0 C) | missed, schematic; pending |
-| PSRR at 100 Hz, mismatch | at least 55 dB | 88.1 dB (tt sample 1) | met, schematic |
-| Line sensitivity, 1.5 to 1.95 V | at most 1.5 mV/V | 0.017 mV/V (ff_hot, 70 C) | met, schematic |
-| Buffer phase margin, 2 to 10 pF | at least 55 deg | 84.3 deg (tt, 2 pF, 70 C) | met, schematic |
-| Start-up into 5 pF, 1% | at most 2 ms | 4.63 ms (ss_cold, 0 C) | missed, schematic; pending |
+| VREF, typical | 0.08 to 0.6 V | 0.2301 V (tt) | met, extracted |
+| VREF, every corner | 0.08 to 0.6 V | 0.2249 V (ff_hot) to 0.2322 V (ss_cold) | met, extracted |
+| Supply current, 1.8 V, 27 C, typical | at most 220 nA | 58.0 nA | met, extracted |
+| TC after trim, box, 0 to 70 C | at most 150 ppm/C | 61.7 ppm/C (ss_cold) | met, extracted |
+| TC after trim, mismatch | at most 150 ppm/C | 49.1 ppm/C (tt sample 8) | met, extracted |
+| PSRR at 100 Hz | at least 55 dB | 58.8 dB (ss_cold, 0 C) | met, extracted |
+| PSRR at 100 Hz, mismatch | at least 55 dB | 88.4 dB (tt sample 1) | met, extracted |
+| Line sensitivity, 1.5 to 1.95 V | at most 1.5 mV/V | 0.052 mV/V (ss_cold, 0 C) | met, extracted |
+| Buffer phase margin, 2 to 10 pF | at least 55 deg | 77.6 deg (ff_hot, 10 pF, 70 C) | met, extracted |
+| Start-up into 5 pF, to 1% | at most 2 ms | 3.90 ms (ss_cold, 0 C); 1.25 ms at tt, 0 C | missed, extracted; pending |
 | Model against transistors | within 2 mV | not built | pending |
-| Stretch: PSRR at 100 Hz | at least 75 dB | 43.6 dB (ss_cold, 0 C) | missed, schematic (stretch) |
-| Stretch: line, 1.2 to 1.8 V, typical | at most 1.5 mV/V | 0.0092 mV/V | met, schematic (stretch) |
-| Project row: end-to-end TC before trim (code 5), corners and mismatch | -75 to +75 ppm/C | -62.8 ppm/C (ss_cold) to +26.9 ppm/C (tt sample 10) | met, schematic |
-| Project rows: trim reach from code 5, up / down, corners and mismatch | at least 150 ppm/C each | 315 / 291 ppm/C (ss_cold) | met, schematic |
-| VREF at 27 C before / after trim, corners | reported | 0.172 to 0.260 V / 0.172 to 0.263 V | schematic |
-| VREF sigma before / after trim, tt mismatch | reported | 5.7 mV / 5.9 mV | schematic |
+| Stretch: PSRR at 100 Hz | at least 75 dB | 58.8 dB (ss_cold, 0 C) | missed (stretch) |
+| Stretch: line, 1.2 to 1.8 V, typical | at most 1.5 mV/V | 0.019 mV/V | met (stretch) |
+| Core PSRR at 100 Hz, at vcore | at least 55 dB | 59.0 dB (ss_cold, 0 C) | met, extracted |
+| Core DRC (Magic, KLayout), LVS | clean, match | clean, match | met, drawn core |
 
-The design failures met on the way, with causes and fixes, are in
-`docs/design-notes.md`; the review findings and what shows each, in
-`docs/design-review.md`.
+The project adds rows of its own, given in the following table with the
+same runs.
 
-## Tools and tests
+| Row | Limit | Worst (where) | Status |
+|---|---|---|---|
+| Restart by EN with VDD up | at most 2 ms | 3.06 ms (ss_cold, 0 C) | missed, extracted; pending |
+| vcore's time constant | at most 0.4 ms | 0.70 ms (ss_cold, 0 C) | missed, extracted; pending |
+| Code 5 end-to-end TC before trim | -75 to +75 ppm/C | +153.0 (ss_cold), -144.1 (ff_hot), +95.0 (tt sample 3) | missed, extracted; pending |
+| Trim reach from code 5, up / down | at least 150 ppm/C | 309.5 / 342.3 ppm/C (ss_cold) | met, extracted |
+| Off trim segment over its on current | at most 0.5% | 0.267% (ff_hot) | met, extracted |
+| Stretch: supply current, typical, 0 and 70 C | at most 220 nA | 563 nA (tt, 70 C) | missed (stretch) |
+| Supply current at every corner, 0 and 70 C | reported | 2.2 nA (ss_cold, 0 C) to 1.40 uA (ff_hot, 70 C) | extracted |
+| VREF sigma before / after trim, tt samples | reported | 2.4 mV / 3.4 mV | extracted |
+
+The design failures met on the way, with their causes and fixes, are in
+`doc/design-notes.md`, and the review findings with the run that covers each
+are in `doc/design_review.rst`.
+
+## 3. Layout
+
+The core and its trim are drawn by `layout/kr_core.py`, a gdstk script:
+M1 in two rows in its own isolated p-well, M2's units and trim segments in a
+common-centroid grid with a dummy at each end of every row, the cascodes
+beside them, the switches outside and a tap ring. `make layout` writes
+`build/gds/kr_core.gds` and the plot below (2294 um^2).
+
+![kr_core layout](doc/kr_core_layout.png)
+
+`doc/kr_core_layout.png` is generated by `layout/kr_core.py`.
+
+## 4. Tools and tests
 
 The project needs `signoff`, the sign-off command on the project's machine
-(`signoff help`): it runs every bench at every corner and judges each figure
-against the locked limits in `signoff/kitref2t.limits.toml`. Only a last line
-of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
-is on `signoff/pending`. It also needs ngspice 45 and the SKY130 kit
-(`$PDK_ROOT`), Python 3 with the packages in `requirements.txt`, and make.
+(`signoff help`). It runs every bench at every corner, judges each figure
+against the locked limits in `signoff/kitref2t.limits.toml` and
+`signoff/kr_core.limits.toml`, and checks the drawn core's DRC and LVS. Only
+a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`. The project also needs ngspice
+45, Magic, netgen, KLayout, the SKY130 PDK (`$PDK_ROOT`), Python 3 with the
+packages in `requirements.txt`, and make.
 
 The test command, which CI (`.ci/run`) calls:
 
     make test
 
-It runs the pytest tests of the measurements (`tests/`), `signoff run` on
-every configuration in `signoff/`, and prints `signoff/pending`. Other
-targets: `make sim` (every bench at typical), `make tables` (the sizing
-tables in `docs/tables/`, written by `kitref2t/tables.py`), `make psrr-plain`
-(the PSRR bench with the core's cascodes on VDD, for the cascode's worth).
+It builds the layout, runs the pytest tests of the measurements and the
+layout script (`tests/`), runs `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`. Other targets are listed in the
+following table.
 
-## Layout of the repository
+| Target | Does |
+|---|---|
+| `make sim` | every bench at typical |
+| `make layout` | the drawn core and its plot |
+| `make tables` | the sizing tables in `doc/tables/` (`kitref2t/tables.py`) |
+| `make psrr-plain` | the PSRR bench with the core's cascode gates on VDD |
+| `make psrr-split` | the PSRR bench split by block, at ss_cold, 0 C |
+| `make crossings` | the shortest benches at the range crossings and at half and twice the wire and tub estimates, outside CI |
+
+## 5. Repository
 
 - `blocks/`: one SPICE subcircuit a file, sizes explained beside the devices.
-- `benches/`: plain ngspice decks (func, startup, psrr, psrr_plain, line,
-  stab); the trim bench is `kitref2t/trim.py`.
+- `benches/`: ngspice decks (func, startup, psrr, psrr_plain, psrr_split,
+  line, stab, core); the trim bench is `kitref2t/trim.py`.
+- `layout/`: the core's layout script.
 - `kitref2t/`: measurements (`measure.py`), the benches' figures
-  (`post.py`), the trim bench (`trim.py`) and the sizing tables (`tables.py`).
-- `signoff/`: the configuration, the locked limits' copy and the pending list.
+  (`post.py`), the trim bench (`trim.py`), the crossings (`crossings.py`)
+  and the sizing tables (`tables.py`).
+- `signoff/`: the configurations, the copies of the locked limits and the
+  pending list.
 - `tests/`: pytest tests, their inputs in `tests/cases/`, and planted faults
-  in `tests/faults/` (deliberate test bugs applied to a copy by signoff).
-- `docs/`: design notes, the review table, the sizing tables.
+  in `tests/faults/` (deliberate test bugs that signoff applies to a copy).
+- `doc/`: design notes, the review table, the layout plot and the sizing
+  tables.

@@ -33,10 +33,10 @@ finger at the zero TC).
 | 5/0.15 | 1/0.18 | 0.203 / 0.212 / 0.191 | 0.292 | 3.3 pA |
 | 5/0.5 | 1/0.18 | 0.221 / 0.250 / 0.183 | 0.898 | 2.8 pA |
 
-lvt 5/0.15 was tried first and lost the trim: at L = 0.15 M1's drain-induced
-current follows Vds(M1), which is PTAT through vch, and the trimmed TC at
-tt rose above the row. lvt 5/0.5, 64 fingers, keeps Vds(M1)'s effect small
-and is the pair of the drawn core. Its VREF spread over corners is about a
+lvt 5/0.15 has the least spread and was tried first. It was dropped
+because at L = 0.15 M1's current follows Vds(M1), which is PTAT through vch,
+and carried that drift into vcore. lvt 5/0.5, 64 fingers, keeps Vds(M1)'s
+effect small and is the pair of the drawn core. Its VREF spread over corners is about a
 third of the first pair's (0.183 to 0.250 V in the table; 0.225 to 0.232 V
 in the sign-off run, extracted), at the cost of a zero-TC ratio that moves
 more with process, which shows in the untrimmed TC (section 3).
@@ -53,16 +53,22 @@ The following table gives the trim figures of the sign-off run (extracted).
 
 | Figure | tt | ss_cold | ff_hot | tt mismatch (10 samples) |
 |---|---|---|---|---|
-| chosen code | 6 | 9 | 2 | 7 to 8 |
-| TC after trim (ppm/C) | 39.4 | 63.3 | 37.5 | 43.4 to 49.6 |
-| code 5 end-to-end TC (ppm/C) | +9.9 | +151.4 | -144.2 | +53.3 to +94.6 |
-| reach up from code 5 (ppm/C) | 322 | 310 | 344 | 311 to 343 |
-| reach down from code 5 (ppm/C) | 358 | 343 | 380 | 346 to 383 |
+| chosen code | 5 | 9 | 3 | 6 to 7 |
+| TC after trim (ppm/C) | 39.4 | 61.7 | 37.4 | 43.4 to 49.1 |
+| code 5 end-to-end TC (ppm/C) | +10.4 | +153.0 | -144.1 | +53.8 to +95.0 |
+| reach up from code 5 (ppm/C) | 327 | 310 | 344 | 311 to 343 |
+| reach down from code 5 (ppm/C) | 362 | 342 | 380 | 346 to 383 |
 
 The reach covers twice the largest untrimmed TC in each direction, but the
 project's bound of +-75 ppm/C on code 5's end-to-end TC is missed at ss_cold
 and ff_hot and on most samples (`signoff/pending`). The samples all lie on
-one side of the nominal, which is not explained yet.
+one side of the nominal, and their VREF averages 4.8 mV under it (0.2253 V
+against 0.2301 V at tt). The likely cause, reasoned and not yet run: the
+extracted netlist draws each of M2's 152 fingers separately, and the sum of
+subthreshold currents exp(-dVth/(n*Vt)) with independent offsets averages
+above the nominal by exp(sigma^2/(2*(n*Vt)^2)), a factor that grows as the
+temperature falls. M2 then pulls VREF down more at 0 C than at 70 C, which
+is a positive TC term on every sample.
 
 **Curvature from Vds(M2).** With MB3 and MC2 at 64 times apart in current
 density the trimmed TC at tt was 96 ppm/C: Vds(M2) is PTAT and M2 (L = 0.18)
@@ -107,10 +113,10 @@ sign-off run's func bench (extracted, in units of Vt).
 
 | Figure | ss_cold 0 C | tt 27 C | ff_hot 70 C |
 |---|---|---|---|
-| Vds(M2) | 2.87 | 3.3 | 3.74 |
-| Vds(MC2) | 6.97 | 5.4 | 3.81 |
-| Vds(M1) | 11.2 | 11.9 | 12.6 |
-| Vds(MC1) | 9.4 | 11.9 | 15.0 |
+| Vds(M2) | 2.87 | 3.48 | 3.74 |
+| Vds(MC2) | 6.97 | 5.36 | 3.81 |
+| Vds(M1) | 11.2 | 12.4 | 12.6 |
+| Vds(MC1) | 9.4 | 11.6 | 15.0 |
 
 MB3 at 32 fingers had given 2.18 Vt at ss_cold and 2.98 / 4.62 Vt for M2 /
 MC2 at ff_hot, 70 C; 16 fingers balance the split at the hot end.
@@ -126,8 +132,8 @@ C_vcore = g * tau. The table gives the figures of the sign-off run
 | Figure | ss_cold 0 C | tt 0 C | ff_hot 0 C | 70 C, every corner |
 |---|---|---|---|---|
 | tau_vcore (ms) | 0.70 | 0.27 | 0.11 | under 0.011 |
-| start-up from the supply (ms) | 4.20 | 1.40 | 0.23 | under 0.08 |
-| restart by EN (ms) | 3.14 | 1.06 | 0.37 | under 0.11 |
+| start-up from the supply (ms) | 3.90 | 1.25 | 0.26 | under 0.08 |
+| restart by EN (ms) | 3.06 | 1.01 | 0.35 | under 0.11 |
 
 All three rows miss at ss_cold, 0 C only. The attempts, each at ss_cold,
 0 C:
@@ -135,11 +141,12 @@ All three rows miss at ss_cold, 0 C only. The attempts, each at ss_cold,
 1. Node loads cut (MB1 48 to 96 fingers, MC2 64 to 16, MC1 48 to 8): tt,
    0 C went from over 4 ms to 1.59 ms; ss_cold stayed at 4.63 ms
    (schematic, first pair).
-2. Core pair chosen again for current per farad (section 2): tau_vcore
-   from 1.17 ms to 0.74 ms, but the old kr_cbias then left VREF unsettled
-   (section 4).
-3. kr_cbias fed from the mirror: 4.27 ms; 4.20 ms in the sign-off run after
-   kr_ibias's cascode went to L = 2 (section 6).
+2. Core pair chosen again for current per farad (section 2): vcore's time
+   constant from 1.17 ms (VREF's last decay, first circuit) to 0.74 ms
+   (admittance), but the old kr_cbias then left VREF unsettled (section 4).
+3. kr_cbias fed from the mirror: 4.27 ms; 4.20 ms after kr_ibias's cascode
+   went to L = 2 (section 6), and 3.90 ms in the sign-off run with MZ's
+   diffusion counted shared between fingers, as M2's is.
 
 Probe runs on the startup deck (ss_cold, 0 C, extracted, not kept) show two
 slow modes left. kr_ibias's MZ array puts several pF on its drain x, which
@@ -147,14 +154,15 @@ settles over about 2 ms through MC's transconductance, and the mirror
 copies the charging current into vch and vcl. The drawn core puts about
 43 um^2 of drain diffusion on nd (M2's units and the 58 dummy fingers that
 share it), and nd's slow approach holds VREF low. With x's junction and
-wire capacitance removed the deck settles in 3.42 ms, with nd's dummy
-diffusion moved to VSS as well in 1.80 ms, and with either alone in 3.4 to
-4.2 ms. Both are open leads.
+wire capacitance removed the deck settles in 3.42 ms, with nd's diffusion
+moved to VSS as well in 1.80 ms, and with nd's alone in 3.38 ms. Both are
+open leads; the second cannot be had in full, because most of nd's
+diffusion is M2's own drains.
 
 C_vcore itself is 253 fF extracted against 135 fF for the schematic core at
 ss_cold, 0 C (func bench, `--schematic` for the second figure). The extracted
 wires account for about 48 fF (60 fF to the tub node, which VREF bootstraps
-in part, 24 fF to nx, 12 fF to VSS), and nd's diffusion for most of the
+in part, 24 fF to nx, 12 fF to VSS), and nd's diffusion for over half of the
 rest. The schematic core alone meets the 0.4 ms row (0.36 ms); the drawn one
 does not.
 
@@ -173,7 +181,8 @@ showed the first circuit's two paths at ss_cold, 0 C, 100 Hz: all blocks
 rippled 43.6 dB, only kr_ibias and kr_buf rippled 49.7 dB, only kr_cbias
 50.4 dB (its outer cascode MBC coupling the rail into vcas), only kr_core
 68.6 dB. Three recorded attempts on kr_ibias gave 47.0, 46.8 and 46.5 dB,
-and probe runs on the cascodes gave 48.7 to 50.8 dB.
+and probe runs on the outer cascodes gave 48.7 to 50.8 dB (58.2 dB with vcas
+held quiet).
 
 With kr_cbias fed from the mirror, vch's ripple became the path. vbp cannot
 follow the rail at these currents, so MFB's current carries the lag
@@ -182,23 +191,23 @@ showed Vsg(MPB) flat at -63 dB up to about 5 Hz and rising 20 dB a decade
 above. Twice or four times MPB's current gained only 1.7 and 2.6 dB, so the
 lag was not vbp's own capacitance alone. Above 5 Hz, MZ's drain capacitance
 shunts MZ, and the current that vbp's ripple draws is set by the native
-cascode MC's output resistance. Fix: MC at L = 2 (5 dB) and a mirror diode
-of two units (2 dB more), with the mirror's other units unchanged.
+cascode MC's output resistance. Fix: MC at L = 2 (4.8 dB) and a mirror
+diode of two units (4.1 dB more), with the mirror's other units unchanged.
 
 The table gives the split deck at ss_cold, 0 C, 100 Hz (extracted core),
 before and after that fix, in dB of rejection at each node.
 
 | Copy | kr_cbias from the mirror, MC at L = 1 | after the fix |
 |---|---|---|
-| all blocks rippled: VREF | 48.6 | 58.5 |
-| all blocks rippled: vch / vcl / vcas | 36.2 / 42.6 / 32.9 | 45.6 / 52.0 / 39.6 |
-| bias blocks rippled, core quiet: VREF | 48.7 | 58.9 |
+| all blocks rippled: VREF | 48.6 | 58.8 |
+| all blocks rippled: vch / vcl / vcas | 36.2 / 42.6 / 32.9 | 45.8 / 52.2 / 39.7 |
+| bias blocks rippled, core quiet: VREF | 48.7 | 59.1 |
 | core rippled, bias quiet: VREF | 77.9 | 78.5 |
 
-The sign-off run gives PSRR at 100 Hz of 58.5 dB at ss_cold, 73.6 dB at tt
+The sign-off run gives PSRR at 100 Hz of 58.8 dB at ss_cold, 73.7 dB at tt
 and 81.6 dB at ff_hot at 0 C, and 88.5 to 89.9 dB at 70 C (extracted); the
 tt mismatch samples give 88.4 to 88.7 dB. The core bench
-(`signoff run signoff/kr_core.toml`, extracted core at vcore) gives 58.7 dB
+(`signoff run signoff/kr_core.toml`, extracted core at vcore) gives 59.0 dB
 at ss_cold, 0 C.
 
 **vdd beside the trim buses.** An off trim segment leaves its source bus
@@ -222,17 +231,17 @@ in the sign-off run (extracted).
 
 | Corner | 0 C | 27 C | 70 C |
 |---|---|---|---|
-| tt | 8.7 nA | 58.0 nA | 566 nA |
-| ss_cold | 2.2 nA | | 220 nA |
+| tt | 8.7 nA | 58.0 nA | 563 nA |
+| ss_cold | 2.2 nA | | 216 nA |
 | ff_hot | 37.7 nA | | 1.40 uA |
 
 The specification binds 220 nA at tt, 27 C only. The project's stretch row
-(typical, 0 and 70 C, at most 220 nA) misses at 70 C. Setting the current
-for 70 C would leave about a tenth of the present current at ss_cold, 0 C,
-where start-up and PSRR already have no margin, so the current is set for
-the cold end. kr_ibias's cascode at L = 2 holds MZ's drain at 24 mV at
+(typical, 0 and 70 C, at most 220 nA) misses at 70 C. Meeting it would
+take 2.6 times less current at every temperature, 0.8 nA at ss_cold, 0 C,
+where start-up already misses and PSRR has 3.8 dB, so the current is set
+for the cold end. kr_ibias's cascode at L = 2 holds MZ's drain at 24 mV at
 ff_hot, 70 C (against 78 mV at L = 1), which cut the current there from
-2.19 uA to 1.40 uA.
+2.43 uA to 1.40 uA (func bench).
 
 ## 8. Drawn core and tubs
 
@@ -263,7 +272,7 @@ buffer's output; the phase margin is 77.6 to 85.3 degrees over 2 to 10 pF
 corners the ranges allow (ff at 1.5 V and 70 C, ss at 1.95 V and 70 C, ff at
 1.5 V and 0 C) and with every wire-load and tub estimate at half and twice
 its value against the three corners. It is not part of CI. The table is in
-section 9.1.
+the next table.
 
 ## 10. Simulator
 
