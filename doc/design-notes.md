@@ -169,12 +169,12 @@ does not.
 No other M1 length raises the current per farad at the corner that binds.
 At ss, 0 C and Vds = 0.3 V an lvt 5/0.5 finger carries 0.038 pA/um against
 0.025 pA/um at L = 0.15 and 1 um (`doc/tables/zero_vgs_current.csv`), because
-the short device's threshold rises at ss. Of C_vcore, the operating point of
-the schematic core gives about 78 fF of M1's drain overlap (to nx) and about
-64 fF of M2's gate to its body, with M2's overlaps to nd and to the segment
-sources beside them; each grows with the core's current, so the ratio moves
-only through a cascode that holds nx at a fixed step above vcore (which
-would bootstrap M1's overlap) or through a start-up aid. Neither is built.
+the short device's threshold rises at ss. Among the device capacitances on
+vcore in the schematic core's operating point (ss_cold, 0 C), M1's drain
+overlap to nx (about 78 fF) and M2's gate to its body (about 64 fF) lead.
+Both grow with the core's current, so the ratio moves only through a
+cascode that holds nx at a fixed step above vcore, which would bootstrap
+M1's overlap, or through a start-up aid. Neither is built.
 
 ## 6. Supply rejection
 
