@@ -172,9 +172,11 @@ At ss, 0 C and Vds = 0.3 V an lvt 5/0.5 finger carries 0.038 pA/um against
 the short device's threshold rises at ss. Among the device capacitances on
 vcore in the schematic core's operating point (ss_cold, 0 C), M1's drain
 overlap to nx (about 78 fF) and M2's gate to its body (about 64 fF) lead.
-Both grow with the core's current, so the ratio moves only through a
-cascode that holds nx at a fixed step above vcore, which would bootstrap
-M1's overlap, or through a start-up aid. Neither is built.
+Both grow with the core's current. An ideal source that held MC1's gate
+at a fixed step above vcore (a probe run, not kept) moved C_vcore only from
+254 to 229 fF extracted, so M1's overlap is not the lever it seems from the
+operating point. A start-up aid that is off in steady state is the remaining
+way, and none is built.
 
 ## 6. Supply rejection
 
