@@ -283,8 +283,24 @@ buffer's output; the phase margin is 77.6 to 85.3 degrees over 2 to 10 pF
 `make crossings` runs the func, startup, psrr and stab benches once at the
 corners the ranges allow (ff at 1.5 V and 70 C, ss at 1.95 V and 70 C, ff at
 1.5 V and 0 C) and with every wire-load and tub estimate at half and twice
-its value against the three corners. It is not part of CI. The table is in
-the next table.
+its value against the three corners, each at its own temperature. It is not
+part of CI. The table gives its figures (extracted core; the estimates
+scale the schematic blocks' wire loads and the tub's perimeter at the top
+level).
+
+| Case | VREF (V) | IDD (nA) | Vds(M2) / Vds(MC2) (Vt) | Start-up (ms) | Restart (ms) | PSRR 100 Hz (dB) | Phase margin, 5 pF (deg) |
+|---|---|---|---|---|---|---|---|
+| ff, 1.5 V, 70 C | 0.2249 | 1382 | 3.73 / 3.83 | 0.023 | 0.018 | 85.9 | 80.9 |
+| ss, 1.95 V, 70 C | 0.2347 | 218 | 3.04 / 4.84 | 0.069 | 0.100 | 90.6 | 79.6 |
+| ff, 1.5 V, 0 C | 0.2272 | 37.3 | 4.15 / 5.43 | 0.269 | 0.347 | 80.3 | 84.5 |
+| tt, estimates x0.5 / x2 | 0.2301 | 58.0 | 3.48 / 5.36 | 0.227 / 0.228 | 0.288 / 0.295 | 88.4 / 88.5 | 81.7 / 81.7 |
+| ss_cold, 0 C, estimates x0.5 / x2 | 0.2322 | 2.17 | 2.87 / 6.97 | 3.89 / 3.92 | 3.02 / 3.14 | 60.4 / 56.2 | 81.0 / 80.9 |
+| ff_hot, 70 C, estimates x0.5 / x2 | 0.2249 | 1401 | 3.74 / 3.81 | 0.020 / 0.020 | 0.018 / 0.018 | 88.5 / 88.6 | 80.9 / 80.9 |
+
+Every block works at every crossing. The rows missed are those already
+missed at ss_cold, 0 C (start-up, restart, vcore's time constant), and
+PSRR at ss_cold keeps 1.2 dB with the estimates doubled. No new row is
+needed for the crossings.
 
 ## 10. Simulator
 
