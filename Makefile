@@ -6,7 +6,7 @@ CONFIG  := signoff/kitref2t.toml
 BENCHES := func startup psrr line stab trim
 PYTHON  ?= python3
 
-.PHONY: all layout sim test pytest signoff pending tables psrr-plain psrr-split crossings clean
+.PHONY: all layout sim test pytest signoff pending tables plots noise psrr-plain psrr-split crossings clean
 
 all: layout sim
 
@@ -47,6 +47,16 @@ test:
 # sizing tables of the core's device pairs, written to doc/tables/
 tables:
 	$(PYTHON) -m kitref2t.tables
+
+# Datasheet plots in doc/ from signoff sim runs in build/plots/. The model's
+# curves in vref_temp.png come from build/model_sweep/, and without them the
+# target fails after drawing the other plots.
+plots: layout
+	$(PYTHON) -m kitref2t.plots
+
+# output noise at VREF from .noise, typical
+noise: layout
+	signoff sim $(CONFIG) noise --corner tt --out build/noise
 
 # PSRR with kr_core's vcas and vch ports on VDD, for the cascodes' worth.
 # This is bench wiring, not a product switch.

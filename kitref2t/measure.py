@@ -212,6 +212,56 @@ def line_mv_per_v(vdd, vref, lo, hi):
     return float((sel.max() - sel.min()) / (hi - lo) * 1e3)
 
 
+# ---- noise -------------------------------------------------------------------
+def _density(freqs, density):
+    fr = _arr(freqs, "freqs")
+    vn = _arr(density, "density")
+    _same_len(fr, vn, "freqs", "density")
+    _increasing(fr, "freqs")
+    if fr[0] <= 0:
+        raise MeasureError("freqs: must be positive")
+    if np.any(vn <= 0):
+        raise MeasureError("density: zero or negative value")
+    return fr, vn
+
+
+def _in_sweep(fr, f, name):
+    # a relative slack of 1e-9 for sweep ends printed with rounding
+    f = float(f)
+    if not (fr[0] * (1 - 1e-9) <= f <= fr[-1] * (1 + 1e-9)):
+        raise MeasureError(f"{name} = {f:g} Hz outside the sweep {fr[0]:g} to {fr[-1]:g} Hz")
+    return min(max(f, fr[0]), fr[-1])
+
+
+def spot_noise(freqs, density, f):
+    """Noise density at f, read log-log between the sweep's points, in density's unit."""
+    fr, vn = _density(freqs, density)
+    f = _in_sweep(fr, f, "f")
+    return float(np.exp(np.interp(np.log(f), np.log(fr), np.log(vn))))
+
+
+def rms_noise(freqs, density, f_lo, f_hi):
+    """RMS noise over f_lo to f_hi from a density in V/sqrt(Hz), in V."""
+    fr, vn = _density(freqs, density)
+    f_lo, f_hi = _in_sweep(fr, f_lo, "f_lo"), _in_sweep(fr, f_hi, "f_hi")
+    if not f_hi > f_lo:
+        raise MeasureError(f"band {f_lo:g} to {f_hi:g} Hz is empty")
+
+    # band ends read log-log, the points inside kept
+    inside = (fr > f_lo) & (fr < f_hi)
+    f = np.concatenate(([f_lo], fr[inside], [f_hi]))
+    s = np.concatenate(([spot_noise(fr, vn, f_lo)], vn[inside], [spot_noise(fr, vn, f_hi)])) ** 2
+
+    # Each step is integrated as a power law, as ngspice's own total is, so a
+    # 1/f stretch sampled at 20 points a decade comes out exact.
+    ratio = f[1:] / f[:-1]
+    exponent = np.log(s[1:] / s[:-1]) / np.log(ratio) + 1
+    flicker = np.abs(exponent) < 1e-9
+    exponent = np.where(flicker, 1.0, exponent)
+    power = s[:-1] * f[:-1] * np.where(flicker, np.log(ratio), (ratio ** exponent - 1) / exponent)
+    return float(math.sqrt(power.sum()))
+
+
 # ---- loop gain ---------------------------------------------------------------
 def _cross(x, y, level, i):
     """Fraction of segment i at which y crosses level (linear)."""

@@ -9,7 +9,8 @@ import sys
 import numpy as np
 
 from kitref2t.measure import (MeasureError, line_mv_per_v, loop_margins,
-                              node_time_constant, psrr_db, read_columns, settle_ms)
+                              node_time_constant, psrr_db, read_columns, rms_noise,
+                              settle_ms, spot_noise)
 
 K_Q = 8.617333262e-5  # Boltzmann constant over the electron charge, V/K
 
@@ -159,9 +160,35 @@ def post_stab():
     emit("gm_db", m["gm_db"])
 
 
+# ---- noise -------------------------------------------------------------------
+NOISE_SPOTS = ((10.0, "noise_10hz_nv"), (100.0, "noise_100hz_nv"), (1e3, "noise_1khz_nv"))
+NOISE_BANDS = ((0.1, 10.0, "noise_0p1_10hz_uv"), (10.0, 100e3, "noise_10hz_100khz_uv"))
+# allowed gap between this integral and ngspice's onoise_total over the sweep
+NOISE_TOTAL_TOL = 0.01
+
+
+def post_noise():
+    d = run_dir()
+    sp = read_columns(os.path.join(d, "noise_spectrum.txt"), 2)
+    f, vn = sp[:, 0], sp[:, 1]
+    total = read_prints(os.path.join(d, "noise_total.txt"), ["onoise_total"])["onoise_total"]
+
+    # The integral over the whole sweep must match the simulator's total, so a
+    # file cut short or read from the wrong plot fails here.
+    whole = rms_noise(f, vn, f[0], f[-1])
+    if total <= 0 or abs(whole / total - 1) > NOISE_TOTAL_TOL:
+        raise MeasureError(f"integrated noise {whole:.4g} V differs from onoise_total "
+                           f"{total:.4g} V by more than {NOISE_TOTAL_TOL:.0%}")
+
+    for freq, name in NOISE_SPOTS:
+        emit(name, spot_noise(f, vn, freq) * 1e9)
+    for f_lo, f_hi, name in NOISE_BANDS:
+        emit(name, rms_noise(f, vn, f_lo, f_hi) * 1e6)
+
+
 # ---- command -----------------------------------------------------------------
 BENCHES = {"func": post_func, "startup": post_startup, "psrr": post_psrr,
-           "line": post_line, "stab": post_stab}
+           "line": post_line, "stab": post_stab, "noise": post_noise}
 
 
 def main(argv=None):
