@@ -159,6 +159,28 @@ moved to VSS as well in 1.80 ms, and with nd's alone in 3.38 ms. Both are
 open leads; the second cannot be had in full, because most of nd's
 diffusion is M2's own drains.
 
+**Overshoot.** VREF overshoots at power-up at every corner, to 0.28 to
+0.29 V (24 to 26% above final), and stays more than 1% high for 1.08 ms at
+ss_cold, 0 C, 0.50 ms at tt, 0 C and under 0.03 ms at 70 C (startup bench,
+sign-off run, extracted); a restart by EN overshoots by 9 to 28% (func
+bench). A probe of the startup deck at tt, 0 C (not kept) gives the nodes
+below, in volts; the buffer only follows vcore.
+
+| Time after the ramp starts | vcore | nx | vch | vcl | vcas | vbp |
+|---|---|---|---|---|---|---|
+| 20 us | 0.197 | 0.220 | 0.466 | 0.087 | 0.600 | 0.892 |
+| 50 us | 0.343 | 0.533 | 0.780 | 0.342 | 1.063 | 0.926 |
+| 200 us | 0.255 | 0.512 | 0.718 | 0.311 | 0.983 | 0.972 |
+| 2 ms (final) | 0.228 | 0.522 | 0.701 | 0.303 | 0.960 | 0.985 |
+
+vcore is carried up while nx and vch rise, and M2's branch cannot take the
+charge off until vcl has turned MC2 on. The coupling from nx through M1's
+drain overlap is the likely path (reasoned from the probe, not isolated).
+The cascode gates also overshoot by 10% while vbp is still low, because
+kr_ibias's mirror runs strong until MZ's drain settles. So the start-up
+requirement that the bias lines settle before vcore needs them is not met;
+it is listed in `signoff/pending` (startup_overshoot).
+
 C_vcore itself is 253 fF extracted against 135 fF for the schematic core at
 ss_cold, 0 C (func bench, `--schematic` for the second figure). The extracted
 wires account for about 48 fF (60 fF to the tub node, which VREF bootstraps
