@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # trim.py  Two-temperature trim bench and trim segment currents
 # ------------------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
@@ -17,7 +18,7 @@ CODES = range(16)
 SEARCH_TEMPS = (0.0, 70.0)
 TC_TEMPS = [float(t) for t in range(0, 71, 5)]
 SEARCH_VDD = 1.8
-POINT = re.compile(r"^pt phase=(search|tc) code=(\d+) temp=(\S+) vdd=(\S+) plot=(\S+) vref=(\S+)\s*$")
+POINT = re.compile(r"^pt phase=(\w+) code=(\d+) temp=(\S+) vdd=(\S+) plot=(\S+) vref=(\S+)\s*$")
 
 # trim segments, read at codes 0 and 15
 TOP_CELL = "kitref2t"
@@ -210,34 +211,42 @@ def trim_segments(subckts):
 
 
 # ---- deck --------------------------------------------------------------------
-def deck(header, netlist, top, vdd, temp, segments):
-    lines = [
-        "* kitref2t trim bench (written by kitref2t/trim.py)",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
-        f"Vsup VDD 0 dc {SEARCH_VDD}",
-        "Ren VDD EN 1k",
-    ]
-    for b in range(4):
+def bench_deck(title, includes, dut, ac=False):
+    """Deck lines up to the control section: supply, EN and trim pins through 1 kOhm, 5 pF.
+
+    dut is the list of cards of the device under test; ac puts a unit AC
+    source on the supply.
+    """
+    lines = [f"* {title}"] + [f".include {p}" for p in includes]
+    lines += [f"Vsup VDD 0 dc {SEARCH_VDD}" + (" ac 1" if ac else ""), "Ren VDD EN 1k"]
+    for b in BITS:
         lines.append(f"Vb{b} tb{b} 0 dc 0")
         lines.append(f"Rt{b} tb{b} TRIM{b} 1k")
-    lines += ["Cload VREF 0 5p",
-              "xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF kitref2t",
-              ".control", "set num_threads=1"]
+    lines += ["Cload VREF 0 5p", *dut, ".control", "set num_threads=1"]
+    return lines
 
-    def points(phase, v, temps):
-        out = [f"alter Vsup dc = {v}"]
-        for code in CODES:
-            for b in range(4):
-                out.append(f"alter Vb{b} dc = {v if code >> b & 1 else 0}")
-            for t in temps:
-                out += [f"option temp={t:g}", "op",
-                        f'echo "pt phase={phase} code={code} temp={t:g} vdd={v} plot=$curplot vref=$&v(VREF)"']
-        return out
 
-    lines += points("search", SEARCH_VDD, SEARCH_TEMPS)
-    lines += points("tc", vdd, TC_TEMPS)
+def set_code(code, v):
+    """Control lines driving the trim pins to code on a supply of v."""
+    return [f"alter Vb{b} dc = {v if code >> b & 1 else 0}" for b in BITS]
+
+
+def op_points(phase, v, codes, temps):
+    """Control lines of one op a point, each echoed as a pt line."""
+    out = [f"alter Vsup dc = {v}"]
+    for code in codes:
+        out += set_code(code, v)
+        for t in temps:
+            out += [f"option temp={t:g}", "op",
+                    f'echo "pt phase={phase} code={code} temp={t:g} vdd={v} plot=$curplot vref=$&v(VREF)"']
+    return out
+
+
+def deck(header, netlist, top, vdd, temp, segments):
+    lines = bench_deck("kitref2t trim bench (written by kitref2t/trim.py)", (header, netlist, top),
+                       [f"{DUT} VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF {TOP_CELL}"])
+    lines += op_points("search", SEARCH_VDD, CODES, SEARCH_TEMPS)
+    lines += op_points("tc", vdd, CODES, TC_TEMPS)
     lines += segment_points(segments, vdd, temp)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -247,7 +256,7 @@ def segment_points(segments, vdd, temp):
     """Every switch's and unit's drain current at codes 0 and 15, corner's supply and temperature."""
     out = [f"alter Vsup dc = {vdd}"]
     for code in SEGMENT_CODES:
-        out += [f"alter Vb{b} dc = {vdd if code >> b & 1 else 0}" for b in BITS]
+        out += set_code(code, vdd)
         out += [f"option temp={temp:g}", "op"]
         for bit in BITS:
             for role in ROLES:
@@ -315,9 +324,9 @@ def segment_figures(currents):
     return figures
 
 
-def parse(text, vdd):
-    plots = set()
-    search, sweep = [], {}
+def read_points(text):
+    """Points of the pt lines: (phase, code, temp, vdd) -> vref."""
+    plots, points = set(), {}
     for line in text.splitlines():
         if not line.startswith("pt "):
             continue
@@ -333,15 +342,24 @@ def parse(text, vdd):
             code, temp, v, vref = int(code), float(temp), float(v), float(vref)
         except ValueError:
             raise MeasureError(f"garbled point line {line!r}") from None
+        if not all(math.isfinite(x) for x in (temp, v, vref)):
+            raise MeasureError(f"garbled point line {line!r}: NaN or inf")
+        key = (phase, code, temp, v)
+        if key in points:
+            raise MeasureError(f"point {phase} code {code}, {temp:g} C at {v} V repeated")
+        points[key] = vref
+    return points
+
+
+def parse(text, vdd):
+    search, sweep = [], {}
+    for (phase, code, temp, v), vref in read_points(text).items():
         if phase == "search" and abs(v - SEARCH_VDD) < 1e-9:
             search.append((code, temp, vref))
         elif phase == "tc" and abs(v - vdd) < 1e-9:
-            key = (code, temp)
-            if key in sweep:
-                raise MeasureError(f"point code {code}, {temp:g} C at {v} V repeated")
-            sweep[key] = vref
+            sweep[(code, temp)] = vref
         else:
-            raise MeasureError(f"point at an unexpected supply: {line!r}")
+            raise MeasureError(f"point {phase} code {code}, {temp:g} C at an unexpected supply, {v} V")
     return search, sweep
 
 
@@ -380,40 +398,48 @@ def v27(sweep, code):
     return a + (b - a) * (27.0 - 25.0) / 5.0
 
 
+# ---- run ---------------------------------------------------------------------
+def bench_inputs():
+    """(header, netlist, top level, run folder, supply, temperature) from signoff's environment."""
+    header, netlist, rundir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+    try:
+        vdd = float(env("SIGNOFF_VDD"))
+        temp = float(env("SIGNOFF_TEMP"))
+    except ValueError:
+        raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+    top = os.path.abspath(os.path.join("blocks", f"{TOP_CELL}.spice"))
+    for p in (header, netlist, top):
+        if not os.path.isfile(p):
+            raise MeasureError(f"{p}: no such file")
+    return os.path.abspath(header), os.path.abspath(netlist), top, rundir, vdd, temp
+
+
+def run_ngspice(rundir, name, text, timeout=1500):
+    """Write NAME.sp, run ngspice once on it and return its output; NAME.log keeps it."""
+    with open(os.path.join(rundir, f"{name}.sp"), "w", encoding="ascii") as fh:
+        fh.write(text)
+    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=rundir, capture_output=True,
+                       text=True, timeout=timeout)
+    with open(os.path.join(rundir, f"{name}.log"), "w", encoding="utf-8") as fh:
+        fh.write(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise MeasureError(f"ngspice exited with {r.returncode}; see {name}.log")
+    errs = [l for l in (r.stdout + r.stderr).splitlines() if re.search(r"\berror\b", l, re.I)]
+    if errs:
+        raise MeasureError(f"ngspice reported an error: {errs[0]!r}; see {name}.log")
+    return r.stdout
+
+
 # ---- command -----------------------------------------------------------------
 def main():
     try:
-        header, netlist, rundir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
-        try:
-            vdd = float(env("SIGNOFF_VDD"))
-            temp = float(env("SIGNOFF_TEMP"))
-        except ValueError:
-            raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
-
-        # netlist and deck
-        top = os.path.abspath(os.path.join("blocks", "kitref2t.spice"))
-        for p in (header, netlist, top):
-            if not os.path.isfile(p):
-                raise MeasureError(f"{p}: no such file")
+        header, netlist, top, rundir, vdd, temp = bench_inputs()
         segments = trim_segments(read_subckts([header, netlist, top]))
-        path = os.path.join(rundir, "trim.sp")
-        with open(path, "w", encoding="ascii") as fh:
-            fh.write(deck(os.path.abspath(header), os.path.abspath(netlist), top, vdd, temp, segments))
-
-        # one ngspice run
-        r = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=rundir, capture_output=True,
-                           text=True, timeout=1500)
-        with open(os.path.join(rundir, "trim.log"), "w", encoding="utf-8") as fh:
-            fh.write(r.stdout + r.stderr)
-        if r.returncode != 0:
-            raise MeasureError(f"ngspice exited with {r.returncode}; see trim.log")
-        errs = [l for l in (r.stdout + r.stderr).splitlines() if re.search(r"\berror\b", l, re.I)]
-        if errs:
-            raise MeasureError(f"ngspice reported an error: {errs[0]!r}; see trim.log")
+        stdout = run_ngspice(rundir, "trim", deck(header, netlist, top, vdd, temp, segments))
 
         # picked code and figures
-        search, sweep = parse(r.stdout, vdd)
-        figures = segment_figures(parse_segments(r.stdout, segments, vdd, temp))
+        search, sweep = parse(stdout, vdd)
+        figures = segment_figures(parse_segments(stdout, segments, vdd, temp))
         code, table = pick_trim_code(search, CODES, SEARCH_TEMPS)
         for c in CODES:
             if c not in {k[0] for k in sweep}:
