@@ -3,20 +3,28 @@
 # ------------------------------------------------------------------------------
 SHELL   := /bin/bash
 CONFIG  := signoff/kitref2t.toml
-BENCHES := func startup psrr line stab trim
+BENCHES := func startup psrr line stab trim model
 PYTHON  ?= python3
+OSDI    := build/kitref2t.osdi
 
-.PHONY: all layout sim test pytest signoff pending tables psrr-plain psrr-split crossings clean
+.PHONY: all layout model model-sweep sim test pytest signoff pending tables psrr-plain psrr-split crossings clean
 
-all: layout sim
+all: layout model sim
 
 # ---- layout and benches ------------------------------------------------------
 # drawn core, build/gds/kr_core.gds and its plot doc/kr_core_layout.png
 layout:
 	$(PYTHON) layout/kr_core.py
 
+# Verilog-A model, compiled for ngspice's OSDI
+model: $(OSDI)
+
+$(OSDI): model/kitref2t.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # every bench at tt, one at a time
-sim:
+sim: model
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
 pytest:
@@ -24,7 +32,7 @@ pytest:
 
 # ---- signoff and CI ----------------------------------------------------------
 # every configuration in signoff/, whole
-signoff: layout
+signoff: layout model
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  signoff run $$c || rc=1; \
@@ -44,6 +52,12 @@ test:
 	exit $$rc
 
 # ---- studies outside CI ------------------------------------------------------
+# model fitted at each corner and run over every code, 0 to 70 C:
+# build/model_sweep/CORNER.csv and the code table build/model_sweep/codes/CORNER.csv
+model-sweep: layout model
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/model_sweep/runs
+	$(PYTHON) -m kitref2t.model collect build/model_sweep/runs/spec/model build/model_sweep
+
 # sizing tables of the core's device pairs, written to doc/tables/
 tables:
 	$(PYTHON) -m kitref2t.tables
