@@ -1,0 +1,381 @@
+# ------------------------------------------------------------------------------
+# model.py  Verilog-A model: fit, check against transistors, sweep
+# ------------------------------------------------------------------------------
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from kitref2t import trim
+from kitref2t.measure import MeasureError, end_tc_ppm, psrr_db, read_columns, worst
+
+K_Q = 8.617333262e-5   # Boltzmann constant over the electron charge, V/K
+T0_K = 300.15          # 27 C
+FIT_VDD = 1.8
+LINE_VDDS = (1.5, 1.95)
+LINE_TEMP = 27.0
+FIT_CODES = (0, 15)
+CHECK_CODES = tuple(range(4, 12))
+CODES = tuple(range(16))
+TEMPS = [float(t) for t in range(0, 71, 5)]
+AC_CODE = 5
+PSRR_HZ = 100.0
+OSDI = os.path.join("build", "kitref2t.osdi")
+MODULE = "kitref2t"
+SWEEP_COLUMNS = ("corner", "code", "temp_c", "vref_v")
+CODE_COLUMNS = ("corner", "code", "vref_0c_v", "vref_27c_v", "vref_70c_v", "tc_end_ppm_per_c")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+# ---- trim ratio from the netlist ---------------------------------------------
+def spice_number(text):
+    """Value of a SPICE number such as 0.42, 2 or 1.5u; None for an expression."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not m:
+        return None
+    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
+
+
+def card_params(words):
+    """key -> text of a card's key=value words."""
+    return dict(w.split("=", 1) for w in words if "=" in w)
+
+
+def multiplier(params, card):
+    m = params.get("m", "1")
+    value = spice_number(m)
+    if value is None or value <= 0 or value != int(value):
+        raise MeasureError(f"multiplier m={m} is not a whole number: {card!r}")
+    return value
+
+
+def mos_widths(subckts, cell, chain, scale, inherited_w, widths):
+    """Width of every MOS under cell, keyed by trim.flatten's device names.
+
+    A MOS card's width is its own w, or, for a kit device wrapped in a
+    subcircuit whose card reads w={w}, the w of the instance that calls it;
+    every m on the way down multiplies it.
+    """
+    for card in subckts[cell][1]:
+        words = card.split()
+        nodes = trim.positional(words[1:])
+        params = card_params(words[1:])
+        if words[0][0] == "m":
+            w = spice_number(params.get("w", "")) if "w" in params else None
+            if w is None:
+                w = inherited_w
+            if w is None or w <= 0:
+                raise MeasureError(f"{cell}: no width for {card!r}")
+            widths["m." + ".".join(chain + [words[0]])] = w * scale * multiplier(params, card)
+        elif words[0][0] == "x" and nodes and nodes[-1] in subckts:
+            w = spice_number(params["w"]) if "w" in params else None
+            mos_widths(subckts, nodes[-1], chain + [words[0]], scale * multiplier(params, card),
+                       w if w is not None else inherited_w, widths)
+
+
+def trim_ratio(subckts):
+    """(r, fixed width, unit width) of M2: r = W_unit / W_fixed.
+
+    The units of segment b are found by trim.trim_segments. Their common
+    channel net is M2's drain; M2's fixed part is every other MOS with the
+    units' gate and a channel terminal on that drain. W_unit is the
+    segments' total width over 15.
+    """
+    segments = trim.trim_segments(subckts)
+    paths = trim.instances(subckts, trim.TOP_CELL, trim.CORE_CELL, [trim.DUT])
+    devices, opaque = [], []
+    ports = subckts[trim.CORE_CELL][0]
+    trim.flatten(subckts, trim.CORE_CELL, {p: p for p in ports}, paths[0], devices, opaque)
+    widths = {}
+    mos_widths(subckts, trim.CORE_CELL, paths[0], 1.0, None, widths)
+    by_name = {d[0]: d for d in devices}
+
+    # M2's drain and gate
+    units = [by_name[u] for b in trim.BITS for u in segments[b]["unit"]]
+    gates = {u[2] for u in units}
+    drains = set.intersection(*({u[1], u[3]} for u in units))
+    if len(gates) != 1 or len(drains) != 1:
+        raise MeasureError(f"trim units share {len(gates)} gate nets and {len(drains)} channel "
+                           "nets, expected one of each")
+    gate, drain = gates.pop(), drains.pop()
+
+    # fixed part
+    taken = {u[0] for u in units} | {s for b in trim.BITS for s in segments[b]["switch"]}
+    fixed = [d[0] for d in devices if d[0] not in taken and d[2] == gate
+             and drain in (d[1], d[3]) and d[1] != d[3]]
+    if not fixed:
+        raise MeasureError(f"no fixed part of M2: no other MOS has its gate on {gate} "
+                           f"and a channel terminal on {drain}")
+
+    w_fixed = sum(widths[d] for d in fixed)
+    w_segments = [sum(widths[u] for u in segments[b]["unit"]) for b in trim.BITS]
+    w_unit = sum(w_segments) / sum(2 ** b for b in trim.BITS)
+    return w_unit / w_fixed, w_fixed, w_unit
+
+
+# ---- fit ---------------------------------------------------------------------
+def core_term(code, temp_c, r):
+    """-(k/q)*T*ln(1 + code*r), the trim term per unit of n."""
+    return -K_Q * (temp_c + 273.15) * math.log(1.0 + code * r)
+
+
+def fit(points, r):
+    """V0, a1, a2, n and S_line by least squares from (code, temp_c, vdd, vref) points.
+
+    VREF = V0 + a1*(T - T0) + a2*(T - T0)^2 - n*(k/q)*T*ln(1 + code*r) + S_line*(VDD - 1.8)
+    """
+    if len(points) < 5:
+        raise MeasureError(f"{len(points)} points cannot fix five parameters")
+    rows, vrefs = [], []
+    for code, temp_c, vdd, vref in points:
+        dt = temp_c + 273.15 - T0_K
+        rows.append([1.0, dt, dt * dt, core_term(code, temp_c, r), vdd - FIT_VDD])
+        vrefs.append(vref)
+    a, y = np.array(rows), np.array(vrefs)
+    if not np.all(np.isfinite(a)) or not np.all(np.isfinite(y)):
+        raise MeasureError("fit points hold NaN or inf")
+    p, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
+    if rank < 5:
+        raise MeasureError("fit points do not fix all five parameters "
+                           "(they need two codes, three temperatures and two supplies)")
+    resid = float(np.max(np.abs(a @ p - y)))
+    return dict(zip(("V0", "a1", "a2", "n", "S_line"), (float(x) for x in p))), resid
+
+
+def model_vref(params, r, code, temp_c, vdd):
+    """The model's equation at one point, for the tests."""
+    dt = temp_c + 273.15 - T0_K
+    return (params["V0"] + params["a1"] * dt + params["a2"] * dt * dt
+            + params["n"] * core_term(code, temp_c, r) + params["S_line"] * (vdd - FIT_VDD))
+
+
+def ripple(freqs, h, f_match=PSRR_HZ):
+    """(H_rip, f_rip) of h = VREF/VDD: the signed gain at the lowest frequency,
+    and the pole at which a one-pole rejection equals h's at f_match."""
+    f = np.asarray(freqs, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    dc = psrr_db(f, h, f[0])
+    if abs(h[0].imag) > 0.1 * abs(h[0].real):
+        raise MeasureError(f"ripple gain at {f[0]:g} Hz has a phase of "
+                           f"{math.degrees(np.angle(h[0])):.0f} deg: its DC value is not reached")
+    drop = dc - psrr_db(f, h, f_match)
+    if drop <= 0:
+        raise MeasureError(f"the rejection does not fall from its {dc:.1f} dB by {f_match:g} Hz")
+    return math.copysign(10 ** (-dc / 20), h[0].real), f_match / math.sqrt(10 ** (drop / 10) - 1)
+
+
+# ---- worst error -------------------------------------------------------------
+def largest_error(model, transistors):
+    """(|error| in mV, code, temp_c) of the largest |model - transistors|.
+
+    Both map (code, temp_c) -> VREF; every point of transistors must be in
+    model.
+    """
+    if not transistors:
+        raise MeasureError("no transistor points to compare")
+    keys = sorted(transistors)
+    missing = [k for k in keys if k not in model]
+    if missing:
+        raise MeasureError(f"model has no point at code {missing[0][0]}, {missing[0][1]:g} C")
+    errors = [abs(model[k] - transistors[k]) * 1e3 for k in keys]
+    err, i = worst(errors, "max")
+    return err, keys[i][0], keys[i][1]
+
+
+# ---- decks -------------------------------------------------------------------
+def points_of(text, phase, codes, temps, vdd):
+    """(code, temp_c) -> VREF of one phase's pt lines; every point exactly once."""
+    points = trim.read_points(text)
+    got = {(c, t): v for (ph, c, t, vv), v in points.items() if ph == phase and abs(vv - vdd) < 1e-9}
+    want = {(c, float(t)) for c in codes for t in temps}
+    missing = sorted(want - set(got))
+    if missing:
+        raise MeasureError(f"{phase}: no point at code {missing[0][0]}, {missing[0][1]:g} C, {vdd} V")
+    extra = sorted(set(got) - want)
+    if extra:
+        raise MeasureError(f"{phase}: unexpected point at code {extra[0][0]}, {extra[0][1]:g} C")
+    return got
+
+
+def ac_lines(vdd, temp, name):
+    """Control lines of the ripple run at code AC_CODE."""
+    return ([f"alter Vsup dc = {vdd}"] + trim.set_code(AC_CODE, vdd)
+            + [f"option temp={temp:g}", "set wr_singlescale", "ac dec 20 1 1meg",
+               f"wrdata {name} v(VREF)"])
+
+
+def transistor_deck(header, netlist, top, vdd, temp):
+    lines = trim.bench_deck("kitref2t model bench, transistors (written by kitref2t/model.py)",
+                            (header, netlist, top),
+                            [f"{trim.DUT} VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF {trim.TOP_CELL}"],
+                            ac=True)
+    lines += trim.op_points("fit", FIT_VDD, FIT_CODES, TEMPS)
+    for v in LINE_VDDS:
+        lines += trim.op_points("line", v, FIT_CODES, [LINE_TEMP])
+    lines += trim.op_points("check", vdd, CHECK_CODES, TEMPS)
+    lines += ac_lines(vdd, temp, "transistors_ac.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_card(params, r):
+    values = dict(params, r=r, T0=T0_K)
+    return f".model kref {MODULE} " + " ".join(f"{k}={v:.10g}" for k, v in values.items())
+
+
+def model_deck(osdi, params, r, vdd, temp):
+    lines = trim.bench_deck("kitref2t model bench, Verilog-A model (written by kitref2t/model.py)",
+                            (), [model_card(params, r),
+                                 "Nref VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF kref"], ac=True)
+    lines.insert(lines.index(".control") + 1, f"pre_osdi {osdi}")
+    lines += trim.op_points("sweep", vdd, CODES, TEMPS)
+    lines += ac_lines(vdd, temp, "model_ac.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_ac(path):
+    ac = read_columns(path, 3)
+    return ac[:, 0], ac[:, 1] + 1j * ac[:, 2]
+
+
+# ---- sweep files -------------------------------------------------------------
+def code_table(sweep):
+    """Rows (code, V(0 C), V(27 C), V(70 C), end-to-end TC in ppm/C) of a full sweep."""
+    table = []
+    for code in CODES:
+        v0, v70 = trim.vrefs_at(sweep, code, (0.0, 70.0))
+        v27 = trim.v27(sweep, code)
+        table.append((code, v0, v27, v70, end_tc_ppm(0.0, v0, 70.0, v70, v27)))
+    return table
+
+
+def write_csv(path, columns, rows):
+    with open(path, "w", newline="", encoding="ascii") as fh:
+        out = csv.writer(fh, lineterminator="\n")
+        out.writerow(columns)
+        out.writerows(rows)
+
+
+def write_sweep(rundir, corner, sweep):
+    rows = [(corner, c, f"{t:g}", f"{sweep[(c, t)]:.6f}") for c in CODES for t in TEMPS]
+    write_csv(os.path.join(rundir, "model_sweep.csv"), SWEEP_COLUMNS, rows)
+    rows = [(corner, c, f"{a:.6f}", f"{b:.6f}", f"{d:.6f}", f"{tc:.2f}")
+            for c, a, b, d, tc in code_table(sweep)]
+    write_csv(os.path.join(rundir, "model_codes.csv"), CODE_COLUMNS, rows)
+
+
+def read_csv(path, columns):
+    try:
+        with open(path, newline="", encoding="ascii") as fh:
+            rows = [r for r in csv.reader(fh) if r]
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot read ({exc})") from None
+    if not rows or tuple(rows[0]) != columns:
+        raise MeasureError(f"{path}: header is not {','.join(columns)}")
+    if len(rows) < 2 or any(len(r) != len(columns) for r in rows[1:]):
+        raise MeasureError(f"{path}: no rows, or a row of the wrong length")
+    return rows[1:]
+
+
+def collect(runs, out):
+    """Copy each corner's sweep and code table from signoff's run folders to out."""
+    corners = ("tt", "ss_cold", "ff_hot")
+    os.makedirs(os.path.join(out, "codes"), exist_ok=True)
+    for corner in corners:
+        folder = os.path.join(runs, corner)
+        sweep = read_csv(os.path.join(folder, "model_sweep.csv"), SWEEP_COLUMNS)
+        codes = read_csv(os.path.join(folder, "model_codes.csv"), CODE_COLUMNS)
+        if {r[0] for r in sweep + codes} != {corner}:
+            raise MeasureError(f"{folder}: rows of another corner")
+        if len(sweep) != len(CODES) * len(TEMPS) or len(codes) != len(CODES):
+            raise MeasureError(f"{folder}: {len(sweep)} sweep rows and {len(codes)} code rows")
+        shutil.copyfile(os.path.join(folder, "model_sweep.csv"), os.path.join(out, f"{corner}.csv"))
+        shutil.copyfile(os.path.join(folder, "model_codes.csv"),
+                        os.path.join(out, "codes", f"{corner}.csv"))
+        print(f"{corner}: code  V(0 C)     V(27 C)    V(70 C)    end TC (ppm/C)")
+        for _, code, v0, v27, v70, tc in codes:
+            print(f"{corner}: {int(code):4d}  {v0}   {v27}   {v70}   {float(tc):+8.1f}")
+
+
+# ---- command -----------------------------------------------------------------
+def bench():
+    header, netlist, top, rundir, vdd, temp = trim.bench_inputs()
+    corner = trim.env("SIGNOFF_CORNER")
+    osdi = os.path.abspath(OSDI)
+    if not os.path.isfile(osdi):
+        raise MeasureError(f"{OSDI}: no such file (make model builds it)")
+
+    # r from the widths
+    r, w_fixed, w_unit = trim_ratio(trim.read_subckts([header, netlist, top]))
+
+    # transistors
+    for name in ("transistors_ac.txt", "model_ac.txt"):
+        if os.path.exists(os.path.join(rundir, name)):
+            os.remove(os.path.join(rundir, name))
+    text = trim.run_ngspice(rundir, "transistors", transistor_deck(header, netlist, top, vdd, temp))
+    points = [(c, t, FIT_VDD, v) for (c, t), v in points_of(text, "fit", FIT_CODES, TEMPS, FIT_VDD).items()]
+    for v in LINE_VDDS:
+        points += [(c, t, v, x) for (c, t), x in points_of(text, "line", FIT_CODES, [LINE_TEMP], v).items()]
+    check = points_of(text, "check", CHECK_CODES, TEMPS, vdd)
+    freqs, h = read_ac(os.path.join(rundir, "transistors_ac.txt"))
+
+    # fit
+    params, resid = fit(points, r)
+    params["H_rip"], params["f_rip"] = ripple(freqs, h)
+
+    # compiled model
+    text = trim.run_ngspice(rundir, "model", model_deck(osdi, params, r, vdd, temp))
+    sweep = points_of(text, "sweep", CODES, TEMPS, vdd)
+    model_freqs, model_h = read_ac(os.path.join(rundir, "model_ac.txt"))
+    err, err_code, err_temp = largest_error(sweep, check)
+    write_sweep(rundir, corner, sweep)
+
+    # figures
+    for code, v0, v27, v70, tc in code_table(sweep):
+        print(f"model code {code:2d}  {v0:.6f} V at 0 C  {v27:.6f} V at 27 C  {v70:.6f} V at 70 C  "
+              f"{tc:+.1f} ppm/C end to end")
+    figures = [
+        ("err_mv", err), ("err_code", err_code), ("err_temp_c", err_temp),
+        ("fit_resid_mv", resid * 1e3),
+        ("v0_mv", params["V0"] * 1e3), ("a1_uv_per_k", params["a1"] * 1e6),
+        ("a2_nv_per_k2", params["a2"] * 1e9), ("n_eff", params["n"]),
+        ("r", r), ("w2_fixed_um", w_fixed), ("w2_unit_um", w_unit),
+        ("s_line_uv_per_v", params["S_line"] * 1e6),
+        ("psrr_dc_db", -20 * math.log10(abs(params["H_rip"]))),
+        ("psrr_pole_hz", params["f_rip"]),
+        ("psrr_100hz_db", psrr_db(freqs, h, 100.0)),
+        ("model_psrr_100hz_db", psrr_db(model_freqs, model_h, 100.0)),
+        ("psrr_1khz_db", psrr_db(freqs, h, 1e3)),
+        ("model_psrr_1khz_db", psrr_db(model_freqs, model_h, 1e3)),
+    ]
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if not argv:
+            bench()
+        elif argv[0] == "collect" and len(argv) == 3:
+            collect(argv[1], argv[2])
+        else:
+            print("usage: python3 -m kitref2t.model [collect RUNS OUT]", file=sys.stderr)
+            return 2
+    except (MeasureError, subprocess.TimeoutExpired) as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
