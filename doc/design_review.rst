@@ -75,9 +75,9 @@ blocks as schematic transistors.
    * - D9 the model cannot be fitted from codes 0 and 15 alone
      - model_agreement at codes 1 to 14
      - medium
-     - not built yet
-     - model bench
-     - not built (``signoff/pending``: model, model_agreement, model_fault)
+     - r from the netlist widths, one effective n fitted at codes 0 and 15, model checked at codes 4 to 11
+     - model.err_mv (row model_agreement); ``tests/test_model.py``; fault ``trim_bits_swapped``
+     - held: 0.059 mV at tt (limit 2 mV); the swapped bits give 14.1 mV
    * - D10 an lvt input pair breaks the buffer at ff_hot
      - ff_hot, Vsd(MP1) near zero
      - medium

@@ -74,7 +74,7 @@ fixed-seed samples at tt.
 | Line sensitivity, 1.5 to 1.95 V | at most 1.5 mV/V | 0.052 mV/V (ss_cold, 0 C) | met, extracted |
 | Buffer phase margin, 2 to 10 pF | at least 55 deg | 77.6 deg (ff_hot, 10 pF, 70 C) | met, extracted |
 | Start-up into 5 pF, to 1% | at most 2 ms | 3.90 ms (ss_cold, 0 C); 1.25 ms at tt, 0 C | missed, extracted; pending |
-| Model against transistors | within 2 mV | not built | pending |
+| Model against transistors, codes 4 to 11 | within 2 mV | 0.059 mV (tt, code 4, 0 C) | met, model against extracted |
 | Stretch: PSRR at 100 Hz | at least 75 dB | 58.8 dB (ss_cold, 0 C) | missed (stretch) |
 | Stretch: line, 1.2 to 1.8 V, typical | at most 1.5 mV/V | 0.019 mV/V | met (stretch) |
 | Core PSRR at 100 Hz, at vcore | at least 55 dB | 59.0 dB (ss_cold, 0 C) | met, extracted |
@@ -118,14 +118,14 @@ against the locked limits in `signoff/kitref2t.limits.toml` and
 `signoff/kr_core.limits.toml`, and checks the drawn core's DRC and LVS. Only
 a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`. The project also needs ngspice
-45, Magic, netgen, KLayout, the SKY130 PDK (`$PDK_ROOT`), Python 3 with the
+45, OpenVAF, Magic, netgen, KLayout, the SKY130 PDK (`$PDK_ROOT`), Python 3 with the
 packages in `requirements.txt`, and make.
 
 The test command, which CI (`.ci/run`) calls:
 
     make test
 
-It builds the layout, runs the pytest tests of the measurements and the
+It builds the layout and the model, runs the pytest tests of the measurements and the
 layout script (`tests/`), runs `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`. Other targets are listed in the
 following table.
@@ -133,6 +133,8 @@ following table.
 | Target | Does |
 |---|---|
 | `make sim` | every bench at typical |
+| `make model` | the Verilog-A model compiled by OpenVAF, `build/kitref2t.osdi` |
+| `make model-sweep` | the model fitted at each corner, every code over 0 to 70 C, in `build/model_sweep/` |
 | `make layout` | the drawn core and its plot |
 | `make tables` | the sizing tables in `doc/tables/` (`kitref2t/tables.py`) |
 | `make psrr-plain` | the PSRR bench with the core's cascode gates on VDD |
@@ -145,6 +147,7 @@ following table.
 - `benches/`: ngspice decks (func, startup, psrr, psrr_plain, psrr_split,
   line, stab, core); the trim bench is `kitref2t/trim.py`.
 - `layout/`: the core's layout script.
+- `model/`: the Verilog-A model; its bench is `kitref2t/model.py`.
 - `kitref2t/`: measurements (`measure.py`), the benches' figures
   (`post.py`), the trim bench (`trim.py`), the crossings (`crossings.py`)
   and the sizing tables (`tables.py`).

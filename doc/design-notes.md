@@ -7,6 +7,7 @@ simulated from its drawn layout (`make layout`, then Magic extraction by
 signoff) with kr_ibias, kr_cbias and kr_buf as schematic transistors, which
 is how every run of `signoff/kitref2t.toml` simulates the IP. "Schematic"
 means every block from `blocks/*.spice` (`signoff sim ... --schematic`).
+"Model" means the compiled Verilog-A model of section 11.
 The sign-off run is `signoff run signoff/kitref2t.toml`; a single bench is
 `signoff sim signoff/kitref2t.toml BENCH --corner C --at temp=T`. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V) and ff_hot (ff, 1.95 V), and rows
@@ -323,3 +324,96 @@ VREF 16 mV higher. Probe decks reproduce a signoff run only with signoff's
 power-up that gate stayed near 0 V and VREF settled at 0.42 V. The cascode
 is now a native nfet_05v0_nvt with its gate at VSS, which conducts at zero
 Vgs, so the block has no zero-current state.
+
+## 11. Behavioural model
+
+The Verilog-A model `model/kitref2t.va` has the top cell's ports and is
+compiled by OpenVAF (`make model`, `build/kitref2t.osdi`). It computes
+
+    VREF = V0 + a1*(T - T0) + a2*(T - T0)^2 - n*(k/q)*T*ln(1 + code*r) + S_line*(VDD - 1.8)
+
+with T in kelvin and T0 = 300.15 K (27 C). A trim pin above VDD/2 reads as
+a 1, with weights 1, 2, 4 and 8 from TRIM0 to TRIM3, and EN below VDD/2
+pulls VREF to VSS. Ripple on VDD reaches VREF as S_line + H_rip*s/(2*pi*f_rip),
+a rejection that is flat at DC and falls 20 dB a decade above f_rip. VREF
+is a source behind Rout = 1 kOhm; the buffer's loop and the noise are not
+modelled.
+
+**Extraction.** The bench `model` (`kitref2t/model.py`) runs at a corner on
+the netlists that signoff hands it, with kr_core extracted. It takes r from
+the netlist widths: the trim units are the devices behind the switches
+whose gates are on trim0 to trim3, M2's fixed part is every other device
+with their gate and a channel terminal on their common drain, and the unit
+width is the segments' total over 15. It then runs the whole transistor-level
+top cell at codes 0 and 15 from 0 to 70 C in 5 C steps at 1.8 V, and at 27 C
+on 1.5 and 1.95 V, and fits V0, a1, a2, n and S_line to those 34 points by
+least squares. An AC run at code 5, at the corner's supply and temperature,
+gives H_rip as the signed ripple gain at 1 Hz and f_rip as the pole at which
+a one-pole rejection equals the transistors' at 100 Hz. Last, the compiled
+model runs in ngspice through OSDI at all 16 codes over 0 to 70 C at the
+corner's supply. err_mv is the largest |VREF(model) - VREF(transistors)| at
+codes 4 to 11 over the 15 temperatures, none of which were fitted.
+
+The following table gives the fitted parameters (model bench, kr_core
+extracted). The tt column is `signoff sim signoff/kitref2t.toml model
+--corner tt`; ss_cold and ff_hot come from `make model-sweep`, which fits at
+each corner.
+
+| Parameter | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| V0 | mV | 254.80 | 259.14 | 250.71 |
+| a1 | uV/K | 91.42 | 129.48 | 50.28 |
+| a2 | nV/K^2 | -437.3 | -711.3 | -176.0 |
+| n | | 1.1756 | 1.1950 | 1.1522 |
+| r | | 0.25 | 0.25 | 0.25 |
+| S_line | uV/V | -26.4 | -24.0 | -48.6 |
+| H_rip, as rejection | dB | 93.5 | 89.0 | 88.6 |
+| f_rip | Hz | 69.4 | 3.13 | 1715 |
+
+r comes out at exactly the drawn 8 over 32 fingers, the same from the
+extracted and the schematic core. The table below compares the compiled
+model with the transistors in the same runs.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| err_mv, codes 4 to 11 (mV) | 0.059 (code 4, 0 C) | 0.131 (code 6, 0 C) | 0.083 (code 7, 55 C) |
+| fit residual, codes 0 and 15 (mV) | 0.064 | 0.125 | 0.100 |
+| PSRR at 100 Hz, transistors / model (dB) | 88.6 / 87.9 | 58.9 / 58.9 | 88.6 / 86.3 |
+| PSRR at 1 kHz, transistors / model (dB) | 67.2 / 70.3 | 47.1 / 38.9 | 87.3 / 85.5 |
+| code 5 end-to-end TC, trim bench / model (ppm/C) | +10.4 / +9.9 | +153.0 / +147.8 | -144.1 / -145.9 |
+
+The model_agreement row (2 mV at tt) is met by a factor of 30 at the first
+fit, and no other attempt was made. The error at the unfitted codes is
+about the size of the fit's own residual at codes 0 and 15, so the law
+ln(1 + code*r) with the drawn r holds at every code, and the switches'
+resistance does not show. What remains is curvature that a quadratic in T
+does not follow (at 0 C at tt and ss_cold) and the 1 uV resolution of the
+printed operating points. With r fixed by the widths, the trade of r against n that
+two end codes allow cannot occur.
+
+**Supply terms.** The model's DC supply gain is S_line, the slope from 1.5
+to 1.95 V, while the AC run's DC value is the small-signal gain at the
+corner's supply at code 5 (-21.1 uV/V at tt against -26.4 uV/V). This
+moves the model's rejection at 100 Hz by 0.7 dB at tt and 2.3 dB at ff_hot.
+At ss_cold, 0 C the transistors' rejection falls about 30 dB a decade
+from 10 to 300 Hz and then stays near 45 dB, so the pole placed at 100 Hz
+leaves the model 8 dB low at 1 kHz. The transistors' rejection flattens
+near 45 dB above about 10 kHz at tt and above 300 Hz at ss_cold, 0 C, while
+the model's keeps falling. The model is pessimistic there and is meant for
+ripple below that frequency.
+
+**Planted fault.** `tests/faults/trim_bits_swapped.patch` swaps TRIM2 and
+TRIM3 into kr_core at the top level. Codes 0 and 15 and so the fit are
+unchanged, and codes 4 to 11 move by n*(k/q)*T*ln((1 + (c +- 4)*r)/(1 + c*r)),
+largest at codes 4 and 8 where it is n*(k/q)*T*ln(3/2): 11.2 mV at 0 C and
+14.1 mV at 70 C by estimate. One run on a patched copy (`signoff sim
+signoff/kitref2t.toml model --corner tt`, kr_core extracted) gave err_mv =
+14.14 mV at code 4, 70 C, so spec:model_agreement fails.
+
+**Code table.** `make model-sweep` writes the model's VREF at every code
+from 0 to 70 C for each corner to `build/model_sweep/CORNER.csv` (columns
+corner, code, temp_c, vref_v) and VREF at 0, 27 and 70 C with the
+end-to-end TC of each code to `build/model_sweep/codes/CORNER.csv`. The
+code of least end-to-end TC in these tables is 5 at tt, 9 at ss_cold and 2
+at ff_hot (+30.2 ppm/C, against -34.6 ppm/C at code 3). The trim bench,
+which picks by V(70 C) - V(0 C) at 1.8 V, picks 5, 9 and 3.
