@@ -101,7 +101,7 @@ blocks as schematic transistors.
      - high
      - tau_vcore printed from an admittance run and held by a row; pair chosen again; mirror-fed kr_cbias
      - startup.settle_ms, func.tau_vcore_ms
-     - open: 3.90 ms and 0.70 ms at ss_cold, 0 C; two slow modes found (kr_ibias's x node, the drawn core's nd), design notes section 5
+     - open: 3.90 ms and 0.70 ms at ss_cold, 0 C; two slow modes found (kr_ibias's x node, the drawn core's nd), design notes section 5; VREF also overshoots by 24 to 26% at power-up (pending: startup_overshoot)
    * - R3-2 PSRR at ss_cold has two paths
      - ss_cold, 0 C, 100 Hz: 43.6 dB
      - high
