@@ -102,16 +102,21 @@ def end_tc_ppm(t_lo, v_lo, t_hi, v_hi, v_nom):
     return (v_hi - v_lo) / (v_nom * (t_hi - t_lo)) * 1e6
 
 
-def psrr_db(freqs, h, f):
-    """PSRR in dB at f from h = VREF/VDD, complex or a magnitude, read in log10(f)."""
+def _spectrum(freqs, values, name):
+    """(freqs, values) checked: same length, rising positive frequencies, values above zero."""
     fr = _arr(freqs, "freqs")
-    mag = np.abs(_arr(h, "h", dtype=complex))
-    _same_len(fr, mag, "freqs", "h")
+    _same_len(fr, values, "freqs", name)
     _increasing(fr, "freqs")
     if fr[0] <= 0:
         raise MeasureError("freqs: must be positive")
-    if np.any(mag <= 0):
-        raise MeasureError("h: |h| is zero at some frequency")
+    if np.any(values <= 0):
+        raise MeasureError(f"{name}: zero or negative at some frequency")
+    return fr, values
+
+
+def psrr_db(freqs, h, f):
+    """PSRR in dB at f from h = VREF/VDD, complex or a magnitude, read in log10(f)."""
+    fr, mag = _spectrum(freqs, np.abs(_arr(h, "h", dtype=complex)), "|h|")
     f = float(f)
     if not (fr[0] <= f <= fr[-1]):
         raise MeasureError(f"f = {f:g} Hz outside the sweep {fr[0]:g} to {fr[-1]:g} Hz")
@@ -214,15 +219,7 @@ def line_mv_per_v(vdd, vref, lo, hi):
 
 # ---- noise -------------------------------------------------------------------
 def _density(freqs, density):
-    fr = _arr(freqs, "freqs")
-    vn = _arr(density, "density")
-    _same_len(fr, vn, "freqs", "density")
-    _increasing(fr, "freqs")
-    if fr[0] <= 0:
-        raise MeasureError("freqs: must be positive")
-    if np.any(vn <= 0):
-        raise MeasureError("density: zero or negative value")
-    return fr, vn
+    return _spectrum(freqs, _arr(density, "density"), "density")
 
 
 def _in_sweep(fr, f, name):
