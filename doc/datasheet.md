@@ -42,7 +42,7 @@ schematic or the behavioural model.
 
 | Run | Command | What is simulated |
 |---|---|---|
-| S1 | `signoff run signoff/kitref2t.toml` | kr_core extracted from its layout, kr_ibias, kr_cbias and kr_buf as schematic transistors (signoff's own tables call these rows "on the schematic" because three of the four cells are) |
+| S1 | `signoff run signoff/kitref2t.toml` | kr_core extracted from its layout, kr_ibias, kr_cbias and kr_buf as schematic transistors (signoff's tables label these rows "on the schematic", and its notes name the three cells simulated from their SPICE netlists) |
 | S2 | `signoff run signoff/kr_core.toml` | the drawn core alone: DRC, LVS and the core's PSRR, extracted |
 | N1 | `make noise` | `.noise` of the whole IP at typical, kr_core extracted |
 | M1 | `make model-sweep` | the Verilog-A model, fitted at each corner by the bench `model` |
