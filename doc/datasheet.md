@@ -299,7 +299,7 @@ transistor-level IP at codes 0 and 15 from 0 to 70 C, with r taken from the
 drawn widths, and the ripple terms from an AC run at code 5. It then runs
 the compiled model against the transistors at codes 4 to 11, which the fit
 does not use. The following table gives the parameters and the agreement
-(tt from run S1's bench `model`, ss_cold and ff_hot from run M1; kr_core
+(tt from run S1's bench `model`, ss_cold and ff_hot from run M1, kr_core
 extracted).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
@@ -334,7 +334,7 @@ common-centroid grid with a dummy at each end of every row. The cascodes sit
 beside them, the trim switches outside, and a tap ring surrounds the cell.
 The drawn core has no DRC error in Magic or KLayout and matches its
 schematic in netgen LVS (run S2). Its PSRR at vcore, extracted and driven by
-the schematic bias blocks, is at least 59.0 dB at 100 Hz (ss_cold, 0 C;
+the schematic bias blocks, is at least 59.0 dB at 100 Hz (ss_cold, 0 C,
 run S2). The bias blocks and the buffer are not drawn.
 
 ![kr_core layout](kr_core_layout.png)
