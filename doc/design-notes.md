@@ -64,12 +64,30 @@ The reach covers twice the largest untrimmed TC in each direction, but the
 project's bound of +-75 ppm/C on code 5's end-to-end TC is missed at ss_cold
 and ff_hot and on most samples (`signoff/pending`). The samples all lie on
 one side of the nominal, and their VREF averages 4.8 mV under it (0.2253 V
-against 0.2301 V at tt). The likely cause, reasoned and not yet run: the
-extracted netlist draws each of M2's 152 fingers separately, and the sum of
-subthreshold currents exp(-dVth/(n*Vt)) with independent offsets averages
-above the nominal by exp(sigma^2/(2*(n*Vt)^2)), a factor that grows as the
-temperature falls. M2 then pulls VREF down more at 0 C than at 70 C, which
-is a positive TC term on every sample.
+against 0.2301 V at tt). The extracted netlist draws each of M2's 152
+fingers separately, and the sum of subthreshold currents
+exp(-dVth/(n*Vt)) with independent offsets averages above the nominal by
+exp(sigma^2/(2*(n*Vt)^2)), a factor that grows as the temperature falls. M2
+then pulls VREF down more at 0 C than at 70 C, which is a positive TC term
+on every sample. The schematic core shows the difference, because its
+instances carry `m=` and each shares one draw over its 8 fingers. The same
+ten samples on the schematic core
+(`signoff sim signoff/kitref2t.toml trim --corner tt --schematic --samples 10`)
+give the figures below against the sign-off run's.
+
+| Figure, tt | schematic core | extracted core |
+|---|---|---|
+| VREF at code 5, nominal (V) | 0.2303 | 0.2301 |
+| VREF at code 5, mean of the samples (V) | 0.2288 | 0.2253 |
+| code 5 end-to-end TC, nominal (ppm/C) | +29.7 | +10.4 |
+| code 5 end-to-end TC, samples (ppm/C) | +30.2 to +45.3, mean +36.9 | +53.8 to +95.0, mean +76.4 |
+
+The mean shift is three times the schematic's with a draw per finger, as the
+exponential average predicts, and the extracted case is the physical one. A
+default of code 6 would centre the samples (about -47 ppm/C from code 5 at
+tt, so +7 to +48) but takes ff_hot from -144 to about -191 ppm/C, which the
+reach from code 6 down (about 315 ppm/C) would no longer cover twice, so
+code 5 stays the default.
 
 **Curvature from Vds(M2).** With MB3 and MC2 at 64 times apart in current
 density the trimmed TC at tt was 96 ppm/C: Vds(M2) is PTAT and M2 (L = 0.18)
