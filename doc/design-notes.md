@@ -82,8 +82,8 @@ give the figures below against the sign-off run's.
 | code 5 end-to-end TC, nominal (ppm/C) | +29.7 | +10.4 |
 | code 5 end-to-end TC, samples (ppm/C) | +30.2 to +45.3, mean +36.9 | +53.8 to +95.0, mean +76.4 |
 
-The mean shift is three times the schematic's with a draw per finger, as the
-exponential average predicts, and the extracted case is the physical one. A
+With a draw per finger the mean shift of VREF is three times the
+schematic's, and the extracted case is the physical one. A
 default of code 6 would centre the samples (about -47 ppm/C from code 5 at
 tt, so +7 to +48) but takes ff_hot from -144 to about -191 ppm/C, which the
 reach from code 6 down (about 315 ppm/C) would no longer cover twice, so
