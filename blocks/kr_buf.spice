@@ -19,10 +19,12 @@ XMT7 s   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 as=0.58   ad=0.58   ps=
 
 * input pair, in its own n-well on s
 * A well on vdd would couple the rail into inp. W/L = 5 holds weak inversion up
-* to about 1.5 uA a side at ff_hot, for the most gm per amp, and WL = 20 um^2
-* gives about 1.3 mV sigma of Vth.
-XMP1 a   inp  s   s   sky130_fd_pr__pfet_01v8 w=10   l=2 as=2.9    ad=2.9    ps=20.58 pd=20.58
-XMP2 out inn  s   s   sky130_fd_pr__pfet_01v8 w=10   l=2 as=2.9    ad=2.9    ps=20.58 pd=20.58
+* to about 1.5 uA a side at ff_hot, for the most gm per amp. WL = 5 um^2
+* (about 2.6 mV sigma of Vth, trimmed out with the TC) because MP1's gate
+* capacitance to s couples s's power-up step into vcore; WL = 20 um^2 raised
+* vcore's power-up peak by about 60 mV and doubled the start-up at ss_cold, 0 C.
+XMP1 a   inp  s   s   sky130_fd_pr__pfet_01v8 w=5    l=1 as=1.45   ad=1.45   ps=10.58 pd=10.58
+XMP2 out inn  s   s   sky130_fd_pr__pfet_01v8 w=5    l=1 as=1.45   ad=1.45   ps=10.58 pd=10.58
 
 * load, diode MN1 on MP1's side
 * L = 8 keeps the offset from their Vds mismatch (MN1 at about 0.43 V, MN2 at

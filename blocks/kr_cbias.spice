@@ -16,9 +16,9 @@ XMFB vch  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58  ad=0.58  ps=4.58
 XMB2 vch  vch  vcl vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.145 ad=0.145 ps=1.29 pd=1.29 mult=32 m=32
 
 * lower diode: MC2's 1/1 bin at 16 fingers like MC2, so
-* Vds(M2) = vcl - Vgs(MC2) = n*Vt*ln(I_MFB/I_core); the current ratio
-* moves 20 to 70 over process (MFB follows MZ, the core follows M1), which
-* gives 2.9 Vt at ss, 0 C to 4.2 Vt at ff, 0 C
+* Vds(M2) = vcl - Vgs(MC2) = n*Vt*ln(I_MFB/I_core); MFB follows MZ and the
+* core follows M1, both lvt at L = 0.5, which gives 3.5 to 3.6 Vt at 0 C at
+* every corner
 XMB3 vcl  vcl  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1    as=0.145 ad=0.145 ps=1.29 pd=1.29 mult=16 m=16
 
 * estimated wire loads

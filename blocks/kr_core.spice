@@ -39,6 +39,10 @@ XM2F2 nd    vcore nsf   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145
 XM2F3 nd    vcore nsf   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMSF  nsf   vdd   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=4 m=4
 
+* array dummies beside a unit's drain, gate and far side on vss (off)
+* Every other dummy stripe is on vss too, so nd carries only the units' drains.
+XMD   nd    vss   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=10 m=10
+
 * trim segment 0, 1 unit, one switch finger per unit
 XM2A0 nd    vcore ns0   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS0  ns0   trim0 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58

@@ -29,18 +29,21 @@ XMPU vbp  en   vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1   as=0.1218 ad=0.1
 XMC  vbp  vss  x   vss sky130_fd_pr__nfet_05v0_nvt w=30   l=2   as=8.7    ad=8.7    ps=60.58 pd=60.58
 
 * zero-Vgs source
-* lvt L = 0.15 gives the most current per um; about 0.8 pA/um at tt, 27 C,
-* so MPB's two units need 16000 um (eight pairs of 100 fingers of 10 um,
-* inside the kit's bins). Source and drain stripes are shared between
-* fingers, so each carries half a finger's diffusion, as in kr_core's M2
-XMZ1 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
-XMZ2 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
-XMZ3 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
-XMZ4 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
-XMZ5 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
-XMZ6 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
-XMZ7 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
-XMZ8 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 as=145 ad=145 ps=1029 pd=1029 m=2
+* lvt L = 0.5, the length of the core's M1: at ss, 0 C it carries 1.45 times
+* L = 0.15's current per um (0.034 against 0.024 pA/um at Vds = 0.08 V), at
+* ff, 70 C a third of it, so the mirror follows the core over process and
+* the slow corner's bias nodes charge twice as fast for the same current at
+* tt, 27 C. 24000 um in eight instances of 100 fingers of 10 um, three
+* copies each, inside the kit's bins. Source and drain stripes are shared
+* between fingers, so each carries half a finger's diffusion
+XMZ1 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5  nf=100 as=145 ad=145 ps=1029 pd=1029 m=3
+XMZ2 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5  nf=100 as=145 ad=145 ps=1029 pd=1029 m=3
+XMZ3 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5  nf=100 as=145 ad=145 ps=1029 pd=1029 m=3
+XMZ4 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5  nf=100 as=145 ad=145 ps=1029 pd=1029 m=3
+XMZ5 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5  nf=100 as=145 ad=145 ps=1029 pd=1029 m=3
+XMZ6 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5  nf=100 as=145 ad=145 ps=1029 pd=1029 m=3
+XMZ7 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5  nf=100 as=145 ad=145 ps=1029 pd=1029 m=3
+XMZ8 x    f    f   vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5  nf=100 as=145 ad=145 ps=1029 pd=1029 m=3
 
 * foot switch
 * MZ's gate sits on f, so the switch's drop does not change its Vgs

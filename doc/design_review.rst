@@ -53,7 +53,7 @@ blocks as schematic transistors.
      - high
      - MP1 and MP2 in their own n-well on their common source
      - psrr.psrr_100hz_db; planted fault ``buf_nwell_on_vdd``
-     - held: 58.8 dB at ss_cold, 0 C with the well on s; the fault takes it to 27.5 dB and is caught
+     - held: 63.9 dB at ss_cold, 0 C with the well on s; the fault takes it to 39.5 dB and is caught
    * - D6 trim switches cannot turn their segments off
      - ff_hot, code 0
      - medium
@@ -65,7 +65,7 @@ blocks as schematic transistors.
      - medium
      - each fault's figure estimated and run before it lands; the fault moved to the buffer's n-well when kr_core went extracted
      - faults check; ``make psrr-plain``
-     - held: ``buf_nwell_on_vdd`` fails spec:psrr_100hz and its mismatch row
+     - held: ``buf_nwell_on_vdd`` fails spec:psrr_100hz, ``tub_on_vdd`` its mismatch row
    * - D8 a failed trim point picks a wrong code
      - a repeated or missing point in the 16 x 2 search
      - medium

@@ -38,7 +38,7 @@ DEVICES = {
 M2_FIXED_UNITS = 4
 TRIM_BITS = 4
 M1_ROWS = 2
-M2_GRID = (5, 5)
+M2_GRID = (3, 7)
 
 PORTS = ["vdd", "vss", "en_b", "vcas", "vch", "vcl",
          "trim0", "trim1", "trim2", "trim3", "vcore", "vtub"]
@@ -80,6 +80,10 @@ VIA = 0.15
 TAP_W = 0.29
 TAP_TO_DIFF = 0.50
 MET_GAP = 0.14
+# An off segment's bus and nd are picoamp nets, so the array's tracks keep
+# wide gaps to each other and to the next row.
+BUS_PITCH = 0.80
+ROW_GAP = 1.0
 NWELL_RING = 1.6     # 1.2 inside the deep n-well edge, 0.4 outside
 GUARD_IN = 0.6
 
@@ -161,8 +165,8 @@ def row_width(device, fingers):
 def draw_row(sheet, x0, y0, device, regions, gates, bar_net, bar_side="down",
              pad_end="left", tracks=None, li_ends=None, pad_metal=True):
     """One diffusion with len(gates) fingers. Gates on bar_net join a poly bar
-    on bar_side with a contact beyond pad_end; any other gate is a shorted
-    dummy contacted on the far side and strapped to its two neighbours. Each
+    on bar_side with a contact beyond pad_end; any other gate is a dummy
+    contacted on the far side and strapped to the stripes on its net. Each
     region's li stripe runs to tracks[net] (an mcon there) or li_ends[net]."""
     tracks, li_ends = tracks or {}, li_ends or {}
     fingers, w, l = len(gates), device.w, device.l
@@ -181,12 +185,17 @@ def draw_row(sheet, x0, y0, device, regions, gates, bar_net, bar_side="down",
         sheet.rect("nwell", x0 - NWELL_ENC, y0 - NWELL_ENC, x1 + NWELL_ENC, y1 + NWELL_ENC)
 
     # source and drain stripes
+    # A stripe wired to one side is contacted at that end only. At picoamps
+    # the contacts' resistance does not matter, and full li stripes side by
+    # side put 19 fF between nx and vcore in M1.
     cuts = spread(y0 + CONT_DIFF_END, y1 - CONT_DIFF_END, CONT, LICON_PITCH)
     for i, net in enumerate(regions):
         cx = x0 + i * pitch + SD / 2
-        for yb in cuts:
+        end = tracks.get(net, li_ends.get(net))
+        used = cuts if end is None else [cuts[-1]] if end > y1 else [cuts[0]]
+        for yb in used:
             sheet.rect("licon", cx - CONT / 2, yb, cx + CONT / 2, yb + CONT)
-        lo, hi = cuts[0] - 0.08, cuts[-1] + CONT + 0.08
+        lo, hi = used[0] - 0.08, used[-1] + CONT + 0.08
         if net in tracks:
             lo, hi = min(lo, tracks[net] - CONT / 2), max(hi, tracks[net] + CONT / 2)
             sheet.mcon(cx, tracks[net])
@@ -210,23 +219,46 @@ def draw_row(sheet, x0, y0, device, regions, gates, bar_net, bar_side="down",
             else:
                 sheet.rect("poly", gx0, y0 - ENDCAP, gx0 + l, bar[1])
             continue
-        assert regions[i] == regions[i + 1] == net, "a dummy's gate must be on its diffusion's net"
-        # dummy: contact 0.22 beyond the diffusion on the side away from the bar
+        # dummy: contact 0.22 beyond the diffusion on the side away from the bar,
+        # strapped in li to the stripes on its own net. One whose other side is
+        # a drain is an off device; it shares the contact of its dummy
+        # neighbour, or at a row end is contacted over the outer stripe.
+        left_net, right_net = regions[i], regions[i + 1]
+        assert net in (left_net, right_net), "a dummy's gate must be on one of its diffusions' nets"
         if down:
             pad = (y1 + 0.14, y1 + 0.47)
             sheet.rect("poly", gx0, y0 - ENDCAP, gx0 + l, pad[0])
         else:
             pad = (y0 - 0.47, y0 - 0.14)
             sheet.rect("poly", gx0, pad[1], gx0 + l, y1 + ENDCAP)
-        reach = gc + 0.135
+        cy = (pad[0] + pad[1]) / 2
+        stripe_x = [x0 + k * pitch + SD / 2 for k in (i, i + 1)]
+        if left_net == right_net:
+            contact, strapped = gc, stripe_x
+        elif i in (0, fingers - 1) and (left_net if i == 0 else right_net) == net:
+            contact = stripe_x[0] if i == 0 else stripe_x[1]
+            strapped = [contact]
+        else:
+            neighbour = i - 1 if left_net == net else i + 1
+            assert 0 <= neighbour < fingers and gates[neighbour] == net, "an off dummy needs a dummy neighbour on its net"
+            contact, strapped = None, []
+        lo_x, reach = gc - 0.135, gc + 0.135
         if i + 1 < fingers and gates[i + 1] != bar_net:
             reach += pitch             # the next dummy's pad is too close to stand apart
-        sheet.rect("poly", gc - 0.135, pad[0], reach, pad[1])
-        cy = (pad[0] + pad[1]) / 2
-        sheet.square("licon", gc, cy, CONT)
-        sheet.rect("npc", gc - 0.185, cy - 0.185, reach + 0.05, cy + 0.185)
-        left, right = x0 + i * pitch + SD / 2, x0 + (i + 1) * pitch + SD / 2
-        sheet.rect("li", left - CONT / 2, cy - CONT / 2, right + CONT / 2, cy + CONT / 2)
+        if contact is not None:
+            lo_x, reach = min(lo_x, contact - 0.135), max(reach, contact + 0.135)
+        sheet.rect("poly", lo_x, pad[0], reach, pad[1])
+        if contact is None:
+            continue
+        sheet.square("licon", contact, cy, CONT)
+        sheet.rect("npc", min(gc, contact) - 0.185, cy - 0.185, reach + 0.05, cy + 0.185)
+        sheet.rect("li", min(strapped) - CONT / 2 - (0.08 if len(strapped) == 1 else 0), cy - CONT / 2,
+                   max(strapped) + CONT / 2 + (0.08 if len(strapped) == 1 else 0), cy + CONT / 2)
+        for cx in strapped:
+            if down:
+                sheet.rect("li", cx - CONT / 2, y0 + CONT_DIFF_END, cx + CONT / 2, cy + CONT / 2)
+            else:
+                sheet.rect("li", cx - CONT / 2, cy - CONT / 2, cx + CONT / 2, y1 - CONT_DIFF_END)
 
     # gate bar and its contact
     if on_bar:
@@ -388,7 +420,7 @@ def draw_switches(sheet, x0, y_guard):
     ms = DEVICES["MS"]
     y = y_guard + TAP_W + 0.3 + BAR_H + BAR_GAP + 0.2
     nets = [f"ns{k}" for k in range(TRIM_BITS)] + ["nsf"]
-    tracks = {net: y + ms.w + NEAR_TRACK + k * TRACK_PITCH for k, net in enumerate(nets)}
+    tracks = {net: y + ms.w + NEAR_TRACK + k * BUS_PITCH for k, net in enumerate(nets)}
     rows, x = {}, x0
     for net in nets:
         units = M2_FIXED_UNITS if net == "nsf" else 2 ** int(net[2:])
@@ -400,32 +432,59 @@ def draw_switches(sheet, x0, y_guard):
     return rows, tracks
 
 
+def array_row(names):
+    """Stripe nets and gate nets of one array row: a dummy finger at each end,
+    then the units of the grid row. Dummy fingers have their gates on vss and
+    their own stripes on vss, so nd carries only the units' drains; a dummy
+    beside a unit shares that unit's drain and is an off device."""
+    m2 = DEVICES["M2"]
+    unit = regions_for(m2.fingers, "nd", "source")
+    gates = ["vss"]
+    for name in names:
+        gates += ["vss" if name == "dummy" else "vcore"] * m2.fingers
+    gates.append("vss")
+    nets = ["vss"] + [None] * len(gates)
+    for u, name in enumerate(names):
+        if name == "dummy":
+            continue
+        first = 1 + u * m2.fingers
+        for k, region in enumerate(unit):
+            nets[first + k] = SEGMENT_NET[name] if region == "source" else region
+    return [net or "vss" for net in nets], gates
+
+
+def off_dummies(grid):
+    """Dummy fingers between a unit's drain and a vss stripe."""
+    count = 0
+    for names in grid:
+        regions, gates = array_row(names)
+        count += sum(1 for i, gate in enumerate(gates)
+                     if gate == "vss" and {regions[i], regions[i + 1]} == {"nd", "vss"})
+    return count
+
+
 def draw_array(sheet, x0, y0, grid):
     """M2's units and trim segments, bottom row first. Each row: a dummy,
     the units of its grid row (U fingers, drains at both ends, shared), a
     dummy; drains up to an nd track, sources down to one track per segment
-    present, gates on a bar contacted at the left. Returns the rows with
-    their nd track and source tracks."""
+    present and the dummies' to a vss track, gates on a bar contacted at the
+    left. Returns the rows with their nd track and source tracks."""
     m2 = DEVICES["M2"]
-    unit_regions = regions_for(m2.fingers, "nd", "source")
-    order = list(SEGMENT_NET.values())
+    # The largest segments' tracks are nearest the row, so the buses that
+    # float when their segment is off have the shortest li. nsf and the
+    # dummies' vss come last.
+    order = [f"ns{k}" for k in reversed(range(TRIM_BITS))] + ["nsf", "vss"]
     rows, y = [], y0
     for names in reversed(grid):
-        nets = sorted({SEGMENT_NET[name] for name in names if name != "dummy"}, key=order.index)
-        y_diff = y + TRACK_W / 2 + FAR_TRACK + TRACK_PITCH * (len(nets) - 1)
-        sources = {net: y_diff - FAR_TRACK - k * TRACK_PITCH for k, net in enumerate(nets)}
-        regions, gates = ["nd", "nd"], ["nd"]
-        for name in names:
-            net = "nd" if name == "dummy" else SEGMENT_NET[name]
-            regions += [net if region == "source" else region for region in unit_regions[1:]]
-            gates += ["nd" if name == "dummy" else "vcore"] * m2.fingers
-        regions.append("nd")
-        gates.append("nd")
+        regions, gates = array_row(names)
+        nets = sorted(set(regions) - {"nd"}, key=order.index)
+        y_diff = y + TRACK_W / 2 + FAR_TRACK + BUS_PITCH * (len(nets) - 1)
+        sources = {net: y_diff - FAR_TRACK - k * BUS_PITCH for k, net in enumerate(nets)}
         nd_y = y_diff + m2.w + NEAR_TRACK
         row = draw_row(sheet, x0, y_diff, m2, regions, gates, "vcore", "down", "left",
                        tracks={"nd": nd_y, **sources})
         rows.append((row, nd_y, sources))
-        y = nd_y + TRACK_W / 2 + MET_GAP
+        y = nd_y + TRACK_W / 2 + ROW_GAP
     return rows
 
 
@@ -448,6 +507,7 @@ def build():
     ring = (array_x0 - PAD_OUT - 0.165 - 0.3 - TAP_W, ring_y0,
             array[0][0].x1 + 0.5 + TAP_W, array[-1][1] + 0.5 + TAP_W)
     tap_ring(sheet, *ring, "p")
+    x_ring = ring[2] - TAP_W / 2
     x_vcore = ring[0] - 0.5
     x_nd = x_vcore - 0.55
     right = max(ring[2], max(row.x1 for row in switches.values()) + PAD_OUT + 0.5)
@@ -456,7 +516,7 @@ def build():
     # vcore: 1.2 fF from vdd to ns3 cost 4.8 dB of PSRR (core bench at tt,
     # 0 C, extracted netlist with and without that capacitor).
     buses = [f"ns{k}" for k in range(TRIM_BITS)] + ["nsf"]
-    x_src = {net: right + 0.55 + k * 0.55 for k, net in enumerate(buses)}
+    x_src = {net: right + 0.55 + k * BUS_PITCH for k, net in enumerate(buses)}
     x_vdd = x_src["nsf"] + 0.7
 
     mc2_y = ring[3] + 1.4
@@ -506,6 +566,11 @@ def build():
         sheet.hwire("met1", row.pad[1], row.pad[0], x_vcore)
         sheet.via1(x_vcore, row.pad[1])
         for net, ty in sources.items():
+            if net == "vss":
+                # the dummies' track ends on the tap ring's right side
+                track(sheet, net, ty, row.strips[net], [x_ring])
+                sheet.mcon(x_ring, ty)
+                continue
             track(sheet, net, ty, row.strips[net], [x_src[net]])
             sheet.via1(x_src[net], ty)
     sheet.vwire("met2", x_nd, array[0][1], mc2_nd)

@@ -159,6 +159,8 @@ def test_schematic_matches_table():
         net = kr.SEGMENT_NET[segment]
         wanted[key("M2", "nd", "vcore", net, "vss")] += d["M2"].w * d["M2"].fingers * count
         wanted[key("MS", net, kr.SWITCH_GATE[net], "vss", "vss")] += d["MS"].w * d["MS"].fingers * count
+    grid = kr.centroid_grid(units, *kr.M2_GRID)
+    wanted[key("M2", "nd", "vss", "vss", "vss")] += d["M2"].w * kr.off_dummies(grid)
     found = schematic_widths()
     assert set(found) == set(wanted)
     for k in wanted:

@@ -50,21 +50,22 @@ source. The trim acts through ln(W2), so its steps shrink as the code rises.
 The typical zero-TC code sits at 5, and the project's rows hold the reach
 from code 5 in each direction.
 
-The following table gives the trim figures of the sign-off run (extracted).
+The following table gives the trim figures after the start-up work of
+section 5 (`signoff sim signoff/kitref2t.toml trim`, extracted).
 
 | Figure | tt | ss_cold | ff_hot | tt mismatch (10 samples) |
 |---|---|---|---|---|
-| chosen code | 5 | 9 | 3 | 6 to 7 |
-| TC after trim (ppm/C) | 39.4 | 61.7 | 37.4 | 43.4 to 49.1 |
-| code 5 end-to-end TC (ppm/C) | +10.4 | +153.0 | -144.1 | +53.8 to +95.0 |
-| reach up from code 5 (ppm/C) | 327 | 310 | 344 | 311 to 343 |
-| reach down from code 5 (ppm/C) | 362 | 342 | 380 | 346 to 383 |
+| chosen code | 5 | 9 | 3 | 7 |
+| TC after trim (ppm/C) | 22.8 | 8.6 | 22.3 | 13.2 to 26.0 |
+| code 5 end-to-end TC (ppm/C) | +21.1 | +156.8 | -133.0 | +72.0 to +98.4 |
+| reach up from code 5 (ppm/C) | 324 | 307 | 340 | 295 to 338 |
+| reach down from code 5 (ppm/C) | 360 | 341 | 376 | 348 to 373 |
 
 The reach covers twice the largest untrimmed TC in each direction, but the
 project's bound of +-75 ppm/C on code 5's end-to-end TC is missed at ss_cold
 and ff_hot and on most samples (`signoff/pending`). The samples all lie on
-one side of the nominal, and their VREF averages 4.8 mV under it (0.2253 V
-against 0.2301 V at tt). The likely cause, reasoned and not yet run: the
+one side of the nominal, and their VREF averages 3.5 mV under it (0.2268 V
+against 0.2303 V at tt). The likely cause, reasoned and not yet run: the
 extracted netlist draws each of M2's 152 fingers separately, and the sum of
 subthreshold currents exp(-dVth/(n*Vt)) with independent offsets averages
 above the nominal by exp(sigma^2/(2*(n*Vt)^2)), a factor that grows as the
@@ -108,16 +109,18 @@ departs from the second 2-T stack that the specification describes, and it
 stays listed in `signoff/pending` (cbias_2t_stack). The change was reviewed
 before it landed (`doc/design_review.rst`, RV-1 to RV-8).
 
-Vds(M2) = vcl - Vgs(MC2) now follows the ratio of the mirror's current to
-the core's, which moves with process. The table gives the headroom of the
-sign-off run's func bench (extracted, in units of Vt).
+Vds(M2) = vcl - Vgs(MC2) follows the ratio of the mirror's current to the
+core's. With MZ at lvt L = 0.5, M1's length (section 5), that ratio hardly
+moves with process. The table gives the headroom of the func bench after
+the start-up work (`signoff sim signoff/kitref2t.toml func`, extracted, in
+units of Vt).
 
 | Figure | ss_cold 0 C | tt 27 C | ff_hot 70 C |
 |---|---|---|---|
-| Vds(M2) | 2.87 | 3.48 | 3.74 |
-| Vds(MC2) | 6.97 | 5.36 | 3.81 |
-| Vds(M1) | 11.2 | 12.4 | 12.6 |
-| Vds(MC1) | 9.4 | 11.6 | 15.0 |
+| Vds(M2) | 3.57 | 3.52 | 3.39 |
+| Vds(MC2) | 6.28 | 5.32 | 4.19 |
+| Vds(M1) | 12.8 | 12.4 | 11.8 |
+| Vds(MC1) | 9.8 | 11.6 | 14.4 |
 
 MB3 at 32 fingers had given 2.18 Vt at ss_cold and 2.98 / 4.62 Vt for M2 /
 MC2 at ff_hot, 70 C; 16 fingers balance the split at the hot end.
@@ -127,17 +130,20 @@ MC2 at ff_hot, 70 C; 16 fingers balance the split at the hot end.
 vcore's time constant is C_vcore * n * Vt / I_M1. The func bench finds it
 from an AC admittance run at vcore (a 1 A AC current source, zero at DC):
 g is Re(Y) at 0.1 Hz, the pole is where Im(Y) reaches Re(Y), and
-C_vcore = g * tau. The table gives the figures of the sign-off run
-(extracted).
+C_vcore = g * tau. The table gives the figures of the benches at 0 C, where
+every start-up figure is worst, before and after the fourth attempt below
+(`signoff sim signoff/kitref2t.toml func startup --corner ss_cold,tt,ff_hot
+--at temp=0`, extracted).
 
 | Figure | ss_cold 0 C | tt 0 C | ff_hot 0 C | 70 C, every corner |
 |---|---|---|---|---|
-| tau_vcore (ms) | 0.70 | 0.27 | 0.11 | under 0.011 |
-| start-up from the supply (ms) | 3.90 | 1.25 | 0.26 | under 0.08 |
-| restart by EN (ms) | 3.06 | 1.01 | 0.35 | under 0.11 |
+| tau_vcore (ms), before / after | 0.70 / 0.475 | 0.27 / 0.213 | 0.11 / 0.097 | under 0.008 |
+| start-up from the supply (ms), before / after | 3.90 / 1.09 | 1.25 / 0.47 | 0.26 / 0.20 | under 0.06 |
+| restart by EN (ms), before / after | 3.06 / 2.76 | 1.01 / 1.14 | 0.35 / 0.49 | under 0.09 |
 
-All three rows miss at ss_cold, 0 C only. The attempts, each at ss_cold,
-0 C:
+The start-up row is now met at every corner and both temperatures. The
+restart and time-constant rows still miss at ss_cold, 0 C only. The
+attempts, each at ss_cold, 0 C:
 
 1. Node loads cut (MB1 48 to 96 fingers, MC2 64 to 16, MC1 48 to 8): tt,
    0 C went from over 4 ms to 1.59 ms; ss_cold stayed at 4.63 ms
@@ -148,58 +154,100 @@ All three rows miss at ss_cold, 0 C only. The attempts, each at ss_cold,
 3. kr_cbias fed from the mirror: 4.27 ms; 4.20 ms after kr_ibias's cascode
    went to L = 2 (section 6), and 3.90 ms in the sign-off run with MZ's
    diffusion counted shared between fingers, as M2's is.
+4. The causes below, one step at a time. The table gives start-up,
+   restart and tau_vcore after each step (`signoff sim
+   signoff/kitref2t.toml startup func --corner ss_cold --at temp=0`,
+   extracted).
 
-Probe runs on the startup deck (ss_cold, 0 C, extracted, not kept) show two
-slow modes left. kr_ibias's MZ array puts several pF on its drain x, which
-settles over about 2 ms through MC's transconductance, and the mirror
-copies the charging current into vch and vcl. The drawn core puts about
-43 um^2 of drain diffusion on nd (M2's units and the 58 dummy fingers that
-share it), and nd's slow approach holds VREF low. With x's junction and
-wire capacitance removed the deck settles in 3.42 ms, with nd's diffusion
-moved to VSS as well in 1.80 ms, and with nd's alone in 3.38 ms. Both are
-open leads; the second cannot be had in full, because most of nd's
-diffusion is M2's own drains.
+| Step | Start-up (ms) | Restart (ms) | tau_vcore (ms) |
+|---|---|---|---|
+| before | 3.90 | 3.06 | 0.70 |
+| MZ at lvt L = 0.5, 24000 um (kr_ibias) | 3.35 | 2.05 | 0.63 |
+| M2 array as 3 x 7 units, two dummy units in place of six | 2.98 | 2.43 | 0.55 |
+| stripes contacted at their wired end only | 3.05 | 2.29 | 0.55 |
+| wider gaps between the trim buses, nd and the next row | 3.04 | 2.30 | 0.55 |
+| array dummies on vss | 2.55 | 2.75 | 0.49 |
+| buffer input pair 5/1 in place of 10/2 (kr_buf) | 1.08 | 2.77 | 0.48 |
+| largest segments' buses nearest the row | 1.09 | 2.76 | 0.475 |
 
-**Overshoot.** VREF overshoots at power-up at every corner, to 0.28 to
-0.29 V (24 to 26% above final), and stays more than 1% high for 1.08 ms at
-ss_cold, 0 C, 0.50 ms at tt, 0 C and under 0.03 ms at 70 C (startup bench,
-sign-off run, extracted); a restart by EN overshoots by 9 to 28% (func
-bench). A probe of the startup deck at tt, 0 C (not kept) gives the nodes
-below, in volts; the buffer only follows vcore.
+**The bias at ss_cold.** kr_ibias's MZ at L = 0.15 carried 0.024 pA/um at
+ss, 0 C and 33 pA/um at ff, 70 C (Vds = 0.08 V); at L = 0.5, M1's length, it
+carries 0.034 and 10 pA/um. MZ at L = 0.5 and 24000 um keeps the supply
+current at tt, 27 C (60.2 nA against 58.0 nA) and doubles it at ss_cold, 0 C
+(4.39 nA against 2.17 nA), so vbp, vch, vcl and the buffer settle twice as
+fast there. The mirror now follows M1 over process: Vds(M2) is 3.54 to 3.57
+Vt at 0 C at every corner, where it was 2.87 to 4.16 Vt. PSRR at 100 Hz at
+ss_cold, 0 C rose from 58.8 to 63.9 dB with it. A probe with twice that
+width (not kept) gave 2.47 ms for the restart.
 
-| Time after the ramp starts | vcore | nx | vch | vcl | vcas | vbp |
-|---|---|---|---|---|---|---|
-| 20 us | 0.197 | 0.220 | 0.466 | 0.087 | 0.600 | 0.892 |
-| 50 us | 0.343 | 0.533 | 0.780 | 0.342 | 1.063 | 0.926 |
-| 200 us | 0.255 | 0.512 | 0.718 | 0.311 | 0.983 | 0.972 |
-| 2 ms (final) | 0.228 | 0.522 | 0.701 | 0.303 | 0.960 | 0.985 |
+**nd counted twice.** The extracted netlist gave one of the shorted dummies
+on nd (gate, drain and source on nd) the whole drawn area of the node, 31.9
+um^2 in the 3 x 7 array, while every unit's finger kept its own half stripe
+as well: 60.2 um^2 on nd in all. The dummies' zero-area terminals also leak
+about 9 fA each in the model, 0.2 pA on nd against 12 pA through the core at
+ss_cold, 0 C. The array's dummies now have their gates and their own stripes
+on vss, with a vss track to the tap ring. A dummy beside a unit shares the
+unit's drain and is an off device, ten of them, which kr_core's schematic
+lists as XMD. nd then carries 26.1 um^2, its drawn drains.
 
-vcore is carried up while nx and vch rise, and M2's branch cannot take the
-charge off until vcl has turned MC2 on. The coupling from nx through M1's
-drain overlap is the likely path (reasoned from the probe, not isolated).
-The cascode gates also overshoot by 10% while vbp is still low, because
-kr_ibias's mirror runs strong until MZ's drain settles. So the start-up
-requirement that the bias lines settle before vcore needs them is not met;
-it is listed in `signoff/pending` (startup_overshoot).
+**The off segments' buses.** An off segment's source bus (ns1 and ns3 at
+code 5) is charged only through its own units, whose conductance there is
+the on current times exp(-Vds(M2)/Vt) over Vt. These buses crept for 10 ms,
+and at 2 ms the off units still drew 0.6 pA, 5% of the core's current, which
+alone holds vcore about 1.4 mV low (probe of the startup deck, device
+currents, not kept). Their wiring was cut from 36 to 21 fF for ns3 by wider
+gaps (0.8 um pitch, 1 um to the next row) and by placing the largest
+segments' tracks nearest the row, so their li stripes are the shortest.
 
-C_vcore itself is 253 fF extracted against 135 fF for the schematic core at
-ss_cold, 0 C (func bench, `--schematic` for the second figure). The extracted
-wires account for about 48 fF (60 fF to the tub node, which VREF bootstraps
-in part, 24 fF to nx, 12 fF to VSS), and nd's diffusion for over half of the
-rest. The schematic core alone meets the 0.4 ms row (0.36 ms); the drawn one
-does not.
+**Overshoot.** VREF still overshoots at power-up, by 18.6 to 27.2% (27.2% at
+ss_cold, 0 C, staying over 1% high for 1.09 ms), and a restart by EN
+overshoots by 12.9 to 21.3% (benches above). The bias lines are not the
+cause: vcl is within 5% of its final value at 50 us, before vcore peaks at
+about 100 us. vcore is carried up by capacitive coupling, from nx through
+M1's drain (about 190 fF, of which 78 fF is overlap, 52 fF gate-edge
+junction and 56 fF drain area) and from the buffer's common source s, which
+steps by about 1 V when the tail turns on, through MP1's gate. These
+couplings are the start-up itself. A probe with both removed and the deep
+n-well held at vcore (not kept) left vcore at 0.045 V after 0.2 ms, rising
+on M1's 12 pA alone. With 180 fF of the nx coupling cancelled the peak fell
+from 33 to 2.5%, but start-up took 2.52 ms, slowly from below. The input
+pair at 5/1 has a quarter of the gate area, and the peak at ss_cold, 0 C
+fell from 33.4 to 27.2%. The overshoot then draws M2's branch far above its
+current, nd falls by 33 mV, and refilling nd and the off buses takes charge
+from vcore. The start-up's slowest part is a dip to 0.85% under the final
+value near 2 ms at ss_cold, 0 C (0.91% at tt, 0.94% at ff_hot, 0 C), inside
+the 1% band with little margin.
+
+**Restart.** During the 2 ms with EN low, vch falls to 0.42 V and nx to 0.35
+V. When EN rises, vbp needs about 0.2 ms to come down from VDD, then nx
+rises by about 0.18 V and carries vcore 12% high. Unlike at power-up the
+bias lines are already settled, and vcore falls back with nx and vcore's
+common time constant of about 0.7 ms. Probes on the startup deck with an EN
+pulse (not kept) gave 1.67 ms with 120 fF of the nx coupling cancelled, 2.87
+ms with pull-downs on vch, vcl, vcore, nx, nd and s while EN is low, and
+5.19 ms with a pull-down on vcore alone.
+
+**C_vcore** is 187 fF extracted against 124 fF for the schematic core (func
+bench at ss_cold, 0 C, `--schematic` for the second figure), whose 0.31 ms
+would meet the 0.4 ms row. A breakdown of Im(Y) at the pole (probe, not
+kept) puts about 148 fF on M2's 152 fingers, on or off, in gate-to-body and
+overlap capacitance, with nd's swing adding to the overlap, and the nd phase
+lag takes some of it back. M2's part alone is about 0.37 ms at 0.394 nS, so
+the row cannot be met by the layout: the trim's reach needs every unit on
+vcore. The layout adds 60 fF from M1's p-well to its deep n-well (VREF,
+which follows vcore only below the buffer's crossing, 825 Hz at ss_cold, 0 C
+with 5 pF), 15 fF of wiring to vss and 6 fF to nx.
 
 No other M1 length raises the current per farad at the corner that binds.
 At ss, 0 C and Vds = 0.3 V an lvt 5/0.5 finger carries 0.038 pA/um against
 0.025 pA/um at L = 0.15 and 1 um (`doc/tables/zero_vgs_current.csv`), because
-the short device's threshold rises at ss. Among the device capacitances on
-vcore in the schematic core's operating point (ss_cold, 0 C), M1's drain
-overlap to nx (about 78 fF) and M2's gate to its body (about 64 fF) lead.
-Both grow with the core's current. An ideal source that held MC1's gate
+the short device's threshold rises at ss. An ideal source that held MC1's gate
 at a fixed step above vcore (a probe run, not kept) moved C_vcore only from
 254 to 229 fF extracted, so M1's overlap is not the lever it seems from the
-operating point. A start-up aid that is off in steady state is the remaining
-way, and none is built.
+operating point. A start-up aid cannot move the time-constant row, which is
+an AC figure at the operating point. M1's body on VREF (a probe, not kept)
+took tau_vcore to 0.75 ms: the buffer then feeds vcore back positively
+through M1's body effect.
 
 ## 6. Supply rejection
 
@@ -239,11 +287,14 @@ before and after that fix, in dB of rejection at each node.
 | bias blocks rippled, core quiet: VREF | 48.7 | 59.1 |
 | core rippled, bias quiet: VREF | 77.9 | 78.5 |
 
-The sign-off run gives PSRR at 100 Hz of 58.8 dB at ss_cold, 73.7 dB at tt
+The sign-off run gave PSRR at 100 Hz of 58.8 dB at ss_cold, 73.7 dB at tt
 and 81.6 dB at ff_hot at 0 C, and 88.5 to 89.9 dB at 70 C (extracted); the
-tt mismatch samples give 88.4 to 88.7 dB. The core bench
-(`signoff run signoff/kr_core.toml`, extracted core at vcore) gives 59.0 dB
-at ss_cold, 0 C.
+tt mismatch samples gave 88.4 to 88.7 dB. MZ at L = 0.5 (section 5) doubles
+the mirror's current at ss_cold, 0 C, and `signoff sim signoff/kitref2t.toml
+psrr` then gives 63.9 dB at ss_cold, 74.2 dB at tt and 81.9 dB at ff_hot at
+0 C, 89.7 to 91.3 dB at 70 C and 88.0 to 88.5 dB on the tt samples. The
+core bench (`signoff run signoff/kr_core.toml`, extracted core at vcore)
+gives 64.1 dB at ss_cold, 0 C.
 
 **vdd beside the trim buses.** An off trim segment leaves its source bus
 floating, and 1.2 fF from vdd to ns3 cost 4.8 dB of PSRR at tt, 0 C (core
@@ -254,27 +305,35 @@ vdd rail: tt, 0 C went from 60.6 to 67 dB on the core bench at the time.
 **Planted fault.** The planted PSRR fault was MC1's gate on VDD. kr_core is
 simulated extracted from its layout, so a fault in its schematic no longer
 reaches the benches. It moved to the buffer's input-pair n-well on VDD
-(`tests/faults/buf_nwell_on_vdd.patch`), which takes PSRR at 100 Hz to
+(`tests/faults/buf_nwell_on_vdd.patch`), which took PSRR at 100 Hz to
 27.5 dB at ss_cold, 35.9 dB at tt and 43.8 dB at ff_hot, 0 C, and the tt
-samples to 51.8 to 52.1 dB (sign-off run, faults check).
+samples to 51.8 to 52.1 dB (sign-off run, faults check). With the pair at
+5/1 (section 5) it takes ss_cold, 0 C to 39.5 dB but leaves the tt samples
+at 62.4 to 62.6 dB, so the mismatch row has its own fault: kr_core's deep
+n-well on VDD in place of VREF at the top level
+(`tests/faults/tub_on_vdd.patch`), 43.1 to 43.3 dB on the samples and
+21.4 dB at ss_cold, 0 C (`signoff sim signoff/kitref2t.toml psrr` on
+patched copies).
 
 ## 7. Supply current over temperature
 
 Every branch is fed by a zero-Vgs device, so the supply current follows the
 zero-Vgs current over temperature. The table gives the func bench's current
-in the sign-off run (extracted).
+with MZ at L = 0.5 (`signoff sim signoff/kitref2t.toml func`, extracted);
+the sign-off run with MZ at L = 0.15 gave 8.7, 58.0 and 563 nA at tt,
+2.2 and 216 nA at ss_cold and 37.7 nA and 1.40 uA at ff_hot.
 
 | Corner | 0 C | 27 C | 70 C |
 |---|---|---|---|
-| tt | 8.7 nA | 58.0 nA | 563 nA |
-| ss_cold | 2.2 nA | | 216 nA |
-| ff_hot | 37.7 nA | | 1.40 uA |
+| tt | 9.5 nA | 60.2 nA | 567 nA |
+| ss_cold | 4.4 nA | | 313 nA |
+| ff_hot | 20.5 nA | | 1.02 uA |
 
 The specification binds 220 nA at tt, 27 C only. The project's stretch row
 (typical, 0 and 70 C, at most 220 nA) misses at 70 C. Meeting it would
-take 2.6 times less current at every temperature, 0.8 nA at ss_cold, 0 C,
-where start-up already misses and PSRR has 3.8 dB, so the current is set
-for the cold end. kr_ibias's cascode at L = 2 holds MZ's drain at 24 mV at
+take 2.6 times less current at every temperature, 1.7 nA at ss_cold, 0 C,
+where the restart already misses and start-up has little margin, so the
+current is set for the cold end. kr_ibias's cascode at L = 2 holds MZ's drain at 24 mV at
 ff_hot, 70 C (against 78 mV at L = 1), which cut the current there from
 2.43 uA to 1.40 uA (func bench).
 
@@ -282,9 +341,10 @@ ff_hot, 70 C (against 78 mV at L = 1), which cut the current there from
 
 `layout/kr_core.py` draws kr_core: M1 in two rows of 32 fingers in its own
 isolated p-well (deep n-well on port vtub, wired to VREF at the top level),
-M2's units and trim segments in a 5 x 5 common-centroid grid with a dummy at
+M2's units and trim segments in a 3 x 7 common-centroid grid with a dummy at
 each end of every row, the cascodes beside them, the switches outside, and a
-tap ring. The sign-off of kr_core (`signoff run signoff/kr_core.toml`)
+tap ring. The array's dummies, two units of the grid and the row ends, have
+their gates and their own stripes on vss (section 5). The sign-off of kr_core (`signoff run signoff/kr_core.toml`)
 passes DRC (Magic and KLayout), LVS and its PSRR row; its planted fault
 (`tests/faults/seg1_on_seg2_switch.patch`) is refused by LVS.
 
