@@ -327,8 +327,9 @@ reaches the benches. It moved to the buffer's input-pair n-well on VDD
 27.5 dB at ss_cold, 35.9 dB at tt and 43.8 dB at ff_hot, 0 C, and the tt
 samples to 51.8 to 52.1 dB (sign-off run, faults check). With the pair at
 5/1 (section 5) it takes ss_cold, 0 C to 39.5 dB but leaves the tt samples
-at 62.4 to 62.6 dB, so the mismatch row has its own fault: kr_core's deep
-n-well on VDD in place of VREF at the top level
+at 62.4 to 62.6 dB. That case stays in as a listed miss
+(`signoff/pending`), and the mismatch row gets a second fault: kr_core's
+deep n-well on VDD in place of VREF at the top level
 (`tests/faults/tub_on_vdd.patch`), 43.1 to 43.3 dB on the samples and
 21.4 dB at ss_cold, 0 C (`signoff sim signoff/kitref2t.toml psrr` on
 patched copies).
