@@ -206,7 +206,7 @@ def points_of(text, phase, codes, temps, vdd):
 def ac_lines(vdd, temp, name):
     """Control lines of the ripple run at code AC_CODE."""
     return ([f"alter Vsup dc = {vdd}"] + trim.set_code(AC_CODE, vdd)
-            + [f"option temp={temp:g}", "set wr_singlescale", "ac dec 20 1 1meg",
+            + [f"option temp={temp:g}", "set wr_singlescale", "ac dec 20 0.01 1meg",
                f"wrdata {name} v(VREF)"])
 
 

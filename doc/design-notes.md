@@ -64,8 +64,8 @@ section 5 (`signoff sim signoff/kitref2t.toml trim`, extracted).
 The reach covers twice the largest untrimmed TC in each direction, but the
 project's bound of +-75 ppm/C on code 5's end-to-end TC is missed at ss_cold
 and ff_hot and on most samples (`signoff/pending`). The samples all lie on
-one side of the nominal, and their VREF averages 4.8 mV under it (0.2253 V
-against 0.2301 V at tt). The extracted netlist draws each of M2's 152
+one side of the nominal, and their VREF averages 3.5 mV under it (0.2268 V
+against 0.2303 V at tt). The extracted netlist draws each of M2's 152
 fingers separately, and the sum of subthreshold currents
 exp(-dVth/(n*Vt)) with independent offsets averages above the nominal by
 exp(sigma^2/(2*(n*Vt)^2)), a factor that grows as the temperature falls. M2
@@ -78,17 +78,17 @@ give the figures below against the sign-off run's.
 
 | Figure, tt | schematic core | extracted core |
 |---|---|---|
-| VREF at code 5, nominal (V) | 0.2303 | 0.2301 |
-| VREF at code 5, mean of the samples (V) | 0.2288 | 0.2253 |
-| code 5 end-to-end TC, nominal (ppm/C) | +29.7 | +10.4 |
-| code 5 end-to-end TC, samples (ppm/C) | +30.2 to +45.3, mean +36.9 | +53.8 to +95.0, mean +76.4 |
+| VREF at code 5, nominal (V) | 0.2304 | 0.2303 |
+| VREF at code 5, mean of the samples (V) | 0.2306 | 0.2268 |
+| code 5 end-to-end TC, nominal (ppm/C) | +45.6 | +21.1 |
+| code 5 end-to-end TC, samples (ppm/C) | +45.5 to +60.8, mean +51.2 | +72.0 to +98.4, mean +83.2 |
 
-With a draw per finger the mean shift of VREF is three times the
-schematic's, and the extracted case is the physical one. A
-default of code 6 would centre the samples (about -47 ppm/C from code 5 at
-tt, so +7 to +48) but takes ff_hot from -144 to about -191 ppm/C, which the
-reach from code 6 down (about 315 ppm/C) would no longer cover twice, so
-code 5 stays the default.
+With a draw per finger the samples' mean TC moves 62 ppm/C from the
+nominal against 6 ppm/C on the schematic, and the extracted case is the
+physical one. A default of code 6 would centre the samples (about
+-47 ppm/C from code 5 at tt) but takes ff_hot from -133 to about
+-180 ppm/C, which the reach from code 6 down (about 315 ppm/C) would no
+longer cover twice, so code 5 stays the default.
 
 **Curvature from Vds(M2).** With MB3 and MC2 at 64 times apart in current
 density the trimmed TC at tt was 96 ppm/C: Vds(M2) is PTAT and M2 (L = 0.18)
