@@ -29,13 +29,13 @@ blocks as schematic transistors.
      - high
      - pair chosen from the sizing tables: lvt 5/0.5 M1 over nfet_01v8 1/0.18 M2, M1's body at its source in an isolated p-well; the 0.25 V target is not reached by any pair in the tables
      - ``make tables``; func.vcore_v, trim rows
-     - VREF 0.225 to 0.232 V over the corners; TC after trim 37.4 to 61.7 ppm/C (limit 150)
+     - VREF 0.226 to 0.233 V over the corners; TC after trim 8.6 to 22.8 ppm/C (limit 150)
    * - D2 picoamp zero-Vgs sources: start-up and PSRR
      - ss_cold, 0 C, start-up into 5 pF
      - high
-     - shorter lvt M1 (L = 0.5), node loads cut, kr_cbias fed from the mirror; vcore's time constant printed and held by a row
+     - shorter lvt M1 (L = 0.5), node loads cut, kr_cbias fed from the mirror, MZ at lvt L = 0.5, buffer pair 5/1; vcore's time constant printed and held by a row
      - startup.settle_ms, func.tau_vcore_ms
-     - open: start-up 3.90 ms and tau 0.70 ms at ss_cold, 0 C; ``signoff/pending``
+     - start-up held: 1.09 ms at ss_cold, 0 C; tau open: 0.475 ms at ss_cold, 0 C (``signoff/pending``)
    * - D3 the bias stack starves through MB1's body effect
      - tt and ss_cold, MB1's source at vch
      - high
@@ -59,13 +59,13 @@ blocks as schematic transistors.
      - medium
      - switches of the segment's bin, one finger per unit; shared diffusion in the M2 units
      - trim.seg_off_pct_max (row trim_segment_off)
-     - held: 0.267% at ff_hot (limit 0.5%)
+     - held: 0.262% at ff_hot (limit 0.5%)
    * - D7 planted PSRR fault may pass
      - long-L M1 makes the uncascoded core pass
      - medium
      - each fault's figure estimated and run before it lands; the fault moved to the buffer's n-well when kr_core went extracted
      - faults check; ``make psrr-plain``
-     - held: ``buf_nwell_on_vdd`` fails spec:psrr_100hz, ``tub_on_vdd`` its mismatch row
+     - held: ``buf_nwell_on_vdd`` fails spec:psrr_100hz and ``tub_on_vdd_mismatch`` its mismatch row; ``buf_nwell_on_vdd_mismatch`` no longer fails the mismatch row (62.4 dB) and is a listed miss in ``signoff/pending``
    * - D8 a failed trim point picks a wrong code
      - a repeated or missing point in the 16 x 2 search
      - medium
@@ -77,7 +77,7 @@ blocks as schematic transistors.
      - medium
      - r from the netlist widths, one effective n fitted at codes 0 and 15, model checked at codes 4 to 11
      - model.err_mv (row model_agreement); ``tests/test_model.py``; fault ``trim_bits_swapped``
-     - held: 0.059 mV at tt (limit 2 mV); the swapped bits give 14.1 mV
+     - held: 0.060 mV at tt (limit 2 mV); the swapped bits give 14.1 mV
    * - D10 an lvt input pair breaks the buffer at ff_hot
      - ff_hot, Vsd(MP1) near zero
      - medium
@@ -101,13 +101,13 @@ blocks as schematic transistors.
      - high
      - tau_vcore printed from an admittance run and held by a row; pair chosen again; mirror-fed kr_cbias
      - startup.settle_ms, func.tau_vcore_ms
-     - open: 3.90 ms and 0.70 ms at ss_cold, 0 C; two slow modes found (kr_ibias's x node, the drawn core's nd), design notes section 5; VREF also overshoots by 24 to 26% at power-up (pending: startup_overshoot)
+     - start-up held: 1.09 ms at ss_cold, 0 C after the fourth attempt (design notes section 5); tau open: 0.475 ms; VREF overshoots by 18.6 to 27.2% at power-up (pending: startup_overshoot)
    * - R3-2 PSRR at ss_cold has two paths
      - ss_cold, 0 C, 100 Hz: 43.6 dB
      - high
      - MBC removed with the mirror feed; kr_ibias's cascode at L = 2 and a two-unit mirror diode
      - psrr.psrr_100hz_db; ``make psrr-split``
-     - held: 58.8 dB at ss_cold, 0 C; 73.7 dB at tt, 0 C; over 88 dB at 70 C
+     - held: 63.9 dB at ss_cold, 0 C; 74.2 dB at tt, 0 C; over 89 dB at 70 C
    * - R3-3 tubs unmodelled on picoamp nodes
      - M1's and MB1's deep n-wells about 130 and 190 fF
      - high
@@ -119,25 +119,25 @@ blocks as schematic transistors.
      - medium
      - project row enable_restart (func.restart_ms, 2 ms, every corner, 0 and 70 C)
      - func.restart_ms
-     - open at ss_cold, 0 C only: 3.06 ms; 1.01 ms at tt, 0 C
+     - open at ss_cold, 0 C only: 2.76 ms; 1.14 ms at tt, 0 C
    * - R3-5 supply current grows 80 times from 0 to 70 C
      - tt, 70 C: 671 nA
      - low
      - current printed at 0 and 70 C at every corner; project stretch row at typical; trade-off written down
      - func.idd_na (rows supply_current_corners, supply_current_temp_stretch)
-     - stretch missed: 563 nA at tt, 70 C; 2.2 nA to 1.40 uA over the corners
+     - stretch missed: 567 nA at tt, 70 C; 4.4 nA to 1.02 uA over the corners
    * - R3-6 core pair most process-sensitive in the table
      - zero-TC VREF 0.137 to 0.322 V over process
      - medium
      - pair chosen again (lvt 5/0.5 over 1/0.18)
      - ``doc/tables/zero_tc_pairs.csv``, function_corners
-     - held: VREF 0.225 to 0.232 V over the corners; the zero-TC ratio moves more (untrimmed TC, R2-1)
+     - held: VREF 0.226 to 0.233 V over the corners; the zero-TC ratio moves more (untrimmed TC, R2-1)
    * - RV-1 PSRR at ss_cold still missed after the mirror feed
      - ss_cold, 0 C: 48.6 dB, vch at -36 dB
      - high
      - kr_ibias's native cascode L = 1 to 2 and a two-unit mirror diode, so vbp follows the rail
      - psrr; ``make psrr-split``
-     - held: 58.8 dB
+     - held: 58.8 dB then, 63.9 dB after the fourth start-up attempt
    * - RV-2 kr_cbias is no longer a 2-T stack
      - every corner, against the specification's block list
      - high for release
@@ -167,7 +167,7 @@ blocks as schematic transistors.
      - low
      - none to the design
      - supply_current
-     - 58.0 nA at tt, 27 C (limit 220)
+     - 60.2 nA at tt, 27 C (limit 220)
    * - RV-7 off state and zero-current states
      - EN low, power-up
      - low

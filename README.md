@@ -3,7 +3,7 @@
 kitref2t is an always-on voltage reference IP for the wake-up receiver of a
 SKY130 radio chip. A cascoded two-transistor subthreshold core with a 4-bit
 TC trim sets VREF (about 0.23 V), a unity-gain buffer drives it into the
-receiver's 5 pF, and the IP draws 58 nA from the 1.8 V rail (1.5 to 1.95 V)
+receiver's 5 pF, and the IP draws 60 nA from the 1.8 V rail (1.5 to 1.95 V)
 at typical. The core is drawn and signed off extracted; the bias blocks and
 the buffer are schematic transistors. What is not met or not built yet is
 listed in `signoff/pending`, which CI prints.
@@ -66,20 +66,20 @@ fixed-seed samples at tt.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| VREF, typical | 0.08 to 0.6 V | 0.2301 V (tt) | met, extracted |
-| VREF, every corner | 0.08 to 0.6 V | 0.2249 V (ff_hot) to 0.2322 V (ss_cold) | met, extracted |
-| Supply current, 1.8 V, 27 C, typical | at most 220 nA | 58.0 nA | met, extracted |
-| TC after trim, box, 0 to 70 C | at most 150 ppm/C | 61.7 ppm/C (ss_cold) | met, extracted |
-| TC after trim, mismatch | at most 150 ppm/C | 49.1 ppm/C (tt sample 8) | met, extracted |
-| PSRR at 100 Hz | at least 55 dB | 58.8 dB (ss_cold, 0 C) | met, extracted |
-| PSRR at 100 Hz, mismatch | at least 55 dB | 88.4 dB (tt sample 1) | met, extracted |
-| Line sensitivity, 1.5 to 1.95 V | at most 1.5 mV/V | 0.052 mV/V (ss_cold, 0 C) | met, extracted |
-| Buffer phase margin, 2 to 10 pF | at least 55 deg | 77.6 deg (ff_hot, 10 pF, 70 C) | met, extracted |
-| Start-up into 5 pF, to 1% | at most 2 ms | 3.90 ms (ss_cold, 0 C); 1.25 ms at tt, 0 C | missed, extracted; pending |
-| Model against transistors, codes 4 to 11 | within 2 mV | 0.059 mV (tt, code 4, 0 C) | met, model against extracted |
-| Stretch: PSRR at 100 Hz | at least 75 dB | 58.8 dB (ss_cold, 0 C) | missed (stretch) |
-| Stretch: line, 1.2 to 1.8 V, typical | at most 1.5 mV/V | 0.019 mV/V | met (stretch) |
-| Core PSRR at 100 Hz, at vcore | at least 55 dB | 59.0 dB (ss_cold, 0 C) | met, extracted |
+| VREF, typical | 0.08 to 0.6 V | 0.2303 V (tt) | met, extracted |
+| VREF, every corner | 0.08 to 0.6 V | 0.2260 V (ff_hot) to 0.2327 V (ss_cold) | met, extracted |
+| Supply current, 1.8 V, 27 C, typical | at most 220 nA | 60.2 nA | met, extracted |
+| TC after trim, box, 0 to 70 C | at most 150 ppm/C | 22.8 ppm/C (tt) | met, extracted |
+| TC after trim, mismatch | at most 150 ppm/C | 26.0 ppm/C (tt sample 10) | met, extracted |
+| PSRR at 100 Hz | at least 55 dB | 63.9 dB (ss_cold, 0 C) | met, extracted |
+| PSRR at 100 Hz, mismatch | at least 55 dB | 88.0 dB (tt sample 8) | met, extracted |
+| Line sensitivity, 1.5 to 1.95 V | at most 1.5 mV/V | 0.037 mV/V (ff_hot, 70 C) | met, extracted |
+| Buffer phase margin, 2 to 10 pF | at least 55 deg | 79.8 deg (ff_hot, 5 pF, 70 C) | met, extracted |
+| Start-up into 5 pF, to 1% | at most 2 ms | 1.09 ms (ss_cold, 0 C); 0.47 ms at tt, 0 C | met, extracted |
+| Model against transistors, codes 4 to 11 | within 2 mV | 0.060 mV (tt, code 6, 70 C) | met, model against extracted |
+| Stretch: PSRR at 100 Hz | at least 75 dB | 63.9 dB (ss_cold, 0 C) | missed (stretch) |
+| Stretch: line, 1.2 to 1.8 V, typical | at most 1.5 mV/V | 0.017 mV/V | met (stretch) |
+| Core PSRR at 100 Hz, at vcore | at least 55 dB | 64.1 dB (ss_cold, 0 C) | met, extracted |
 | Core DRC (Magic, KLayout), LVS | clean, match | clean, match | met, drawn core |
 
 The project adds rows of its own, given in the following table with the
@@ -87,16 +87,16 @@ same runs.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| Restart by EN with VDD up | at most 2 ms | 3.06 ms (ss_cold, 0 C) | missed, extracted; pending |
-| Overshoot of VREF at power-up | not above final | 24 to 26% above final (every corner) | missed, extracted; pending |
-| vcore's time constant | at most 0.4 ms | 0.70 ms (ss_cold, 0 C) | missed, extracted; pending |
-| Code 5 end-to-end TC before trim | -75 to +75 ppm/C | +153.0 (ss_cold), -144.1 (ff_hot), +95.0 (tt sample 3) | missed, extracted; pending |
-| Trim reach from code 5, up / down | at least 150 ppm/C | 309.5 / 342.3 ppm/C (ss_cold) | met, extracted |
-| Off trim segment over its on current | at most 0.5% | 0.267% (ff_hot) | met, extracted |
-| Stretch: supply current, typical, 0 and 70 C | at most 220 nA | 563 nA (tt, 70 C) | missed (stretch) |
-| Supply current at every corner, 0 and 70 C | reported | 2.2 nA (ss_cold, 0 C) to 1.40 uA (ff_hot, 70 C) | extracted |
-| VREF sigma before / after trim, tt samples | reported | 2.4 mV / 3.4 mV | extracted |
-| Output noise, 0.1 to 10 Hz / 10 Hz to 100 kHz, tt (`make noise`) | reported | 16.8 / 112.5 uV rms | estimate from .noise, extracted |
+| Restart by EN with VDD up | at most 2 ms | 2.76 ms (ss_cold, 0 C) | missed, extracted; pending |
+| Overshoot of VREF at power-up | not above final | 18.6 to 27.2% above final (every corner) | missed, extracted; pending |
+| vcore's time constant | at most 0.4 ms | 0.475 ms (ss_cold, 0 C) | missed, extracted; pending |
+| Code 5 end-to-end TC before trim | -75 to +75 ppm/C | +156.8 (ss_cold), -133.0 (ff_hot), +98.4 (tt sample 7) | missed, extracted; pending |
+| Trim reach from code 5, up / down | at least 150 ppm/C | 294.8 (tt sample 8) / 340.7 (ss_cold) ppm/C | met, extracted |
+| Off trim segment over its on current | at most 0.5% | 0.262% (ff_hot) | met, extracted |
+| Stretch: supply current, typical, 0 and 70 C | at most 220 nA | 567 nA (tt, 70 C) | missed (stretch) |
+| Supply current at every corner, 0 and 70 C | reported | 4.4 nA (ss_cold, 0 C) to 1.02 uA (ff_hot, 70 C) | extracted |
+| VREF sigma before / after trim, tt samples | reported | 3.6 mV / 3.6 mV | extracted |
+| Output noise, 0.1 to 10 Hz / 10 Hz to 100 kHz, tt (`make noise`) | reported | 24.3 / 105.4 uV rms | estimate from .noise, extracted |
 
 The design failures met on the way, with their causes and fixes, are in
 `doc/design-notes.md`, and the review findings with the run that covers each
@@ -108,7 +108,7 @@ The core and its trim are drawn by `layout/kr_core.py`, a gdstk script:
 M1 in two rows in its own isolated p-well, M2's units and trim segments in a
 common-centroid grid with a dummy at each end of every row, the cascodes
 beside them, the switches outside and a tap ring. `make layout` writes
-`build/gds/kr_core.gds` and the plot below (2294 um^2).
+`build/gds/kr_core.gds` and the plot below (2608 um^2).
 
 ![kr_core layout](doc/kr_core_layout.png)
 

@@ -3,9 +3,9 @@
 ## 1. Description
 
 kitref2t is an always-on voltage reference for the wake-up receiver of a
-SKY130 radio chip. It draws 58 nA from the 1.8 V rail at typical, and the
+SKY130 radio chip. It draws 60 nA from the 1.8 V rail at typical, and the
 ripple that the PA driver and the synthesizer put on the shared rail reaches
-VREF at least 58.8 dB down at 100 Hz at every corner.
+VREF at least 63.9 dB down at 100 Hz at every corner.
 
 The reference is a two-transistor subthreshold core. An nfet_01v8_lvt (M1)
 at zero Vgs feeds a diode-connected nfet_01v8 (M2), and VREF is their
@@ -85,7 +85,7 @@ table.
 
 VREF drives a capacitive load only (the receiver's comparator and bias
 network). The buffer's tail current is a share of the supply current in
-section 5, 2.2 nA in all at ss_cold, 0 C, so a DC load current on VREF is
+section 5, 4.4 nA in all at ss_cold, 0 C, so a DC load current on VREF is
 not supported.
 
 ## 4. Electrical characteristics
@@ -97,29 +97,29 @@ temperatures named. The limit is the specification's.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source, run |
 |---|---|---|---|---|---|---|
-| VREF, code 5 | every corner at its own temperature | 0.2249 | 0.2301 | 0.2322 | 0.08 to 0.6 V | extracted, S1 |
-| VREF after trim, 27 C | each corner's chosen code | 0.2227 | 0.2301 | 0.2340 | reported | extracted, S1 |
-| VREF spread, 1 sigma, before trim | tt, 10 samples | | 2.38 | | reported (mV) | extracted, S1 |
-| VREF spread, 1 sigma, after trim | tt, 10 samples | | 3.45 | | reported (mV) | extracted, S1 |
-| Supply current | 1.8 V, 27 C, tt | | 58.0 | | at most 220 nA | extracted, S1 |
-| Supply current, EN low | every corner, 0 and 70 C | 0.24 | 0.30 | 1.08 | reported (nA) | extracted, S1 |
-| TC after trim, box method, 0 to 70 C | every corner | 37.4 | 39.4 | 61.7 | at most 150 ppm/C | extracted, S1 |
-| TC after trim, box method, 0 to 70 C | tt, 10 samples | 43.4 | | 49.1 | at most 150 ppm/C | extracted, S1 |
-| PSRR at 100 Hz | every corner, 0 and 70 C | 58.8 | 73.7 (tt, 0 C) | 89.9 | at least 55 dB | extracted, S1 |
-| PSRR at 100 Hz | tt, 10 samples | 88.4 | | 88.7 | at least 55 dB | extracted, S1 |
-| PSRR at DC | every corner, 0 and 70 C | 88.6 | 93.6 (tt, 0 C) | 94.0 | reported (dB) | extracted, S1 |
-| PSRR at 1 kHz | every corner, 0 and 70 C | 47.1 | 47.9 (tt, 0 C) | 87.2 | reported (dB) | extracted, S1 |
-| Line sensitivity | VDD 1.5 to 1.95 V, every corner, 0 and 70 C | 0.021 | 0.021 | 0.052 | at most 1.5 mV/V | extracted, S1 |
-| Line sensitivity | VDD 1.2 to 1.8 V, tt | | 0.019 | | at most 1.5 mV/V (stretch) | extracted, S1 |
-| Buffer phase margin | 2 to 10 pF, every corner, 0 and 70 C | 77.6 | 82.5 (5 pF, tt, 0 C) | 85.3 | at least 55 deg | extracted, S1 |
-| Buffer unity-gain frequency | 5 pF | 425 | 1406 (tt, 0 C) | 144500 | reported (Hz) | extracted, S1 |
-| Start-up to 1% of final VREF | 10 us supply ramp, 5 pF, every corner, 0 and 70 C | 0.020 | 1.25 (tt, 0 C) | 3.90 | at most 2 ms, not met | extracted, S1 |
-| Restart by EN to 1% | VDD up, 5 pF, every corner, 0 and 70 C | 0.018 | 1.01 (tt, 0 C) | 3.06 | at most 2 ms (project row), not met | extracted, S1 |
-| Model against transistors, largest error | tt, codes 4 to 11, 0 to 70 C | | 0.059 | | within 2 mV | model against extracted, S1 (bench `model`) |
+| VREF, code 5 | every corner at its own temperature | 0.2260 | 0.2303 | 0.2327 | 0.08 to 0.6 V | extracted, S1 |
+| VREF after trim, 27 C | each corner's chosen code | 0.2225 | 0.2303 | 0.2349 | reported | extracted, S1 |
+| VREF spread, 1 sigma, before trim | tt, 10 samples | | 3.64 | | reported (mV) | extracted, S1 |
+| VREF spread, 1 sigma, after trim | tt, 10 samples | | 3.62 | | reported (mV) | extracted, S1 |
+| Supply current | 1.8 V, 27 C, tt | | 60.2 | | at most 220 nA | extracted, S1 |
+| Supply current, EN low | every corner, 0 and 70 C | 0.55 | 0.78 | 1.78 | reported (nA) | extracted, S1 |
+| TC after trim, box method, 0 to 70 C | every corner | 8.6 | 22.8 | 22.8 | at most 150 ppm/C | extracted, S1 |
+| TC after trim, box method, 0 to 70 C | tt, 10 samples | 13.2 | | 26.0 | at most 150 ppm/C | extracted, S1 |
+| PSRR at 100 Hz | every corner, 0 and 70 C | 63.9 | 74.2 (tt, 0 C) | 91.3 | at least 55 dB | extracted, S1 |
+| PSRR at 100 Hz | tt, 10 samples | 88.0 | | 88.5 | at least 55 dB | extracted, S1 |
+| PSRR at DC | every corner, 0 and 70 C | 89.7 | 94.8 (tt, 0 C) | 94.9 | reported (dB) | extracted, S1 |
+| PSRR at 1 kHz | every corner, 0 and 70 C | 49.6 | 49.6 (tt, 0 C) | 88.5 | reported (dB) | extracted, S1 |
+| Line sensitivity | VDD 1.5 to 1.95 V, every corner, 0 and 70 C | 0.018 | 0.018 | 0.037 | at most 1.5 mV/V | extracted, S1 |
+| Line sensitivity | VDD 1.2 to 1.8 V, tt | | 0.017 | | at most 1.5 mV/V (stretch) | extracted, S1 |
+| Buffer phase margin | 2 to 10 pF, every corner, 0 and 70 C | 79.8 | 82.1 (5 pF, tt, 0 C) | 84.5 | at least 55 deg | extracted, S1 |
+| Buffer unity-gain frequency | 5 pF | 825 | 1676 (tt, 0 C) | 121500 | reported (Hz) | extracted, S1 |
+| Start-up to 1% of final VREF | 10 us supply ramp, 5 pF, every corner, 0 and 70 C | 0.019 | 0.47 (tt, 0 C) | 1.09 | at most 2 ms | extracted, S1 |
+| Restart by EN to 1% | VDD up, 5 pF, every corner, 0 and 70 C | 0.022 | 1.14 (tt, 0 C) | 2.76 | at most 2 ms (project row), not met | extracted, S1 |
+| Model against transistors, largest error | tt, codes 4 to 11, 0 to 70 C | | 0.060 | | within 2 mV | model against extracted, S1 (bench `model`) |
 
 The PSRR and start-up rows run at 0 C and 70 C only, so their typical is
-given at tt, 0 C, the slower end. Both start-up rows miss at ss_cold, 0 C
-alone (section 8).
+given at tt, 0 C, the slower end. The restart by EN misses at ss_cold,
+0 C alone (section 8).
 
 ## 5. Supply current
 
@@ -130,14 +130,14 @@ extracted). The specification binds the current at typical and 27 C only.
 
 | Corner | VDD (V) | 0 C (nA) | 27 C (nA) | 70 C (nA) |
 |---|---|---|---|---|
-| tt | 1.8 | 8.7 | 58.0 | 563 |
-| ss_cold | 1.5 | 2.2 | | 216 |
-| ff_hot | 1.95 | 37.7 | | 1401 |
+| tt | 1.8 | 9.5 | 60.2 | 567 |
+| ss_cold | 1.5 | 4.4 | | 313 |
+| ff_hot | 1.95 | 20.5 | | 1016 |
 
-At tt and 70 C the current is 563 nA, above the 220 nA that the project's
+At tt and 70 C the current is 567 nA, above the 220 nA that the project's
 stretch row asks at both ends. Meeting it would take 2.6 times less current
-at every temperature, 0.8 nA at ss_cold, 0 C, where the start-up is already
-too slow, so the current is set for the cold end.
+at every temperature, 1.7 nA at ss_cold, 0 C, where the start-up has the
+least margin, so the current is set for the cold end.
 
 ## 6. Supply rejection and line regulation
 
@@ -150,16 +150,16 @@ extracted).
 
 | Corner | 0 C (dB) | 70 C (dB) |
 |---|---|---|
-| tt | 73.7 | 89.9 |
-| ss_cold | 58.8 | 89.3 |
-| ff_hot | 81.6 | 88.5 |
+| tt | 74.2 | 91.0 |
+| ss_cold | 63.9 | 91.3 |
+| ff_hot | 81.9 | 89.7 |
 
 ![PSRR against frequency](psrr.png)
 
 `psrr.png` is generated by `kitref2t/plots.py` (run P1, extracted).
 
-The line sensitivity from 1.5 to 1.95 V is at most 0.052 mV/V (ss_cold,
-0 C), and 0.019 mV/V from 1.2 to 1.8 V at typical, so the IP still works at
+The line sensitivity from 1.5 to 1.95 V is at most 0.037 mV/V (ff_hot,
+70 C), and 0.017 mV/V from 1.2 to 1.8 V at typical, so the IP still works at
 1.2 V (run S1, extracted).
 
 ## 7. Output noise
@@ -171,15 +171,15 @@ its integrals over two bands.
 
 | Figure | Value | Unit |
 |---|---|---|
-| Density at 10 Hz | 2.80 | uV/rtHz |
-| Density at 100 Hz | 1.30 | uV/rtHz |
-| Density at 1 kHz | 1.04 | uV/rtHz |
-| Integrated, 0.1 to 10 Hz | 16.8 | uV rms |
-| Integrated, 10 Hz to 100 kHz | 112.5 | uV rms |
+| Density at 10 Hz | 3.80 | uV/rtHz |
+| Density at 100 Hz | 1.52 | uV/rtHz |
+| Density at 1 kHz | 1.00 | uV/rtHz |
+| Integrated, 0.1 to 10 Hz | 24.3 | uV rms |
+| Integrated, 10 Hz to 100 kHz | 105.4 | uV rms |
 
 The level is high because every device runs at picoamperes to
-nanoamperes. The density shows a small peak of about 1.2 uV/rtHz near
-3 kHz and falls off above it.
+nanoamperes. The density is flicker noise below about 100 Hz, stays near
+1 uV/rtHz from 300 Hz to 5 kHz and falls above 10 kHz.
 
 ## 8. Start-up
 
@@ -194,22 +194,26 @@ constant from the func bench's admittance run (run S1, extracted).
 
 | Corner | Temperature | From the supply (ms) | By EN (ms) | vcore's time constant (ms) |
 |---|---|---|---|---|
-| tt | 0 C | 1.25 | 1.01 | 0.27 |
-| tt | 70 C | 0.039 | 0.043 | 0.005 |
-| ss_cold | 0 C | 3.90 | 3.06 | 0.70 |
-| ss_cold | 70 C | 0.071 | 0.100 | 0.010 |
-| ff_hot | 0 C | 0.26 | 0.35 | 0.11 |
-| ff_hot | 70 C | 0.020 | 0.018 | 0.002 |
+| tt | 0 C | 0.47 | 1.14 | 0.21 |
+| tt | 70 C | 0.033 | 0.043 | 0.004 |
+| ss_cold | 0 C | 1.09 | 2.76 | 0.475 |
+| ss_cold | 70 C | 0.056 | 0.082 | 0.008 |
+| ff_hot | 0 C | 0.20 | 0.49 | 0.10 |
+| ff_hot | 70 C | 0.019 | 0.022 | 0.002 |
 
-The 2 ms start-up limit is not met at ss_cold, 0 C. VREF also overshoots
-at power-up at every corner, to 0.28 to 0.29 V (24 to 26% above its final
-value), and stays more than 1% high for 1.08 ms at ss_cold, 0 C, 0.50 ms at
-tt, 0 C and under 0.03 ms at 70 C (run S1's startup bench, extracted). A
-restart by EN overshoots by 9 to 28%. The overshoot is vcore's own and the
-buffer follows it, because vcore is carried up while the cascode gates rise,
-before M2's cascode is on (`doc/design-notes.md`, section 5). A load that
-must not see VREF above its final value should wait for the start-up time in
-the table.
+The start-up from the supply meets 2 ms at every corner, with 1.09 ms at
+ss_cold, 0 C. Its margin is thinner than the time suggests, because VREF
+overshoots and then dips 0.78% below its final value at ss_cold, 0 C
+(0.90% at tt, 0 C) before it settles, close to the 1% band. The overshoot
+at power-up is 18.6 to 27.2% (0.27 to 0.30 V) at every corner, and VREF
+stays more than 1% high for 1.1 ms at ss_cold, 0 C, 0.47 ms at tt, 0 C and
+under 0.03 ms at 70 C (run S1's startup bench, extracted). A restart by EN
+overshoots by 12.9 to 21.3% and misses 2 ms at ss_cold, 0 C, because nx
+rises when EN returns and carries vcore up through M1's drain capacitance,
+which then settles with vcore's own time constant. The overshoot is vcore's
+own and the buffer follows it (`doc/design-notes.md`, section 5). A load
+that must not see VREF above its final value should wait for the start-up
+time in the table.
 
 ![Start-up](startup.png)
 
@@ -224,12 +228,12 @@ phase reaches -180 degrees, so no gain margin is given.
 
 | Corner | Temperature | 2 pF (deg) | 5 pF (deg) | 10 pF (deg) |
 |---|---|---|---|---|
-| tt | 0 C | 84.2 | 82.5 | 80.1 |
-| tt | 70 C | 82.2 | 80.2 | 77.7 |
-| ss_cold | 0 C | 82.7 | 81.0 | 79.8 |
-| ss_cold | 70 C | 81.6 | 79.5 | 78.3 |
-| ff_hot | 0 C | 85.3 | 84.5 | 81.7 |
-| ff_hot | 70 C | 82.5 | 80.9 | 77.6 |
+| tt | 0 C | 84.1 | 82.1 | 81.1 |
+| tt | 70 C | 82.1 | 80.3 | 80.8 |
+| ss_cold | 0 C | 84.5 | 82.7 | 81.2 |
+| ss_cold | 70 C | 82.6 | 80.8 | 80.9 |
+| ff_hot | 0 C | 83.6 | 81.4 | 81.1 |
+| ff_hot | 70 C | 81.3 | 79.8 | 80.7 |
 
 ![Phase margin against load](phase_margin.png)
 
@@ -238,8 +242,8 @@ phase reaches -180 degrees, so no gain margin is given.
 ## 10. Trim
 
 The trim adds 0 to 15 units of M2's width (each unit a quarter of M2's
-fixed width) and moves VREF's end-to-end slope from about +330 ppm/C at
-code 0 to about -350 ppm/C at code 15 at tt. Code 5 is the default before trim.
+fixed width) and moves VREF's end-to-end slope from about +340 ppm/C at
+code 0 to about -340 ppm/C at code 15 at tt. Code 5 is the default before trim.
 
 The trim procedure is as follows:
 1. With VDD at 1.8 V and EN high, set a code and read VREF at 0 C and at
@@ -250,30 +254,36 @@ The trim procedure is as follows:
 
 The trim bench (`kitref2t/trim.py`) carries out exactly this procedure and
 then measures the box-method TC over 0 to 70 C at the chosen code. The codes
-it keeps are 5 at tt, 9 at ss_cold and 3 at ff_hot, and 6 or 7 on the ten
-mismatch samples (run S1, extracted).
+it keeps are 5 at tt, 9 at ss_cold and 3 at ff_hot, and 7 on every one of
+the ten mismatch samples (run S1, extracted).
 
 The following table gives VREF at both temperature ends for every code at
 tt, from the transistors (run S1, extracted) and from the model (run M1).
 
 | Code | Transistors, 0 C (V) | Transistors, 70 C (V) | Change (mV) | Model, 0 C (V) | Model, 70 C (V) | Change (mV) |
 |---|---|---|---|---|---|---|
-| 0 | 0.2519 | 0.2580 | +6.01 | 0.2520 | 0.2579 | +5.91 |
-| 1 | 0.2458 | 0.2502 | +4.40 | 0.2458 | 0.2502 | +4.33 |
-| 2 | 0.2407 | 0.2438 | +3.08 | 0.2408 | 0.2438 | +3.03 |
-| 3 | 0.2365 | 0.2384 | +1.97 | 0.2365 | 0.2385 | +1.94 |
-| 4 | 0.2328 | 0.2338 | +1.01 | 0.2328 | 0.2338 | +0.99 |
-| 5 | 0.2295 | 0.2297 | +0.17 | 0.2296 | 0.2297 | +0.16 |
-| 6 | 0.2266 | 0.2260 | -0.59 | 0.2267 | 0.2261 | -0.59 |
-| 7 | 0.2240 | 0.2227 | -1.26 | 0.2240 | 0.2228 | -1.26 |
-| 8 | 0.2216 | 0.2197 | -1.88 | 0.2216 | 0.2197 | -1.88 |
-| 9 | 0.2194 | 0.2169 | -2.45 | 0.2194 | 0.2169 | -2.45 |
-| 10 | 0.2173 | 0.2143 | -2.97 | 0.2173 | 0.2144 | -2.97 |
-| 11 | 0.2154 | 0.2119 | -3.46 | 0.2154 | 0.2120 | -3.46 |
-| 12 | 0.2136 | 0.2097 | -3.91 | 0.2137 | 0.2097 | -3.92 |
-| 13 | 0.2119 | 0.2076 | -4.34 | 0.2120 | 0.2076 | -4.35 |
-| 14 | 0.2104 | 0.2056 | -4.74 | 0.2104 | 0.2056 | -4.76 |
-| 15 | 0.2089 | 0.2038 | -5.11 | 0.2089 | 0.2038 | -5.14 |
+| 0 | 0.2525 | 0.2587 | +6.16 | 0.2525 | 0.2586 | +6.15 |
+| 1 | 0.2463 | 0.2509 | +4.55 | 0.2463 | 0.2509 | +4.56 |
+| 2 | 0.2413 | 0.2445 | +3.24 | 0.2413 | 0.2446 | +3.27 |
+| 3 | 0.2370 | 0.2392 | +2.14 | 0.2370 | 0.2392 | +2.18 |
+| 4 | 0.2333 | 0.2345 | +1.18 | 0.2333 | 0.2346 | +1.23 |
+| 5 | 0.2301 | 0.2304 | +0.34 | 0.2301 | 0.2305 | +0.40 |
+| 6 | 0.2272 | 0.2268 | -0.41 | 0.2272 | 0.2268 | -0.35 |
+| 7 | 0.2245 | 0.2234 | -1.08 | 0.2245 | 0.2235 | -1.02 |
+| 8 | 0.2221 | 0.2204 | -1.70 | 0.2221 | 0.2205 | -1.64 |
+| 9 | 0.2199 | 0.2176 | -2.26 | 0.2199 | 0.2177 | -2.21 |
+| 10 | 0.2179 | 0.2151 | -2.79 | 0.2179 | 0.2151 | -2.73 |
+| 11 | 0.2160 | 0.2127 | -3.27 | 0.2159 | 0.2127 | -3.22 |
+| 12 | 0.2142 | 0.2104 | -3.72 | 0.2142 | 0.2105 | -3.68 |
+| 13 | 0.2125 | 0.2084 | -4.15 | 0.2125 | 0.2084 | -4.11 |
+| 14 | 0.2109 | 0.2064 | -4.55 | 0.2109 | 0.2064 | -4.51 |
+| 15 | 0.2094 | 0.2045 | -4.92 | 0.2094 | 0.2045 | -4.90 |
+
+The transistors keep code 5 at tt, where codes 5 and 6 change by +0.34 and
+-0.41 mV. The model's 0.06 mV error moves that near tie to code 6
+(+0.40 and -0.35 mV), so the model's table serves to plan the trim and the
+transistors' reading decides it. At ss_cold and ff_hot the model and the
+transistors keep the same codes (9 and 3).
 
 ![VREF against temperature](vref_temp.png)
 
@@ -299,43 +309,46 @@ transistor-level IP at codes 0 and 15 from 0 to 70 C, with r taken from the
 drawn widths, and the ripple terms from an AC run at code 5. It then runs
 the compiled model against the transistors at codes 4 to 11, which the fit
 does not use. The following table gives the parameters and the agreement
-(tt from run S1's bench `model`, ss_cold and ff_hot from run M1, kr_core
-extracted).
+(run M1, kr_core extracted, with the same tt figures as run S1).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| V0 | mV | 254.80 | 259.14 | 250.71 |
-| a1 | uV/K | 91.42 | 129.48 | 50.28 |
-| a2 | nV/K^2 | -437.3 | -711.3 | -176.0 |
-| n | | 1.1756 | 1.1950 | 1.1522 |
+| V0 | mV | 255.00 | 258.93 | 251.58 |
+| a1 | uV/K | 89.66 | 122.77 | 52.04 |
+| a2 | nV/K^2 | -117.3 | -85.3 | -104.5 |
+| n | | 1.1748 | 1.1954 | 1.1503 |
 | r | | 0.25 | 0.25 | 0.25 |
-| S_line | uV/V | -26.4 | -24.0 | -48.6 |
-| H_rip, as rejection | dB | 93.5 | 89.0 | 88.6 |
-| f_rip | Hz | 69.4 | 3.13 | 1715 |
-| Largest error, codes 4 to 11, 0 to 70 C | mV | 0.059 | 0.131 | 0.083 |
+| S_line | uV/V | -18.9 | -9.6 | -41.0 |
+| H_rip, as rejection | dB | 94.9 | 95.2 | 89.7 |
+| f_rip | Hz | 52.7 | 2.72 | 1717 |
+| Largest error, codes 4 to 11, 0 to 70 C | mV | 0.060 | 0.078 | 0.076 |
 
 The specification holds the model to 2 mV at typical, and it lands at
-0.059 mV (code 4, 0 C). The pole is placed so that the model's rejection
-equals the transistors' at 100 Hz (within 0.7 dB at tt and 2.3 dB at
-ff_hot, where S_line and the AC run's DC gain differ). At 1 kHz the model's
-rejection is 3.1 dB above the transistors' at tt and 8.3 dB below at
-ss_cold. Above about 10 kHz at tt and 300 Hz at ss_cold the transistors'
-rejection flattens near 45 dB while the model's keeps falling, so the model
-is meant for ripple below those frequencies. `doc/design-notes.md`
+0.060 mV (code 6, 70 C). The pole is placed so that the model's rejection
+equals the transistors' at 100 Hz (within 0.1 dB at tt and ss_cold and
+2.0 dB at ff_hot, where S_line and the AC run's DC gain differ). At 1 kHz
+the model's rejection is 1.4 dB above the transistors' at tt and 5.7 dB
+below at ss_cold. Higher up the transistors' rejection flattens near 45 dB
+while the model's keeps falling, so the model is meant for ripple up to
+about 1 kHz. `doc/design-notes.md`
 (section 11) gives the fit and the comparison in full.
 
 ## 12. Layout
 
 The core and its trim are drawn by `layout/kr_core.py`, a gdstk script, on
-62.0 um by 36.6 um (2294 um^2). M1's 64 fingers sit in two rows in their own
-isolated p-well, tied to its source vcore, whose deep n-well is held at
-VREF. M2's fixed units and the trim segments are equal units in a
-common-centroid grid with a dummy at each end of every row. The cascodes sit
-beside them, the trim switches outside, and a tap ring surrounds the cell.
-The drawn core has no DRC error in Magic or KLayout and matches its
-schematic in netgen LVS (run S2). Its PSRR at vcore, extracted and driven by
-the schematic bias blocks, is at least 59.0 dB at 100 Hz (ss_cold, 0 C,
-run S2). The bias blocks and the buffer are not drawn.
+70.6 um by 36.6 um (2608 um^2 as signoff counts it). M1's 64 fingers sit in
+two rows in their own isolated p-well, tied to its source vcore, whose deep
+n-well is held at VREF. M2's fixed units and the trim segments are equal
+units in a 3 by 7 common-centroid grid, with two dummy units in the grid and
+a dummy at each end of every row, all on VSS. The cascodes sit beside them,
+the trim switches outside, and a tap ring surrounds the cell. The drawn core
+has no DRC error in Magic or KLayout and matches its schematic in netgen LVS
+(run S2). Its PSRR at vcore, extracted and driven by the schematic bias
+blocks, is at least 64.1 dB at 100 Hz (ss_cold, 0 C, run S2).
+
+The bias blocks and the buffer are not drawn. Their largest device is
+kr_ibias's zero-Vgs array MZ, 24000 um of lvt at L = 0.5 (12000 um^2 of
+gate), which will set the IP's area once it is drawn.
 
 ![kr_core layout](kr_core_layout.png)
 
@@ -348,21 +361,24 @@ prints.
 
 | Item | Limit | Best figure (run S1, extracted) | Where |
 |---|---|---|---|
-| Start-up from the supply, to 1% | at most 2 ms | 3.90 ms | ss_cold, 0 C |
-| Restart by EN, to 1% (project row) | at most 2 ms | 3.06 ms | ss_cold, 0 C |
-| vcore's time constant (project row) | at most 0.4 ms | 0.70 ms | ss_cold, 0 C |
-| Overshoot at power-up | VREF not above final | 24 to 26% above final | every corner |
-| Code 5's end-to-end TC before trim (project row) | -75 to +75 ppm/C | +153.0 / -144.1 ppm/C | ss_cold / ff_hot |
-| The same, mismatch samples (project row) | -75 to +75 ppm/C | 53.8 to 95.0 ppm/C | tt samples |
+| Restart by EN, to 1% (project row) | at most 2 ms | 2.76 ms | ss_cold, 0 C |
+| vcore's time constant (project row) | at most 0.4 ms | 0.475 ms | ss_cold, 0 C |
+| Overshoot at power-up | VREF not above final | 18.6 to 27.2% above final | every corner |
+| Code 5's end-to-end TC before trim (project row) | -75 to +75 ppm/C | +156.8 / -133.0 ppm/C | ss_cold / ff_hot |
+| The same, mismatch samples (project row) | -75 to +75 ppm/C | +72.0 to +98.4 ppm/C | tt samples |
 | Cascode gate bias from a second, smaller 2-T stack | as specified | a two-diode stack fed by one mirror unit | kr_cbias |
+| Planted fault: buffer's input-pair n-well on VDD, against the mismatch PSRR row | row fails | 62.4 dB, row still met | tt samples |
 
-The start-up rows miss at ss_cold, 0 C only, where M1's subthreshold
-current is about 12 pA. After trim the TC is at most 61.7 ppm/C, because
-the trim reaches over twice the largest untrimmed TC each way. kr_cbias departs from
-the specification's second 2-T stack because that stack's zero-Vgs device
-carried about 1 pA at ss_cold, 0 C and VREF had not settled 20 ms after
-power-up. The analysis and the attempts behind each item are in
-`doc/design-notes.md`. The stretch rows that miss (PSRR of 75 dB at 100 Hz,
-58.8 dB at ss_cold, 0 C, and the supply current at 0 and 70 C, 563 nA at tt,
-70 C) gate nothing and are printed by every sign-off run. The bias blocks and
-the buffer are not drawn.
+The restart and time-constant rows miss at ss_cold, 0 C only. vcore's
+capacitance is mostly M2's 152 fingers, which the trim's reach needs, and a
+restart carries vcore up through M1's drain capacitance when nx rises. After
+trim the TC is at most 22.8 ppm/C, because the trim reaches over twice the
+largest untrimmed TC each way. kr_cbias departs from the specification's
+second 2-T stack because that stack's zero-Vgs device carried about 1 pA at
+ss_cold, 0 C and VREF had not settled 20 ms after power-up. The planted
+n-well fault still fails the nominal PSRR row (39.5 dB at ss_cold, 0 C), and
+a second fault (kr_core's deep n-well on VDD) fails the mismatch row. The
+analysis and the attempts behind each item are in `doc/design-notes.md`. The
+stretch rows that miss (PSRR of 75 dB at 100 Hz, 63.9 dB at ss_cold, 0 C,
+and the supply current at 0 and 70 C, 567 nA at tt, 70 C) gate nothing and
+are printed by every sign-off run.

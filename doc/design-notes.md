@@ -38,7 +38,7 @@ lvt 5/0.15 has the least spread and was tried first. It was dropped
 because at L = 0.15 M1's current follows Vds(M1), which is PTAT through vch,
 and carried that drift into vcore. lvt 5/0.5, 64 fingers, keeps Vds(M1)'s
 effect small and is the pair of the drawn core. Its VREF spread over corners is about a
-third of the first pair's (0.183 to 0.250 V in the table; 0.225 to 0.232 V
+third of the first pair's (0.183 to 0.250 V in the table; 0.226 to 0.233 V
 in the sign-off run, extracted), at the cost of a zero-TC ratio that moves
 more with process, which shows in the untrimmed TC (section 3).
 
@@ -232,9 +232,10 @@ from 33 to 2.5%, but start-up took 2.52 ms, slowly from below. The input
 pair at 5/1 has a quarter of the gate area, and the peak at ss_cold, 0 C
 fell from 33.4 to 27.2%. The overshoot then draws M2's branch far above its
 current, nd falls by 33 mV, and refilling nd and the off buses takes charge
-from vcore. The start-up's slowest part is a dip to 0.85% under the final
-value near 2 ms at ss_cold, 0 C (0.91% at tt, 0.94% at ff_hot, 0 C), inside
-the 1% band with little margin.
+from vcore. The start-up's slowest part is a dip under the final value
+near 2 ms, 0.78% at ss_cold, 0.90% at tt and 0.94% at ff_hot, 0 C, in the
+sign-off run's startup bench (against the run's last point), inside the 1%
+band with little margin.
 
 **Restart.** During the 2 ms with EN low, vch falls to 0.42 V and nx to 0.35
 V. When EN rises, vbp needs about 0.2 ms to come down from VDD, then nx
@@ -377,7 +378,7 @@ the buffer drives it, and not on vcore, whose picoamps it would slow.
 **The stab bench.** The loop-gain probe first sat at the buffer's input,
 which left the path from VREF through the tub into vcore outside the loop,
 and the phase read 432 degrees. The probe now breaks the loop at the
-buffer's output; the phase margin is 77.6 to 85.3 degrees over 2 to 10 pF
+buffer's output; the phase margin is 79.8 to 84.5 degrees over 2 to 10 pF
 (sign-off run, extracted).
 
 ## 9. Crossings
@@ -392,17 +393,19 @@ level).
 
 | Case | VREF (V) | IDD (nA) | Vds(M2) / Vds(MC2) (Vt) | Start-up (ms) | Restart (ms) | PSRR 100 Hz (dB) | Phase margin, 5 pF (deg) |
 |---|---|---|---|---|---|---|---|
-| ff, 1.5 V, 70 C | 0.2249 | 1382 | 3.73 / 3.83 | 0.023 | 0.018 | 85.9 | 80.9 |
-| ss, 1.95 V, 70 C | 0.2347 | 218 | 3.04 / 4.84 | 0.069 | 0.100 | 90.6 | 79.6 |
-| ff, 1.5 V, 0 C | 0.2272 | 37.3 | 4.15 / 5.43 | 0.269 | 0.347 | 80.3 | 84.5 |
-| tt, estimates x0.5 / x2 | 0.2301 | 58.0 | 3.48 / 5.36 | 0.227 / 0.228 | 0.288 / 0.295 | 88.4 / 88.5 | 81.7 / 81.7 |
-| ss_cold, 0 C, estimates x0.5 / x2 | 0.2322 | 2.17 | 2.87 / 6.97 | 3.89 / 3.92 | 3.02 / 3.14 | 60.4 / 56.2 | 81.0 / 80.9 |
-| ff_hot, 70 C, estimates x0.5 / x2 | 0.2249 | 1401 | 3.74 / 3.81 | 0.020 / 0.020 | 0.018 / 0.018 | 88.5 / 88.6 | 80.9 / 80.9 |
+| ff, 1.5 V, 70 C | 0.2260 | 1006 | 3.38 / 4.20 | 0.021 | 0.022 | 87.3 | 79.8 |
+| ss, 1.95 V, 70 C | 0.2353 | 316 | 3.43 / 4.47 | 0.054 | 0.082 | 92.7 | 80.8 |
+| ff, 1.5 V, 0 C | 0.2281 | 20.3 | 3.53 / 6.10 | 0.210 | 0.493 | 81.1 | 81.4 |
+| tt, estimates x0.5 / x2 | 0.2303 | 60.2 | 3.52 / 5.33 | 0.088 / 0.090 | 0.206 / 0.211 | 88.2 / 88.3 | 81.4 / 81.3 |
+| ss_cold, 0 C, estimates x0.5 / x2 | 0.2327 | 4.39 | 3.57 / 6.28 | 1.085 / 1.117 | 2.74 / 2.80 | 64.9 / 62.0 | 82.8 / 82.6 |
+| ff_hot, 70 C, estimates x0.5 / x2 | 0.2260 | 1016 | 3.39 / 4.19 | 0.019 / 0.019 | 0.022 / 0.023 | 89.7 / 89.7 | 79.9 / 79.8 |
 
 Every block works at every crossing. The rows missed are those already
-missed at ss_cold, 0 C (start-up, restart, vcore's time constant), and
-PSRR at ss_cold keeps 1.2 dB with the estimates doubled. No new row is
-needed for the crossings.
+missed at ss_cold, 0 C (restart and vcore's time constant), and PSRR at
+ss_cold keeps 7.0 dB with the estimates doubled. Start-up at ss_cold, 0 C
+stays at 1.12 ms with the estimates doubled. No new row is needed for the
+crossings. These figures are from `make crossings` after the fourth
+start-up attempt (section 5).
 
 ## 10. Simulator
 
@@ -449,27 +452,26 @@ width is the segments' total over 15. It then runs the whole transistor-level
 top cell at codes 0 and 15 from 0 to 70 C in 5 C steps at 1.8 V, and at 27 C
 on 1.5 and 1.95 V, and fits V0, a1, a2, n and S_line to those 34 points by
 least squares. An AC run at code 5, at the corner's supply and temperature,
-gives H_rip as the signed ripple gain at 1 Hz and f_rip as the pole at which
+gives H_rip as the signed ripple gain at 0.01 Hz and f_rip as the pole at which
 a one-pole rejection equals the transistors' at 100 Hz. Last, the compiled
 model runs in ngspice through OSDI at all 16 codes over 0 to 70 C at the
 corner's supply. err_mv is the largest |VREF(model) - VREF(transistors)| at
 codes 4 to 11 over the 15 temperatures, none of which were fitted.
 
 The following table gives the fitted parameters (model bench, kr_core
-extracted). The tt column is `signoff sim signoff/kitref2t.toml model
---corner tt`; ss_cold and ff_hot come from `make model-sweep`, which fits at
-each corner.
+extracted, `make model-sweep`, which fits at each corner; the sign-off run's
+tt figures are the same).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| V0 | mV | 254.80 | 259.14 | 250.71 |
-| a1 | uV/K | 91.42 | 129.48 | 50.28 |
-| a2 | nV/K^2 | -437.3 | -711.3 | -176.0 |
-| n | | 1.1756 | 1.1950 | 1.1522 |
+| V0 | mV | 255.00 | 258.93 | 251.58 |
+| a1 | uV/K | 89.66 | 122.77 | 52.04 |
+| a2 | nV/K^2 | -117.3 | -85.3 | -104.5 |
+| n | | 1.1748 | 1.1954 | 1.1503 |
 | r | | 0.25 | 0.25 | 0.25 |
-| S_line | uV/V | -26.4 | -24.0 | -48.6 |
-| H_rip, as rejection | dB | 93.5 | 89.0 | 88.6 |
-| f_rip | Hz | 69.4 | 3.13 | 1715 |
+| S_line | uV/V | -18.9 | -9.6 | -41.0 |
+| H_rip, as rejection | dB | 94.9 | 95.2 | 89.7 |
+| f_rip | Hz | 52.7 | 2.72 | 1717 |
 
 r comes out at exactly the drawn 8 over 32 fingers, the same from the
 extracted and the schematic core. The table below compares the compiled
@@ -477,31 +479,39 @@ model with the transistors in the same runs.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| err_mv, codes 4 to 11 (mV) | 0.059 (code 4, 0 C) | 0.131 (code 6, 0 C) | 0.083 (code 7, 55 C) |
-| fit residual, codes 0 and 15 (mV) | 0.064 | 0.125 | 0.100 |
-| PSRR at 100 Hz, transistors / model (dB) | 88.6 / 87.9 | 58.9 / 58.9 | 88.6 / 86.3 |
-| PSRR at 1 kHz, transistors / model (dB) | 67.2 / 70.3 | 47.1 / 38.9 | 87.3 / 85.5 |
-| code 5 end-to-end TC, trim bench / model (ppm/C) | +10.4 / +9.9 | +153.0 / +147.8 | -144.1 / -145.9 |
+| err_mv, codes 4 to 11 (mV) | 0.060 (code 6, 70 C) | 0.078 (code 4, 70 C) | 0.076 (code 8, 60 C) |
+| fit residual, codes 0 and 15 (mV) | 0.018 | 0.049 | 0.082 |
+| PSRR at 100 Hz, transistors / model (dB) | 88.2 / 88.2 | 63.9 / 63.9 | 89.7 / 87.7 |
+| PSRR at 1 kHz, transistors / model (dB) | 67.9 / 69.3 | 49.6 / 43.9 | 88.5 / 86.9 |
+| code 5 end-to-end TC, trim bench / model (ppm/C) | +21.1 / +24.7 | +156.8 / +161.9 | -133.0 / -132.0 |
 
 The model_agreement row (2 mV at tt) is met by a factor of 30 at the first
-fit, and no other attempt was made. The error at the unfitted codes is
-about the size of the fit's own residual at codes 0 and 15, so the law
-ln(1 + code*r) with the drawn r holds at every code, and the switches'
-resistance does not show. What remains is curvature that a quadratic in T
-does not follow (at 0 C at tt and ss_cold) and the 1 uV resolution of the
-printed operating points. With r fixed by the widths, the trade of r against n that
-two end codes allow cannot occur.
+fit, and no other attempt was made. The error at the unfitted codes is a
+few times the fit's own residual at codes 0 and 15, so the law
+ln(1 + code*r) with the drawn r holds at every code to within tens of
+microvolts, and the switches' resistance hardly shows. What remains is a
+slope that the one effective n shares between the codes, largest at 70 C,
+and curvature that a quadratic in T does not follow. With r fixed by the
+widths, the trade of r against n that two end codes allow cannot occur.
+Before the fourth start-up attempt (section 5) the same bench gave
+0.059 mV at tt.
 
 **Supply terms.** The model's DC supply gain is S_line, the slope from 1.5
 to 1.95 V, while the AC run's DC value is the small-signal gain at the
-corner's supply at code 5 (-21.1 uV/V at tt against -26.4 uV/V). This
-moves the model's rejection at 100 Hz by 0.7 dB at tt and 2.3 dB at ff_hot.
-At ss_cold, 0 C the transistors' rejection falls about 30 dB a decade
-from 10 to 300 Hz and then stays near 45 dB, so the pole placed at 100 Hz
-leaves the model 8 dB low at 1 kHz. The transistors' rejection flattens
-near 45 dB above about 10 kHz at tt and above 300 Hz at ss_cold, 0 C, while
-the model's keeps falling. The model is pessimistic there and is meant for
-ripple below that frequency.
+corner's supply at code 5 (18.1 uV/V at tt against 18.9 uV/V, 32.6 against
+41.0 uV/V at ff_hot). This moves the model's rejection at 100 Hz by 2.0 dB
+at ff_hot and under 0.1 dB elsewhere. At ss_cold, 0 C the transistors'
+rejection falls faster than one pole from a few hertz and then flattens, so
+the pole placed at 100 Hz leaves the model 5.7 dB low at 1 kHz. Higher
+up the transistors' rejection flattens near 45 dB (`doc/psrr.png`) while
+the model's keeps falling, so the model is pessimistic there and is meant
+for ripple up to about 1 kHz.
+
+**The ripple run's start.** The AC run first started at 1 Hz. After the
+fourth start-up attempt the rejection at ss_cold, 0 C falls from about
+2.7 Hz, so at 1 Hz the ripple gain already had a phase of 163 degrees, and
+the bench stopped rather than take a wrong DC value. The run now starts at
+0.01 Hz.
 
 **Planted fault.** `tests/faults/trim_bits_swapped.patch` swaps TRIM2 and
 TRIM3 into kr_core at the top level. Codes 0 and 15 and so the fit are
@@ -509,12 +519,15 @@ unchanged, and codes 4 to 11 move by n*(k/q)*T*ln((1 + (c +- 4)*r)/(1 + c*r)),
 largest at codes 4 and 8 where it is n*(k/q)*T*ln(3/2): 11.2 mV at 0 C and
 14.1 mV at 70 C by estimate. One run on a patched copy (`signoff sim
 signoff/kitref2t.toml model --corner tt`, kr_core extracted) gave err_mv =
-14.14 mV at code 4, 70 C, so spec:model_agreement fails.
+14.14 mV at code 4, 70 C, so spec:model_agreement fails; the sign-off run's
+faults check gives 14.14 mV with the present circuit.
 
 **Code table.** `make model-sweep` writes the model's VREF at every code
 from 0 to 70 C for each corner to `build/model_sweep/CORNER.csv` (columns
 corner, code, temp_c, vref_v) and VREF at 0, 27 and 70 C with the
 end-to-end TC of each code to `build/model_sweep/codes/CORNER.csv`. The
-code of least end-to-end TC in these tables is 5 at tt, 9 at ss_cold and 2
-at ff_hot (+30.2 ppm/C, against -34.6 ppm/C at code 3). The trim bench,
-which picks by V(70 C) - V(0 C) at 1.8 V, picks 5, 9 and 3.
+code of least end-to-end TC in these tables is 6 at tt, 9 at ss_cold and 3
+at ff_hot. The trim bench, which picks by V(70 C) - V(0 C) at 1.8 V on the
+transistors, picks 5, 9 and 3: at tt codes 5 and 6 change by +0.34 and
+-0.41 mV on the transistors and by +0.40 and -0.35 mV in the model, so the
+model's 0.06 mV moves the pick across a near tie.
