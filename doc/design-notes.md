@@ -90,6 +90,21 @@ physical one. A default of code 6 would centre the samples (about
 -180 ppm/C, which the reach from code 6 down (about 315 ppm/C) would no
 longer cover twice, so code 5 stays the default.
 
+**Attempt on the untrimmed TC: M2 at L = 0.25.** The sizing tables give
+M2 = 1/0.25 under the same M1 about a third of the present pair's process
+spread (ln(s0 max / s0 min) of 0.30 against 0.90). A probe with every M2
+unit and dummy at L = 0.25 and the unit counts unchanged (schematic core,
+`signoff sim signoff/kitref2t.toml trim --corner tt,ss_cold,ff_hot
+--schematic --samples 0`, not kept) gave code 5's end-to-end TC as +906,
++1014 and +814 ppm/C at tt, ss_cold and ff_hot, against +45.6, +203.4 and
+-120.0 ppm/C for the present core in the same run: the spread over the
+corners fell from 323 to 200 ppm/C, but the zero-TC code left the trim's
+range (VREF 0.190 V at code 5, and code 15 still +537 ppm/C after trim).
+Bringing the zero TC back to code 5 would take about four times M2's width
+at L = 0.25, about five times M2's gate area on vcore, which puts vcore's
+time constant (0.475 ms) and the start-up well past their limits. So the
+present pair stays.
+
 **Curvature from Vds(M2).** With MB3 and MC2 at 64 times apart in current
 density the trimmed TC at tt was 96 ppm/C: Vds(M2) is PTAT and M2 (L = 0.18)
 has strong DIBL, so M2's current rose at the hot end. Ratios of 8, 16, 32
