@@ -312,14 +312,15 @@ cascode MC's output resistance. Fix: MC at L = 2 (4.8 dB) and a mirror
 diode of two units (4.1 dB more), with the mirror's other units unchanged.
 
 The table gives the split deck at ss_cold, 0 C, 100 Hz (extracted core),
-before and after that fix, in dB of rejection at each node.
+before and after that fix and after the fourth start-up attempt (section 5,
+`make psrr-split`), in dB of rejection at each node.
 
-| Copy | kr_cbias from the mirror, MC at L = 1 | after the fix |
-|---|---|---|
-| all blocks rippled: VREF | 48.6 | 58.8 |
-| all blocks rippled: vch / vcl / vcas | 36.2 / 42.6 / 32.9 | 45.8 / 52.2 / 39.7 |
-| bias blocks rippled, core quiet: VREF | 48.7 | 59.1 |
-| core rippled, bias quiet: VREF | 77.9 | 78.5 |
+| Copy | kr_cbias from the mirror, MC at L = 1 | after the fix | MZ at L = 0.5, pair 5/1 |
+|---|---|---|---|
+| all blocks rippled: VREF | 48.6 | 58.8 | 63.9 |
+| all blocks rippled: vch / vcl / vcas | 36.2 / 42.6 / 32.9 | 45.8 / 52.2 / 39.7 | 50.4 / 56.7 / 45.1 |
+| bias blocks rippled, core quiet: VREF | 48.7 | 59.1 | 64.6 |
+| core rippled, bias quiet: VREF | 77.9 | 78.5 | 80.0 |
 
 The sign-off run gave PSRR at 100 Hz of 58.8 dB at ss_cold, 73.7 dB at tt
 and 81.6 dB at ff_hot at 0 C, and 88.5 to 89.9 dB at 70 C (extracted); the
