@@ -8,7 +8,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from kitref2t.measure import MeasureError
+from kitref2t.measure import MeasureError, spice_number
 
 CONFIG = os.path.join("signoff", "kitref2t.toml")
 OUT = os.path.join("build", "crossings")
@@ -55,17 +55,6 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 # ------------------------------------------------------------------------------
 # Scaled estimates
 # ------------------------------------------------------------------------------
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not m:
-        raise MeasureError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
-
-
 def scale_estimates(text, scale):
     """Cell text with every Cw_* value and XDT* area and perimeter times scale.
 

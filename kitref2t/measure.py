@@ -2,6 +2,7 @@
 # measure.py  Measurements from the ngspice bench outputs
 # ------------------------------------------------------------------------------
 import math
+import re
 
 import numpy as np
 
@@ -10,6 +11,22 @@ import numpy as np
 # measurement that cannot run must fail, never return a pass or a zero.
 class MeasureError(ValueError):
     """A measurement could not be made from the data given."""
+
+
+K_Q = 8.617333262e-5   # Boltzmann constant over the electron charge, V/K
+
+
+# ---- SPICE numbers -----------------------------------------------------------
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 0.42, 2 or 1.5u."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not m:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
 
 
 # ---- input checks ------------------------------------------------------------

@@ -12,9 +12,9 @@ import sys
 import numpy as np
 
 from kitref2t import trim
-from kitref2t.measure import MeasureError, end_tc_ppm, psrr_db, read_columns, worst
+from kitref2t.measure import (K_Q, MeasureError, end_tc_ppm, psrr_db, read_columns,
+                              spice_number, worst)
 
-K_Q = 8.617333262e-5   # Boltzmann constant over the electron charge, V/K
 T0_K = 300.15          # 27 C
 FIT_VDD = 1.8
 LINE_VDDS = (1.5, 1.95)
@@ -29,17 +29,15 @@ OSDI = os.path.join("build", "kitref2t.osdi")
 MODULE = "kitref2t"
 SWEEP_COLUMNS = ("corner", "code", "temp_c", "vref_v")
 CODE_COLUMNS = ("corner", "code", "vref_0c_v", "vref_27c_v", "vref_70c_v", "tc_end_ppm_per_c")
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
 
 
 # ---- trim ratio from the netlist ---------------------------------------------
-def spice_number(text):
-    """Value of a SPICE number such as 0.42, 2 or 1.5u; None for an expression."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not m:
+def number_or_none(text):
+    """Value of a SPICE number; None for an expression such as {w}."""
+    try:
+        return spice_number(text)
+    except MeasureError:
         return None
-    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
 
 
 def card_params(words):
@@ -49,7 +47,7 @@ def card_params(words):
 
 def multiplier(params, card):
     m = params.get("m", "1")
-    value = spice_number(m)
+    value = number_or_none(m)
     if value is None or value <= 0 or value != int(value):
         raise MeasureError(f"multiplier m={m} is not a whole number: {card!r}")
     return value
@@ -67,14 +65,14 @@ def mos_widths(subckts, cell, chain, scale, inherited_w, widths):
         nodes = trim.positional(words[1:])
         params = card_params(words[1:])
         if words[0][0] == "m":
-            w = spice_number(params.get("w", "")) if "w" in params else None
+            w = number_or_none(params["w"]) if "w" in params else None
             if w is None:
                 w = inherited_w
             if w is None or w <= 0:
                 raise MeasureError(f"{cell}: no width for {card!r}")
             widths["m." + ".".join(chain + [words[0]])] = w * scale * multiplier(params, card)
         elif words[0][0] == "x" and nodes and nodes[-1] in subckts:
-            w = spice_number(params["w"]) if "w" in params else None
+            w = number_or_none(params["w"]) if "w" in params else None
             mos_widths(subckts, nodes[-1], chain + [words[0]], scale * multiplier(params, card),
                        w if w is not None else inherited_w, widths)
 

@@ -8,11 +8,9 @@ import sys
 
 import numpy as np
 
-from kitref2t.measure import (MeasureError, line_mv_per_v, loop_margins,
+from kitref2t.measure import (K_Q, MeasureError, line_mv_per_v, loop_margins,
                               node_time_constant, psrr_db, read_columns, rms_noise,
                               settle_ms, spot_noise)
-
-K_Q = 8.617333262e-5  # Boltzmann constant over the electron charge, V/K
 
 
 # ---- run folder and prints ---------------------------------------------------

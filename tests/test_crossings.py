@@ -6,7 +6,7 @@ import os
 import pytest
 
 from kitref2t import crossings
-from kitref2t.measure import MeasureError
+from kitref2t.measure import MeasureError, spice_number
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -28,13 +28,13 @@ def read(name):
     ("40fF", 40e-15), (".5u", 0.5e-6),
 ])
 def test_spice_number_known(text, value):
-    assert crossings.spice_number(text) == pytest.approx(value)
+    assert spice_number(text) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["", "f20", "2O f", "1..5p", "nan"])
 def test_spice_number_garbled_fails(text):
     with pytest.raises(MeasureError):
-        crossings.spice_number(text)
+        spice_number(text)
 
 
 @pytest.mark.parametrize("scale", [0.5, 2.0])
@@ -44,8 +44,8 @@ def test_scale_estimates_known(scale):
     lines = text.splitlines()
     cw_a = next(l for l in lines if l.startswith("Cw_a"))
     cw_b = next(l for l in lines if l.startswith("Cw_b"))
-    assert crossings.spice_number(cw_a.split()[3]) == pytest.approx(20e-15 * scale)
-    assert crossings.spice_number(cw_b.split()[3]) == pytest.approx(1.5e-12 * scale)
+    assert spice_number(cw_a.split()[3]) == pytest.approx(20e-15 * scale)
+    assert spice_number(cw_b.split()[3]) == pytest.approx(1.5e-12 * scale)
     assert cw_b.endswith("$ estimated wire load")
     assert f"area={700 * scale:g}" in text and f"perim={111 * scale:g}" in text
     # transistor junctions and comments are not estimates

@@ -164,10 +164,10 @@ def test_ratio_no_fixed_part():
 
 
 def test_spice_numbers():
-    assert model.spice_number("0.42") == 0.42
-    assert model.spice_number("1.5u") == pytest.approx(1.5e-6)
-    assert model.spice_number("2meg") == 2e6
-    assert model.spice_number("{w}") is None
+    assert model.number_or_none("0.42") == 0.42
+    assert model.number_or_none("1.5u") == pytest.approx(1.5e-6)
+    assert model.number_or_none("2meg") == 2e6
+    assert model.number_or_none("{w}") is None
 
 
 # ---- ripple ------------------------------------------------------------------
