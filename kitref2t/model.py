@@ -270,15 +270,21 @@ def write_sweep(rundir, corner, sweep):
 
 
 def read_csv(path, columns):
+    """Data rows of a CSV file whose header is exactly columns."""
     try:
         with open(path, newline="", encoding="ascii") as fh:
-            rows = [r for r in csv.reader(fh) if r]
+            rows = [r for r in csv.reader(fh) if any(cell.strip() for cell in r)]
     except (OSError, UnicodeDecodeError) as exc:
         raise MeasureError(f"{path}: cannot read ({exc})") from None
-    if not rows or tuple(rows[0]) != columns:
-        raise MeasureError(f"{path}: header is not {','.join(columns)}")
-    if len(rows) < 2 or any(len(r) != len(columns) for r in rows[1:]):
-        raise MeasureError(f"{path}: no rows, or a row of the wrong length")
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    if tuple(cell.strip() for cell in rows[0]) != columns:
+        raise MeasureError(f"{path}: columns {rows[0]}, expected {list(columns)}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    for num, row in enumerate(rows[1:], 2):
+        if len(row) != len(columns):
+            raise MeasureError(f"{path}:{num}: {len(row)} fields, expected {len(columns)}")
     return rows[1:]
 
 

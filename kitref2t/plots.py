@@ -2,7 +2,6 @@
 # plots.py  Datasheet plots from the sign-off benches
 # ------------------------------------------------------------------------------
 import argparse
-import csv
 import glob
 import io
 import math
@@ -20,7 +19,7 @@ from PIL import Image
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from kitref2t import trim
+from kitref2t import model, trim
 from kitref2t.measure import (MeasureError, box_tc_ppm, loop_margins, pick_trim_code,
                               read_columns)
 
@@ -175,9 +174,6 @@ def restart_curve(path):
     return tr[after, 0] - EN_RISE_S, tr[after, 1]
 
 
-MODEL_COLUMNS = ("corner", "code", "temp_c", "vref_v")
-
-
 def read_model_sweep(paths):
     """Corner -> code -> (temps, vrefs) sorted by temperature, from the model's CSVs.
 
@@ -187,34 +183,16 @@ def read_model_sweep(paths):
         raise MeasureError("no model sweep files given")
     points = {}
     for path in paths:
-        try:
-            with open(path, newline="", encoding="ascii") as fh:
-                rows = list(csv.reader(fh))
-        except (OSError, UnicodeDecodeError) as exc:
-            raise MeasureError(f"{path}: cannot read ({exc})") from None
-        rows = [r for r in rows if any(cell.strip() for cell in r)]
-        if not rows:
-            raise MeasureError(f"{path}: empty")
-        header = [cell.strip() for cell in rows[0]]
-        if sorted(header) != sorted(MODEL_COLUMNS):
-            raise MeasureError(f"{path}: columns {header}, expected {list(MODEL_COLUMNS)}")
-        index = {name: header.index(name) for name in MODEL_COLUMNS}
-        if len(rows) < 2:
-            raise MeasureError(f"{path}: no data rows")
-        for num, row in enumerate(rows[1:], 2):
-            if len(row) != len(header):
-                raise MeasureError(f"{path}:{num}: {len(row)} fields, expected {len(header)}")
-            corner = row[index["corner"]].strip()
+        for num, row in enumerate(model.read_csv(path, model.SWEEP_COLUMNS), 2):
+            corner = row[0].strip()
             try:
-                code = float(row[index["code"]])
-                temp = float(row[index["temp_c"]])
-                vref = float(row[index["vref_v"]])
+                code, temp, vref = (float(x) for x in row[1:])
             except ValueError:
                 raise MeasureError(f"{path}:{num}: non-numeric field in {row}") from None
             if not corner or not all(map(math.isfinite, (code, temp, vref))):
                 raise MeasureError(f"{path}:{num}: empty corner, NaN or inf in {row}")
             if code != int(code) or int(code) not in trim.CODES:
-                raise MeasureError(f"{path}:{num}: code {row[index['code']]} is not 0 to 15")
+                raise MeasureError(f"{path}:{num}: code {row[1]} is not 0 to 15")
             if not 0 < vref < 2:
                 raise MeasureError(f"{path}:{num}: VREF {vref:g} V is not a reference voltage")
             key = (corner, int(code), temp)
