@@ -331,6 +331,37 @@ psrr` then gives 63.9 dB at ss_cold, 74.2 dB at tt and 81.9 dB at ff_hot at
 core bench (`signoff run signoff/kr_core.toml`, extracted core at vcore)
 gives 64.1 dB at ss_cold, 0 C.
 
+**The stretch row at ss_cold, 0 C.** The locked stretch row asks 75 dB at
+100 Hz, and ss_cold, 0 C gives 63.9 dB. Probe decks built from the psrr
+bench's own netlist (extracted core, signoff's compatibility mode, so the
+unchanged copy gives the sign-off run's 63.9 dB) ran several copies of the
+IP in one AC run, each with one node held quiet by 1 F to vss, or vbp held
+to VDD by 1 F. They were not kept. The table gives VREF's rejection at
+100 Hz.
+
+| Copy | VREF (dB) |
+|---|---|
+| as built | 63.9 |
+| vch quiet | 76.9 |
+| vcl quiet | 67.7 |
+| vcas quiet | 64.1 |
+| vbp held to VDD | 68.3 |
+| vch, vcl and vcas quiet | 77.7 |
+| MFB under an ideal cascode (gate at VDD - 0.9 V) | 66.0 |
+| ideal cascode on MFB and vbp held to VDD | 77.4 |
+
+vch is the path, and its ripple comes from MFB in two parts of similar size,
+MFB's Vsg where vbp lags the rail behind its capacitance to vss, and MFB's
+output conductance. Removing one gains 2.1 or 4.4 dB, and both together 13.5 dB.
+vbp's conductance is set by MZ's current, which is fixed by MZ's area, so
+only vbp's capacitance to vss can move. Without the 20 fF wire estimate on
+vbp the figure is 65.9 dB, and with MC at 10 um as well 66.2 dB. MFB at
+L = 8 gave 64.1 dB, a second native cascode over MC with its gate held at
+0.3 V gave 65.1 dB, and MC at L = 4 or 8 lost 1.3 to 4.8 dB. Meeting the
+stretch row would take a VDD-referred cascode bias for MFB, a new bias path,
+together with a way to hold vbp to the rail that the tables do not offer at
+these currents, so no change was made.
+
 **vdd beside the trim buses.** An off trim segment leaves its source bus
 floating, and 1.2 fF from vdd to ns3 cost 4.8 dB of PSRR at tt, 0 C (core
 bench, extracted, with and without that capacitor). The layout places nsf,
