@@ -203,6 +203,10 @@ attempts, each at ss_cold, 0 C:
 | buffer input pair 5/1 in place of 10/2 (kr_buf) | 1.08 | 2.77 | 0.48 |
 | largest segments' buses nearest the row | 1.09 | 2.76 | 0.475 |
 
+5. nx lowered through MB2's or MC1's flavour and MC1's finger count
+   (below, under Lower nx). No sizing was kept, and the restart rose to
+   2.91 to 3.00 ms in every one.
+
 **The bias at ss_cold.** kr_ibias's MZ at L = 0.15 carried 0.024 pA/um at
 ss, 0 C and 33 pA/um at ff, 70 C (Vds = 0.08 V); at L = 0.5, M1's length, it
 carries 0.034 and 10 pA/um. MZ at L = 0.5 and 24000 um keeps the supply
@@ -252,6 +256,56 @@ near 2 ms, 0.78% at ss_cold, 0.90% at tt and 0.94% at ff_hot, 0 C, in the
 sign-off run's startup bench (against the run's last point), inside the 1%
 band with little margin.
 
+**Lower nx.** Vds(M1) is 12.8 Vt at ss_cold, 0 C, where M1 needs about 4 Vt.
+If the charge coupled from nx scaled with nx's final level, a Vds(M1) of
+about 7 Vt would land vcore near its final value. Two knobs lower nx without
+a new block: MB2 as lvt, which lowers vch, and MC1 as nfet_01v8, whose
+higher Vgs lowers nx with vch unchanged. Each sizing was run in a patched
+copy of the tree, and none was kept. The table gives the figures at
+ss_cold, 0 C (`signoff sim signoff/kitref2t.toml startup func --corner
+ss_cold --at temp=0`, extracted). Overshoot and late dip are read from the
+startup bench's VREF against its operating point, and the restart
+overshoot from the func bench against its settled VREF.
+
+| Sizing | Vds(M1) (Vt) | nx (V) | Overshoot | Late dip | Start-up (ms) | Restart (ms) | Restart overshoot | tau_vcore (ms) |
+|---|---|---|---|---|---|---|---|---|
+| present (MB2 nfet_01v8 1/0.18, MC1 lvt 5/1, 8 fingers) | 12.8 | 0.534 | 27.2% | 0.85% | 1.09 | 2.76 | 12.9% | 0.475 |
+| MB2 lvt 1/0.18 | 9.2 | 0.447 | 24.2% | 1.81% | 2.80 | 2.91 | 13.2% | 0.488 |
+| MB2 lvt 1/0.5 | 7.6 | 0.409 | 20.1% | 2.44% | 3.02 | 3.00 | 13.3% | 0.494 |
+| MC1 nfet_01v8 5/1, 8 fingers | 9.5 | 0.455 | 23.2% | 0.87% | 1.01 | 2.93 | 13.1% | 0.478 |
+| MC1 nfet_01v8 5/1, 4 fingers | 8.8 | 0.437 | 23.1% | 1.52% | 2.60 | 2.91 | 12.8% | 0.464 |
+| MC1 nfet_01v8 5/1, 2 fingers | 8.1 | 0.420 | 22.6% | 2.42% | 2.97 | 2.92 | 12.7% | 0.456 |
+
+The peak falls by only 1 to 1.4 points for each Vt taken from Vds(M1), and
+the late dip deepens until it leaves the 1% band. The bias lines shape the
+decay, though not the peak. kr_ibias's vbp starts near 0.59 V and settles to
+0.707 V over about 2 ms at ss_cold, 0 C, so MFB first carries several times
+its final current, and vch peaks at 0.81 V against 0.714 V near 0.1 ms. nx
+follows vch up and back down, and its fall pulls vcore down faster than
+vcore's own time constant would. With the present nx that pull-down ends in
+the 0.85% dip. A lower nx removes part of the overshoot but none of the
+pull-down, so vcore undershoots further. A probe of the startup deck with
+vch and vcl replaced by ideal 20 us ramps (not kept) separates the two. With
+vch held at 0.714, 0.62 and 0.56 V (nx 0.534, 0.455 and 0.406 V) the peak is
+28.2, 18.2 and 9.7%, the dip is at most 0.2%, and start-up takes 2.18, 2.30
+and 2.08 ms, because vcore then comes down from above with its large-signal
+time constant of about 0.76 ms. A lower nx meets the start-up row only
+together with a faster decay or a matched fall of vch, which neither MC1 nor
+MB2 provides.
+
+MC1 as nfet_01v8 at 8 fingers is the only sizing that kept start-up at
+ss_cold. At tt and ff_hot, 0 C it took the overshoot from 25.8 to 21.5% and
+from 23.6 to 19.4%, but start-up from 0.47 to 0.98 ms and from 0.20 to 0.45
+ms (the dip at tt reached 1.18%) and the restart from 1.14 to 1.24 ms and
+from 0.49 to 0.52 ms (`--corner tt,ff_hot --at temp=0`). PSRR at 100 Hz at
+ss_cold, 0 C moved from 63.9 to 64.2 dB. At 70 C the overshoot fell by 1.3
+to 2.3 points (`--at temp=70`). The trimmed TC moved from 8.6, 22.8 and
+22.3 ppm/C to 11.5, 19.4 and 27.3 ppm/C at ss_cold, tt and ff_hot with the
+same codes (`signoff sim signoff/kitref2t.toml trim --corner
+ss_cold,tt,ff_hot --samples 0`). Because the restart row got worse
+at every corner and start-up at tt lost half its margin for four points of
+overshoot, the present sizes are kept.
+
 **Restart.** During the 2 ms with EN low, vch falls to 0.42 V and nx to 0.35
 V. When EN rises, vbp needs about 0.2 ms to come down from VDD, then nx
 rises by about 0.18 V and carries vcore 12% high. Unlike at power-up the
@@ -260,6 +314,13 @@ common time constant of about 0.7 ms. Probes on the startup deck with an EN
 pulse (not kept) gave 1.67 ms with 120 fF of the nx coupling cancelled, 2.87
 ms with pull-downs on vch, vcl, vcore, nx, nd and s while EN is low, and
 5.19 ms with a pull-down on vcore alone.
+
+A lower nx does not shrink nx's step, because nx's level with EN low moves
+down with its final level. For final levels of 0.534, 0.455 and
+0.447 V (present, MC1 as nfet_01v8, MB2 as lvt) nx sat at 0.355, 0.293 and
+0.271 V before EN rose, so it still rose by 0.16 to 0.18 V (func deck with
+the inner nodes written out, a probe, not kept). The restart overshoot
+stayed at 12.7 to 13.3% in every sizing of the table above.
 
 **C_vcore** is 187 fF extracted against 124 fF for the schematic core (func
 bench at ss_cold, 0 C, `--schematic` for the second figure), whose 0.31 ms
