@@ -344,6 +344,18 @@ an AC figure at the operating point. M1's body on VREF (a probe, not kept)
 took tau_vcore to 0.75 ms: the buffer then feeds vcore back positively
 through M1's body effect.
 
+**The pair sets the time constant.** vcore's time constant does not depend
+on the core's scale, because M2's width follows M1's through the zero-TC
+ratio. It is set by M2's gate area per unit of M1's current,
+(W2 * L2 / s0) / I1, where s0 is M2's current per unit over M1's per finger
+at the zero TC (`doc/tables/zero_tc_pairs.csv`) and I1 is M1's finger current
+at ss, 0 C and Vds = 0.3 V (`doc/tables/zero_vgs_current.csv`). Of the 73
+pairs in the tables with M1 at Vds = 0.3 V, the chosen pair (lvt 5/0.5 over
+1/0.18) has the least. The next are lvt 5/1 over 1/0.18 at 1.18 times, lvt
+5/0.5 over 0.42/0.15 at 1.38 times and lvt 5/0.5 over 2/0.18 at 1.63 times.
+With M2's part alone near 0.37 ms at ss_cold, 0 C, no pair in the tables
+meets the 0.4 ms row once M1's tub and the wiring are added.
+
 ## 6. Supply rejection
 
 **Cascodes.** With a single cascode MC1 PSRR at 100 Hz was 30 dB at tt,
