@@ -42,6 +42,24 @@ third of the first pair's (0.183 to 0.250 V in the table; 0.226 to 0.233 V
 in the sign-off run, extracted), at the cost of a zero-TC ratio that moves
 more with process, which shows in the untrimmed TC (section 3).
 
+The tables also hold M2 at W = 3, 4 and 8 um. The next table gives the M2
+bins under lvt 5/0.5 that were probed for the untrimmed TC (section 3),
+from the same CSV. The last column is M2's gate area per unit of zero-TC
+current, W2 L2 / s0, relative to the drawn pair.
+
+| M2 (nfet_01v8) | zero-TC VREF tt / ss / ff (V) | ln(s0 max / s0 min) | gate area per current |
+|---|---|---|---|
+| 1/0.18 | 0.221 / 0.250 / 0.183 | 0.898 | 1 |
+| 2/0.18 | 0.175 / 0.196 / 0.152 | 0.431 | 1.63 |
+| 3/0.18 | 0.160 / 0.174 / 0.144 | 0.256 | 1.87 |
+| 4/0.18 | 0.125 / 0.127 / 0.123 | 0.031 | 2.60 |
+| 0.42/0.15 | 0.183 / 0.268 / 0.138 | 0.233 | 1.38 |
+
+The table holds M2 as a diode and M1 at a fixed Vds, whereas the core holds
+Vds(M2) near 3.5 Vt and runs each corner at its own supply. It ranks the
+bins only loosely. In the trim bench 2/0.18 and 3/0.18 spread wider over the
+corners than 1/0.18 (section 3).
+
 ## 3. Trim
 
 M2 is a fixed part of 4 units and trim segments of 1, 2, 4 and 8 units, each
@@ -104,6 +122,87 @@ Bringing the zero TC back to code 5 would take about four times M2's width
 at L = 0.25, about five times M2's gate area on vcore, which puts vcore's
 time constant (0.475 ms) and the start-up well past their limits. So the
 present pair stays.
+
+**Per-finger probe core.** The probes below ran on a copy of
+`blocks/kr_core.spice` in which every finger is its own instance, without
+`m=`, so that each finger draws its own mismatch as in the extracted
+netlist (`signoff sim ... --schematic` on the copy, not kept). With the
+present sizes the ten tt samples gave code 5's end-to-end TC as +89.2 to
++123.9 ppm/C, mean +107.8, against +45.5 ppm/C nominal. The samples' mean
+moves by +62.2 ppm/C, against +62.1 ppm/C in the sign-off run, and their
+VREF averages 5.3 mV under the nominal (3.5 mV extracted). The copy
+reproduces the mismatch term. Its nominal figures sit above the extracted
+ones by 24 ppm/C at tt, 47 ppm/C at ss_cold and 13 ppm/C at ff_hot, a layout
+term that no schematic carries.
+
+**Attempts on M2's bin.** M2's fingers were resized under the same M1 (lvt
+5/0.5, 64 fingers), with the fixed part and the unit set so that the zero-TC
+code at tt sits at 4 or 5. The bins come from the sizing tables (section 2).
+2/0.18 and 3/0.18 have a narrower spread in the tables and a half and a
+third of a finger's mismatch variance, 4/0.18 has the narrowest spread and a
+quarter of the variance, and 0.42/0.15 has a narrow spread at little gate
+area but about three times the variance. A fixed part one unit larger on the
+present pair (code 5 then sits where code 6 is now) was run as the cheap
+option for the samples. The table gives every probe against the present core
+in the same runs (per-finger schematic core, not kept, with `signoff sim
+signoff/kitref2t.toml trim --corner tt,ss_cold,ff_hot --schematic --samples
+0`, `trim --corner tt --schematic --samples 10` and `func startup --corner
+ss_cold --at temp=0 --schematic`, each on the probe copy). The reach is the
+least over the corners and samples.
+
+| Figure | present | fixed part of 5 | 2/0.18 | 3/0.18 | 4/0.18 | 0.42/0.15 |
+|---|---|---|---|---|---|---|
+| unit (fingers), fixed part (units) | 8, 4 | 8, 5 | 5, 8 | 4, 8 | 4, 9 | 24, 8 |
+| M2 gate area on vcore (um^2) | 27.4 | 28.8 | 41.4 | 49.7 | 69.1 | 34.8 |
+| zero-TC code at tt | 6 | 5 | 5 | 4 | 4 | 4 |
+| VREF at code 5, tt (V) | 0.230 | 0.227 | 0.181 | 0.165 | 0.127 | 0.192 |
+| code 5 end-to-end TC, tt (ppm/C) | +45.5 | -1.8 | -13.3 | -47.9 | -33.8 | -27.8 |
+| same, ss_cold (ppm/C) | +203.3 | +157.9 | +172.8 | +139.0 | +29.2 | -45.0 |
+| same, ff_hot (ppm/C) | -120.0 | -169.3 | -199.9 | -217.0 | -48.0 | -16.9 |
+| spread over the corners (ppm/C) | 323 | 327 | 373 | 356 | 77 | 28 |
+| same, tt samples (ppm/C) | +89.2 to +123.9 | +39.8 to +73.5 | -1.3 to +14.9 | not run | -33.9 to -15.7 | +518 to +1212 |
+| samples' mean less nominal (ppm/C) | +62.2 | +59.5 | +20.4 | | +9.5 | +810 |
+| reach up / down (ppm/C) | 286 / 335 | 267 / 316 | 258 / 361 | 296 / 407 | 311 / 423 | -230 / 203 |
+| worst off segment (%) | 0.261 | 0.274 | 0.322 | 0.345 | 0.421 | 0.467 |
+| C_vcore, ss_cold 0 C (fF) | 124 | 131 | 210 | 268 | 391 | 180 |
+| tau_vcore, ss_cold 0 C (ms) | 0.314 | 0.331 | 0.575 | 0.747 | 1.107 | 0.476 |
+| start-up, ss_cold 0 C (ms) | 1.50 | 1.52 | 2.10 | 2.34 | 3.05 | 1.43 |
+| start-up overshoot, ss_cold 0 C (%) | 27.5 | 28.1 | 49.7 | 60.1 | 87.0 | 18.8 |
+| Vds(MC2), ss_cold 0 C (Vt) | 6.28 | 6.16 | 3.79 | 3.03 | 1.70 | 8.05 |
+
+The fixed part of 5 units centres the samples (+39.8 to +73.5 ppm/C, just
+inside the row) but takes ff_hot to -169.3 ppm/C, 49 ppm/C further out.
+2/0.18 cuts the samples' shift to a third and meets the mismatch row, but
+its corners spread wider than the present pair's and its start-up takes 2.10
+ms. 3/0.18 spreads almost as wide. Of the probes only 4/0.18 meets both TC
+rows on the schematic, and it would still if the present layout's nominal
+offsets carried over (-58, -18 and -61 ppm/C). With 4/0.18 and a fixed part
+of 8 units the zero-TC code at tt was 5, but ss_cold gave +90.4 ppm/C (tt
++25.3, ff_hot +8.5). A unit of 3 fingers and a fixed part of 14 units (87
+fingers in place of 96) gave -43.2 / +24.8 / -59.0 ppm/C, 357 fF, 1.01 ms
+and a start-up of 3.15 ms. 0.42/0.15 narrows the corners most and starts
+fastest, but its samples move by +810 ppm/C on average (VREF 40 mV under the
+nominal), and their trimmed TC of 226 to 558 ppm/C misses the 150 ppm/C row.
+
+4/0.18 costs 3.2 times C_vcore, so tau_vcore rises to 1.11 ms and the
+start-up to 3.05 ms against the locked 2 ms. VREF overshoots by 87% at 0.14
+ms and is still 4.8% high at 2 ms. Its VREF of 0.12 V at ss_cold, 0 C also
+leaves MC2 with a Vds of 1.70 Vt, because vcl stays at 0.30 V. PSRR at 100
+Hz at ss_cold, 0 C was 63.9 dB against 62.3 dB for the present core
+(`signoff sim signoff/kitref2t.toml psrr --corner ss_cold --at temp=0
+--schematic` on the copies).
+
+The two TC rows pull M2 two ways. The samples' shift follows a finger's
+mismatch variance (+62, +20 and +9.5 ppm/C for 1, 2 and 4 um at L = 0.18),
+so the mismatch row needs wide or long fingers. The corner row needs a bin
+whose zero-TC ratio holds over process, and in the kit's tables those bins
+are either small (0.42/0.15, whose variance by area is about three times the
+present one) or sit at a low zero-TC VREF (4/0.18 at 0.125 V, 2.6 times the
+gate area per current). C_vcore is mostly M2's gate area and M1 sets the
+current, so tau_vcore follows M2's gate area per current. Over the probes
+with 1 to 4 um fingers the start-up grew with tau_vcore. None of the probed
+bins meets both TC rows within the 2 ms start-up row, and the present pair
+stays.
 
 **Curvature from Vds(M2).** With MB3 and MC2 at 64 times apart in current
 density the trimmed TC at tt was 96 ppm/C: Vds(M2) is PTAT and M2 (L = 0.18)
