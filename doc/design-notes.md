@@ -195,14 +195,14 @@ Hz at ss_cold, 0 C was 63.9 dB against 62.3 dB for the present core
 The two TC rows pull M2 two ways. The samples' shift follows a finger's
 mismatch variance (+62, +20 and +9.5 ppm/C for 1, 2 and 4 um at L = 0.18),
 so the mismatch row needs wide or long fingers. The corner row needs a bin
-whose zero-TC ratio holds over process, and in the kit's tables those bins
-are either small (0.42/0.15, whose variance by area is about three times the
-present one) or sit at a low zero-TC VREF (4/0.18 at 0.125 V, 2.6 times the
-gate area per current). C_vcore is mostly M2's gate area and M1 sets the
-current, so tau_vcore follows M2's gate area per current. Over the probes
-with 1 to 4 um fingers the start-up grew with tau_vcore. None of the probed
-bins meets both TC rows within the 2 ms start-up row, and the present pair
-stays.
+whose zero-TC ratio holds over process, and under lvt 5/0.5 the tables' bins
+of that kind are either small (0.42/0.15, whose variance by area is about
+three times the present one) or sit at a low zero-TC VREF (4/0.18 at 0.125
+V, 2.6 times the gate area per current). C_vcore is mostly M2's gate area
+and M1 sets the current, so tau_vcore follows M2's gate area per current.
+Over the probes with 1 to 4 um fingers the start-up grew with tau_vcore.
+None of the probed bins meets both TC rows within the 2 ms start-up row, and
+the present pair stays.
 
 **Curvature from Vds(M2).** With MB3 and MC2 at 64 times apart in current
 density the trimmed TC at tt was 96 ppm/C: Vds(M2) is PTAT and M2 (L = 0.18)
