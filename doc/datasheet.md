@@ -357,28 +357,38 @@ gate), which will set the IP's area once it is drawn.
 ## 13. Not met and not built
 
 The items in the following table are open in `signoff/pending`, which CI
-prints.
+prints. The attempts are those recorded in `doc/design-notes.md`.
 
-| Item | Limit | Best figure (run S1, extracted) | Where |
-|---|---|---|---|
-| Restart by EN, to 1% (project row) | at most 2 ms | 2.76 ms | ss_cold, 0 C |
-| vcore's time constant (project row) | at most 0.4 ms | 0.475 ms | ss_cold, 0 C |
-| Overshoot at power-up | VREF not above final | 18.6 to 27.2% above final | every corner |
-| Code 5's end-to-end TC before trim (project row) | -75 to +75 ppm/C | +156.8 / -133.0 ppm/C | ss_cold / ff_hot |
-| The same, mismatch samples (project row) | -75 to +75 ppm/C | +72.0 to +98.4 ppm/C | tt samples |
-| Cascode gate bias from a second, smaller 2-T stack | as specified | a two-diode stack fed by one mirror unit | kr_cbias |
-| Planted fault: buffer's input-pair n-well on VDD, against the mismatch PSRR row | row fails | 62.4 dB, row still met | tt samples |
+| Item | Limit | Best figure (run S1, extracted) | Where | Recorded attempts |
+|---|---|---|---|---|
+| Restart by EN, to 1% (project row) | at most 2 ms | 2.76 ms | ss_cold, 0 C | 5 |
+| vcore's time constant (project row) | at most 0.4 ms | 0.475 ms | ss_cold, 0 C | 4 |
+| Overshoot at power-up | VREF not above final | 18.6 to 27.2% above final | every corner | 3 |
+| Code 5's end-to-end TC before trim (project row) | -75 to +75 ppm/C | +156.8 / -133.0 ppm/C | ss_cold / ff_hot | 5 |
+| The same, mismatch samples (project row) | -75 to +75 ppm/C | +72.0 to +98.4 ppm/C | tt samples | 4 |
+| PSRR at 100 Hz (stretch row) | at least 75 dB | 63.9 dB | ss_cold, 0 C | 1 |
+| Supply current at 0 and 70 C (project stretch row) | at most 220 nA | 567 nA | tt, 70 C | none |
+| Cascode gate bias from a second, smaller 2-T stack | as specified | a two-diode stack fed by one mirror unit | kr_cbias | |
+| Planted fault: buffer's input-pair n-well on VDD, against the mismatch PSRR row | row fails | 62.4 dB, row still met | tt samples | |
+| Diffusion of a shorted dummy in the extraction (tool) | | whole node area on one dummy | kr_core's M1 row ends | |
 
 The restart and time-constant rows miss at ss_cold, 0 C only. vcore's
 capacitance is mostly M2's 152 fingers, which the trim's reach needs, and a
-restart carries vcore up through M1's drain capacitance when nx rises. After
-trim the TC is at most 22.8 ppm/C, because the trim reaches over twice the
-largest untrimmed TC each way. kr_cbias departs from the specification's
-second 2-T stack because that stack's zero-Vgs device carried about 1 pA at
-ss_cold, 0 C and VREF had not settled 20 ms after power-up. The planted
-n-well fault still fails the nominal PSRR row (39.5 dB at ss_cold, 0 C), and
-a second fault (kr_core's deep n-well on VDD) fails the mismatch row. The
-analysis and the attempts behind each item are in `doc/design-notes.md`. The
-stretch rows that miss (PSRR of 75 dB at 100 Hz, 63.9 dB at ss_cold, 0 C,
-and the supply current at 0 and 70 C, 567 nA at tt, 70 C) gate nothing and
-are printed by every sign-off run.
+restart carries vcore up through M1's drain capacitance when nx rises. Of
+the pairs in the sizing tables the chosen one has the least gate area of M2
+per unit of M1's current, which sets vcore's time constant at any scale.
+The untrimmed TC rows pull M2 two ways. Per-finger mismatch shifts the
+samples' mean TC by +62 ppm/C with fingers of 1 um, so the mismatch row
+needs wider fingers, and the bins whose zero-TC ratio holds over process
+need 2.6 times the gate area per current or carry a far larger mismatch
+shift. Of the probed bins only M2 at 4/0.18 met both TC rows, with a
+start-up of 3.05 ms at ss_cold, 0 C (schematic probe), past the 2 ms row.
+After trim the TC is at most 22.8 ppm/C, because the trim reaches over
+twice the largest untrimmed TC each way. kr_cbias departs from the
+specification's second 2-T stack because that stack's zero-Vgs device
+carried about 1 pA at ss_cold, 0 C and VREF had not settled 20 ms after
+power-up. The planted n-well fault still fails the nominal PSRR row
+(39.5 dB at ss_cold, 0 C), and a second fault (kr_core's deep n-well on
+VDD) fails the mismatch row. The stretch rows gate nothing and are printed
+by every sign-off run. PSRR at ss_cold, 0 C is limited by vch's ripple from
+MFB, and meeting 75 dB there would take a new cascode bias path.
