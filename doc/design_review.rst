@@ -41,7 +41,7 @@ blocks as schematic transistors.
      - high
      - MB1's body at its source first; MB1 then removed with the mirror feed (RV-2)
      - func: vch_v, vds_m1_vt, vds_mc1_vt
-     - held: Vds(M1) at least 11.2 Vt and Vds(MC1) at least 9.4 Vt at every corner and crossing
+     - held: Vds(M1) at least 11.8 Vt and Vds(MC1) at least 9.75 Vt at every corner, 0 and 70 C
    * - D4 start-up measure blind to a dead or creeping start
      - a flat 0 V output and a 25 ms creep both passed
      - medium
@@ -89,19 +89,19 @@ blocks as schematic transistors.
      - medium
      - vcl splits vcore about evenly (MB3 16 fingers of MC2's bin)
      - func: vds_m2_vt, vds_mc2_vt
-     - partly held: 3.74 and 3.81 Vt at ff_hot, 70 C, 2.87 and 6.97 Vt at ss_cold, 0 C; vcore of 0.225 V cannot give both 4 Vt at 70 C
+     - partly held: 3.39 and 4.19 Vt at ff_hot, 70 C, 3.57 and 6.28 Vt at ss_cold, 0 C; vcore of 0.226 V cannot give both 4 Vt at 70 C
    * - R2-1 trim centred too high
      - ln(W2) steps shrink with the code, so one direction runs short
      - medium
      - zero-TC code at 5; the project's rows bound code 5's TC to +-75 ppm/C and ask 150 ppm/C of reach each way
      - trim rows at every corner and on the tt samples
-     - reach met (at least 309.5 up and 342.3 down); the +-75 bound is missed at ss_cold (+153.0) and ff_hot (-144.1) and on 7 of 10 samples; ``signoff/pending``
+     - reach met (at least 307.4 up and 340.7 down over the corners, 294.8 up on the samples); the +-75 bound is missed at ss_cold (+156.8) and ff_hot (-133.0) and on 8 of 10 samples after five and four attempts on M2's bin; ``signoff/pending``
    * - R3-1 start-up set by vcore's own time constant
      - ss_cold, 0 C: 4.63 ms, tau 1.17 ms
      - high
      - tau_vcore printed from an admittance run and held by a row; pair chosen again; mirror-fed kr_cbias
      - startup.settle_ms, func.tau_vcore_ms
-     - start-up held: 1.09 ms at ss_cold, 0 C after the fourth attempt (design notes section 5); tau open: 0.475 ms; VREF overshoots by 18.6 to 27.2% at power-up (pending: startup_overshoot)
+     - start-up held: 1.09 ms at ss_cold, 0 C after the fourth attempt (design notes section 5); tau open: 0.475 ms after four attempts, the least that any pair in the sizing tables allows; VREF overshoots by 18.6 to 27.2% at power-up after three attempts (pending: startup_overshoot)
    * - R3-2 PSRR at ss_cold has two paths
      - ss_cold, 0 C, 100 Hz: 43.6 dB
      - high
@@ -113,13 +113,13 @@ blocks as schematic transistors.
      - high
      - kit junction estimates in the schematic first; M1's tub on VREF; the drawn core's extraction carries its area, the top level its perimeter; MB1's tub removed
      - func.c_vcore_ff (extracted against schematic); crossings with estimates x0.5 and x2
-     - held as modelled: C_vcore 253 fF extracted, 135 fF schematic core
+     - held as modelled: C_vcore 187 fF extracted, 124 fF schematic core, at ss_cold, 0 C
    * - R3-4 restart by EN misses 2 ms and no row reads it
      - tt, 0 C: 3.64 ms
      - medium
      - project row enable_restart (func.restart_ms, 2 ms, every corner, 0 and 70 C)
      - func.restart_ms
-     - open at ss_cold, 0 C only: 2.76 ms; 1.14 ms at tt, 0 C
+     - open at ss_cold, 0 C only: 2.76 ms after five attempts; 1.14 ms at tt, 0 C
    * - R3-5 supply current grows 80 times from 0 to 70 C
      - tt, 70 C: 671 nA
      - low
@@ -147,9 +147,9 @@ blocks as schematic transistors.
    * - RV-3 vch, vcl and VREF overshoot at power-up
      - ss_cold, 0 C: VREF peaks 44% high, then 7% low
      - medium
-     - not fixed: both slow modes found (design notes section 5)
+     - not fixed: both slow modes found (design notes section 5); three attempts on the overshoot
      - startup
-     - open with the startup row
+     - start-up row met (1.09 ms at ss_cold, 0 C); VREF still overshoots by 18.6 to 27.2% (pending: startup_overshoot)
    * - RV-4 vch and vcl no longer track the core over process
      - Vds(M2) 2.27 Vt at ss, 0 C against 3.72 Vt at ff, 0 C
      - medium
@@ -161,7 +161,7 @@ blocks as schematic transistors.
      - low
      - none: sigma about 5 mV with 16 and 32 fingers, and the trim removes the linear part
      - trim rows on the samples
-     - TC after trim 43.4 to 49.1 ppm/C on the tt samples; the samples' one-sided untrimmed TC is not explained
+     - TC after trim 13.2 to 26.0 ppm/C on the tt samples; the samples' one-sided untrimmed TC comes from per-finger mismatch in M2 (design notes section 3)
    * - RV-6 supply current grows by a mirror unit
      - tt, 27 C
      - low
