@@ -213,7 +213,10 @@ rises when EN returns and carries vcore up through M1's drain capacitance,
 which then settles with vcore's own time constant. The overshoot is vcore's
 own and the buffer follows it (`doc/design-notes.md`, section 5). A load
 that must not see VREF above its final value should wait for the start-up
-time in the table.
+time in the table. On ten mismatch samples at ss_cold, 0 C the start-up takes
+1.06 to 1.16 ms and the restart 2.72 to 2.82 ms (`signoff sim
+signoff/kitref2t.toml startup func --corner ss_cold --at temp=0 --samples
+10`, extracted).
 
 ![Start-up](startup.png)
 

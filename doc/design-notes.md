@@ -421,6 +421,13 @@ down with its final level. For final levels of 0.534, 0.455 and
 the inner nodes written out, a probe, not kept). The restart overshoot
 stayed at 12.7 to 13.3% in every sizing of the table above.
 
+**Mismatch at ss_cold, 0 C.** The start-up rows are judged at the corners
+without mismatch. Ten fixed-seed samples at ss_cold, 0 C (`signoff sim
+signoff/kitref2t.toml startup func --corner ss_cold --at temp=0 --samples
+10`, extracted, outside CI) gave a start-up of 1.06 to 1.16 ms, a restart of
+2.72 to 2.82 ms and tau_vcore of 0.468 to 0.484 ms, so the late dip stays
+inside the 1% band on every sample.
+
 **C_vcore** is 187 fF extracted against 124 fF for the schematic core (func
 bench at ss_cold, 0 C, `--schematic` for the second figure), whose 0.31 ms
 would meet the 0.4 ms row. A breakdown of Im(Y) at the pole (probe, not
@@ -530,7 +537,10 @@ vbp's conductance is set by MZ's current, which is fixed by MZ's area, so
 only vbp's capacitance to vss can move. Without the 20 fF wire estimate on
 vbp the figure is 65.9 dB, and with MC at 10 um as well 66.2 dB. MFB at
 L = 8 gave 64.1 dB, a second native cascode over MC with its gate held at
-0.3 V gave 65.1 dB, and MC at L = 4 or 8 lost 1.3 to 4.8 dB. Meeting the
+0.3 V gave 65.1 dB, and MC at L = 4 or 8 lost 1.3 to 4.8 dB. A native
+nfet_05v0_nvt at zero Vgs in place of MFB, fed from VDD as a 2-T stack's
+source would be (100 to 400 um at L = 2 and 4), lost 0.9 to 8.4 dB, because
+its drain on VDD lets through more than MFB does. Meeting the
 stretch row would take a VDD-referred cascode bias for MFB, a new bias path,
 together with a way to hold vbp to the rail that the tables do not offer at
 these currents, so no change was made.
