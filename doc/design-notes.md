@@ -337,9 +337,9 @@ segments' tracks nearest the row, so their li stripes are the shortest.
 
 **Overshoot.** VREF still overshoots at power-up, by 18.6 to 27.2% (27.2% at
 ss_cold, 0 C, staying over 1% high for 1.09 ms), and a restart by EN
-overshoots by 12.9 to 21.3% (benches above). The bias lines are not the
-cause: vcl is within 5% of its final value at 50 us, before vcore peaks at
-about 100 us. vcore is carried up by capacitive coupling, from nx through
+overshoots by 12.9 to 21.3% (benches above). The bias lines do not set
+the peak: vcl is within 5% of its final value at 50 us, before vcore peaks
+at about 100 us. They do shape the decay after it (Lower nx, below). vcore is carried up by capacitive coupling, from nx through
 M1's drain (about 190 fF, of which 78 fF is overlap, 52 fF gate-edge
 junction and 56 fF drain area) and from the buffer's common source s, which
 steps by about 1 V when the tail turns on, through MP1's gate. These
