@@ -1,0 +1,70 @@
+*------------------------------------------------------------------------------
+* kr_bufadc.spice  Unity-gain ADC reference buffer on VREF
+*------------------------------------------------------------------------------
+.subckt kr_bufadc vdd vss vbp en_b en_adc inp inn out
+
+* EN_ADC inverter
+* long L so a slow EN_ADC edge draws little through-current
+XMIP  en_adc_b en_adc   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  as=0.1218 ad=0.1218 ps=1.42  pd=1.42
+XMIN  en_adc_b en_adc   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8  as=0.1218 ad=0.1218 ps=1.42  pd=1.42
+
+* sink bias, one mirror unit into four nfet fingers
+XMFN  vbn   vbp     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMNB  vbn   vbn     vss vss sky130_fd_pr__nfet_01v8 w=1    l=4  as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=4 m=4
+
+* tail switch gate ramp
+* r is slewed by a quarter unit each way into CR, so the pair's common source
+* moves over about a millisecond at ss_cold, 0 C. A step of s couples through
+* MP1's gate capacitance into VREF faster than kr_buf can hold it; the ramp's
+* rate follows the unit current, as kr_buf's loop does.
+XMRU1 ru1   vbp     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMRU2 ru2   vbp     ru1 vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMRU3 ru3   vbp     ru2 vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMRU4 ru    vbp     ru3 vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMRUS r     en_adc  ru  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  as=0.1218 ad=0.1218 ps=1.42  pd=1.42
+XMRDS r     en_adc  rd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  as=0.1218 ad=0.1218 ps=1.42  pd=1.42
+XMRD  rd    vbn     vss vss sky130_fd_pr__nfet_01v8 w=1    l=4  as=0.29   ad=0.29   ps=2.58  pd=2.58
+
+* tail switch, in the tail's source
+XMS   t     r       vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=10 as=2.9    ad=2.9    ps=20.58 pd=20.58
+
+* keep-alive, a quarter unit past the switch
+XMK1  k1    vbp     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMK2  k2    vbp     k1  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMK3  k3    vbp     k2  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMK4  t     vbp     k3  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+
+* tail, ten pfet 2/4 mirror units
+XMT1  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMT2  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMT3  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMT4  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMT5  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMT6  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMT7  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMT8  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMT9  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+XMT10 s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+
+* input pair, in its own n-well on s
+XMP1  a     inp     s   s   sky130_fd_pr__pfet_01v8 w=6    l=4  as=1.74   ad=1.74   ps=12.58 pd=12.58
+XMP2  out   inn     s   s   sky130_fd_pr__pfet_01v8 w=6    l=4  as=1.74   ad=1.74   ps=12.58 pd=12.58
+
+* load, diode MN1 on MP1's side
+XMN1  a     a       vss vss sky130_fd_pr__nfet_01v8 w=8    l=8  as=2.32   ad=2.32   ps=16.58 pd=16.58
+XMN2  out   a       vss vss sky130_fd_pr__nfet_01v8 w=8    l=8  as=2.32   ad=2.32   ps=16.58 pd=16.58
+
+* out pull-downs
+* MPDE with EN low; one sink unit with EN_ADC low, so VREF_ADC falls only as
+* the tail's ramp lets go of it
+XMPDE out   en_b     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42  pd=1.42
+XMPDS out   en_adc_b pd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42  pd=1.42
+XMPDI pd    vbn      vss vss sky130_fd_pr__nfet_01v8 w=1    l=4 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=4 m=4
+
+* estimated wire loads
+Cw_s   s   vss 40f
+Cw_a   a   vss 3f
+Cw_t   t   vss 5f
+Cw_r   r   vss 5f
+Cw_out out vss 5f
+.ends kr_bufadc
