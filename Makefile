@@ -23,9 +23,10 @@ $(OSDI): model/kitref2t.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# every bench at tt, one at a time
-sim: model
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+# every bench at tt, one at a time, and a summary of the rows missed there;
+# it fails only where a bench did not run or printed no figures
+sim: layout model
+	$(PYTHON) -m kitref2t.sim $(BENCHES)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

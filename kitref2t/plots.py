@@ -19,7 +19,7 @@ from PIL import Image
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from kitref2t import model, trim
+from kitref2t import model, post, trim
 from kitref2t.measure import (MeasureError, box_tc_ppm, loop_margins, pick_trim_code,
                               read_columns)
 
@@ -166,12 +166,12 @@ def phase_margin(path):
 
 
 def restart_curve(path):
-    """(time after EN rises, VREF) from func_tran.txt."""
-    tr = read_columns(path, 4)
+    """(time after EN rises, VREF at code 5) from func_tran.txt."""
+    tr = read_columns(path, post.FUNC_COLUMNS)
     after = tr[:, 0] >= EN_RISE_S
     if after.sum() < 3:
         raise MeasureError(f"{path}: record ends before EN rises at {EN_RISE_S * 1e3:g} ms")
-    return tr[after, 0] - EN_RISE_S, tr[after, 1]
+    return tr[after, 0] - EN_RISE_S, tr[after, post.FUNC_VREF_COLUMNS[5]]
 
 
 def read_model_sweep(paths):
@@ -341,11 +341,13 @@ def plot_psrr():
 
 
 def plot_startup():
-    fig, (up, restart) = figure(f"VREF at turn-on, 5 pF, {COLD:g} C", caption("startup"), ncols=2)
+    fig, (up, restart) = figure(f"VREF at turn-on, 5 pF, code 5, {COLD:g} C", caption("startup"), ncols=2)
     for corner in CORNERS:
         name = f"{corner}_temp_{COLD:.1f}"
-        tr = read_columns(os.path.join(run_folder("startup", "startup", name), "startup_tran.txt"), 2)
-        up.plot(tr[:, 0] * 1e3, tr[:, 1] * 1e3, color=COLOURS[corner], label=corner)
+        tr = read_columns(os.path.join(run_folder("startup", "startup", name), "startup_tran.txt"),
+                          post.STARTUP_COLUMNS)
+        vref = tr[:, 1 + post.CODES.index(5)]
+        up.plot(tr[:, 0] * 1e3, vref * 1e3, color=COLOURS[corner], label=corner)
         t, v = restart_curve(os.path.join(run_folder("startup", "func", name), "func_tran.txt"))
         restart.plot(t * 1e3, v * 1e3, color=COLOURS[corner], label=corner)
     up.set_title("supply ramp of 10 us, EN tied to VDD (startup bench)", fontsize=9)

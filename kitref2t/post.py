@@ -65,11 +65,24 @@ def window_mean(t, y, t0, t1):
     return float(np.mean(y[sel]))
 
 
+# trim codes of the three copies in benches/startup.sp and benches/func.sp
+CODES = (0, 5, 15)
+
+
+def worst_code(figures, pick=max):
+    """(code, value) of the worst per-code figure, by pick."""
+    code = pick(figures, key=lambda c: figures[c])
+    return code, figures[code]
+
+
 # ---- func --------------------------------------------------------------------
 # windows of benches/func.sp: EN low from 20 to 22 ms, record to 40 ms
 FUNC_SETTLED = (18e-3, 20e-3)
 FUNC_OFF = (21e-3, 22e-3)
 FUNC_EN_ON = 22e-3 + 1e-6
+# func_tran.txt: time, VREF (code 5), i(Vsup), EN, VREF at codes 0 and 15
+FUNC_COLUMNS = 6
+FUNC_VREF_COLUMNS = {5: 1, 0: 4, 15: 5}
 
 
 def post_func():
@@ -78,13 +91,13 @@ def post_func():
     op = read_prints(os.path.join(d, "func_op.txt"), [
         "v(vref)", "v(xdut.vcore)", "v(xdut.vch)", "v(xdut.vcl)", "v(xdut.xcore.nx)",
         "v(xdut.xcore.nd)", "v(xdut.xcore.nh)", "v(xdut.xcore.nt)", "v(vdd)",
-        "v(xdut.xbuf.s)", "v(xdut.vcas)"])
-    tr = read_columns(os.path.join(d, "func_tran.txt"), 4)
+        "v(xdut.xbuf.s)", "v(xdut.xbuf.a)", "v(xdut.vcas)"])
+    tr = read_columns(os.path.join(d, "func_tran.txt"), FUNC_COLUMNS)
     t, vref, isup = tr[:, 0], tr[:, 1], -tr[:, 2]
     if t[-1] < 40e-3 * 0.999:
         raise MeasureError(f"transient ended at {t[-1]:g} s, before 40 ms")
 
-    # headroom of the core and the buffer
+    # headroom of the core and the buffer, code 5
     vcore, vch, vcl = op["v(xdut.vcore)"], op["v(xdut.vch)"], op["v(xdut.vcl)"]
     nx, nd, nh = op["v(xdut.xcore.nx)"], op["v(xdut.xcore.nd)"], op["v(xdut.xcore.nh)"]
     nt = op["v(xdut.xcore.nt)"]
@@ -98,7 +111,7 @@ def post_func():
     emit("vsd_mfb_v", op["v(vdd)"] - vch)
     emit("vds_m2_vt", nd / vt)
     emit("vds_mc2_vt", (vcore - nd) / vt)
-    emit("vsd_mp1_v", op["v(xdut.xbuf.s)"] - vcore)
+    emit("vsd_mp1_v", op["v(xdut.xbuf.s)"] - op["v(xdut.xbuf.a)"])
     emit("vds_mn2_vt", op["v(vref)"] / vt)
 
     # vcore's time constant: g = I_M1/(n*Vt) from M2 in weak inversion, so
@@ -109,24 +122,46 @@ def post_func():
     emit("g_vcore_ns", g * 1e9)
     emit("tau_vcore_ms", tau * 1e3)
 
-    # settled, off and restart
+    # settled, off and current, code 5
     v_set = window_mean(t, vref, *FUNC_SETTLED)
     emit("vref_v", v_set)
     emit("idd_na", window_mean(t, isup, *FUNC_SETTLED) * 1e9)
     emit("off_na", window_mean(t, isup, *FUNC_OFF) * 1e9)
     emit("vref_off_v", window_mean(t, vref, *FUNC_OFF))
-    # restart: the last exit from VREF's 1% band, timed from the EN edge
+
+    # restart at each code: the last exit from VREF's 1% band, timed from
+    # the EN edge
     after = t >= FUNC_EN_ON
-    emit("restart_ms", settle_ms(t[after] - FUNC_EN_ON, vref[after], v_set))
+    restart = {}
+    for code, col in FUNC_VREF_COLUMNS.items():
+        v_code = tr[:, col]
+        settled = window_mean(t, v_code, *FUNC_SETTLED)
+        if code != 5:
+            emit(f"vref_code{code}_v", settled)
+        restart[code] = settle_ms(t[after] - FUNC_EN_ON, v_code[after], settled)
+    for code in CODES:
+        emit(f"restart_code{code}_ms", restart[code])
+    code, value = worst_code(restart)
+    emit("restart_ms", value)
+    emit("restart_worst_code", code)
 
 
 # ---- startup -----------------------------------------------------------------
+# startup_tran.txt: time, then VREF at each code in CODES
+STARTUP_COLUMNS = 1 + len(CODES)
+
 def post_startup():
     d = run_dir()
-    op = read_prints(os.path.join(d, "startup_op.txt"), ["v(vref)"])
-    tr = read_columns(os.path.join(d, "startup_tran.txt"), 2)
-    emit("settle_ms", settle_ms(tr[:, 0], tr[:, 1], op["v(vref)"]))
-    emit("vref_final_v", op["v(vref)"])
+    op = read_prints(os.path.join(d, "startup_op.txt"), [f"v(vref{c})" for c in CODES])
+    tr = read_columns(os.path.join(d, "startup_tran.txt"), STARTUP_COLUMNS)
+    settle = {}
+    for k, c in enumerate(CODES):
+        settle[c] = settle_ms(tr[:, 0], tr[:, 1 + k], op[f"v(vref{c})"])
+        emit(f"settle_code{c}_ms", settle[c])
+    code, value = worst_code(settle)
+    emit("settle_ms", value)
+    emit("settle_worst_code", code)
+    emit("vref_final_v", op["v(vref5)"])
 
 
 # ---- psrr --------------------------------------------------------------------

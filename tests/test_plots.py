@@ -125,7 +125,8 @@ def test_psrr_curve_zero_fails(tmp_path):
 def test_restart_curve_known(tmp_path):
     t = np.linspace(0, 40e-3, 4001)
     v = np.where(t < 22e-3, 0.0, 0.23)
-    write_cols(tmp_path / "func_tran.txt", [t, v, -58e-9 * np.ones(t.size), np.full(t.size, 1.8)])
+    write_cols(tmp_path / "func_tran.txt", [t, v, -58e-9 * np.ones(t.size), np.full(t.size, 1.8),
+                                            v + 0.02, v - 0.02])
     after, vref = plots.restart_curve(str(tmp_path / "func_tran.txt"))
     assert after[0] == pytest.approx(0.0, abs=1e-12)
     assert after[-1] == pytest.approx(18e-3)
@@ -134,7 +135,7 @@ def test_restart_curve_known(tmp_path):
 
 def test_restart_curve_short_record_fails(tmp_path):
     t = np.linspace(0, 20e-3, 201)
-    write_cols(tmp_path / "func_tran.txt", [t, t, t, t])
+    write_cols(tmp_path / "func_tran.txt", [t] * 6)
     with pytest.raises(MeasureError, match="before EN rises"):
         plots.restart_curve(str(tmp_path / "func_tran.txt"))
 

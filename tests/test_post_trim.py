@@ -57,25 +57,34 @@ OP_NAMES = {
     "v(vref)": 0.2196, "v(xdut.vcore)": 0.2180, "v(xdut.vch)": 0.6700,
     "v(xdut.vcl)": 0.2773, "v(xdut.xcore.nx)": 0.5100, "v(xdut.xcore.nd)": 0.0740,
     "v(xdut.xcore.nh)": 1.7999, "v(xdut.xcore.nt)": 0.8800, "v(vdd)": 1.8,
-    "v(xdut.xbuf.s)": 1.0685, "v(xdut.vcas)": 1.0812,
+    "v(xdut.xbuf.s)": 1.0685, "v(xdut.xbuf.a)": 0.4521, "v(xdut.vcas)": 1.0812,
 }
 
+# restart time constants of the copies at codes 0, 5 and 15
+RESTART_TAUS = {0: 0.3e-3, 5: 0.2e-3, 15: 0.25e-3}
 
-def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, restart_tau=0.2e-3):
+
+def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, taus=None):
+    taus = dict(RESTART_TAUS if taus is None else taus)
     with open(os.path.join(d, "func_op.txt"), "w") as fh:
         for k, v in OP_NAMES.items():
             fh.write(f"{k} = {v:.10e}\n")
     t = np.linspace(0, 40e-3, 8001)
-    # EN falls over 20 ms to 20.001 ms; VREF falls after it
-    v = np.where(t <= 20.001e-3, vset, 0.0)
-    on = t >= 22e-3 + 1e-6
-    # after EN rises: an exponential approach from 0 with time constant tau
-    v = np.where(on, vset * (1 - np.exp(-(t - 22e-3 - 1e-6) / restart_tau)), v)
     low = (t > 20.001e-3) & (t < 22.001e-3)
+    on = t >= 22e-3 + 1e-6
+
+    # EN falls over 20 ms to 20.001 ms and VREF falls after it; after EN
+    # rises, an exponential approach from 0 with each code's time constant
+    def vref(code_vset, tau):
+        v = np.where(t <= 20.001e-3, code_vset, 0.0)
+        return np.where(on, code_vset * (1 - np.exp(-(t - 22e-3 - 1e-6) / tau)), v)
+
     i = np.where(low, ioff, idd)
     en = np.where(low, 0.0, 1.8)
     # Vsup's current is negative when the source delivers
-    write_cols(os.path.join(d, "func_tran.txt"), [t, v, -i, en])
+    write_cols(os.path.join(d, "func_tran.txt"),
+               [t, vref(vset, taus[5]), -i, en, vref(vset + 0.025, taus[0]),
+                vref(vset - 0.02, taus[15])])
     # vcore: 0.2 nS in parallel with 300 fF, a 1.5 ms time constant
     f = np.logspace(-1, 5, 121)
     z = 1 / (0.2e-9 + 2j * math.pi * f * 300e-15)
@@ -102,18 +111,36 @@ def test_func_known(tmp_path, monkeypatch, capsys):
     assert run_post(monkeypatch, tmp_path, "func") == 0
     f = figures(capsys.readouterr().out)
     assert f["vref_v"] == pytest.approx(0.22, rel=1e-5)
+    assert f["vref_code0_v"] == pytest.approx(0.245, rel=1e-5)
+    assert f["vref_code15_v"] == pytest.approx(0.20, rel=1e-5)
     assert f["idd_na"] == pytest.approx(58.0, rel=1e-5)   # sign of i(Vsup) turned
     assert f["off_na"] == pytest.approx(0.3, rel=1e-5)
-    # 1% band of an exponential: t = tau * ln(100) = 0.921 ms (grid 5 us)
-    assert f["restart_ms"] == pytest.approx(0.2 * math.log(100), abs=0.01)
+    # 1% band of an exponential: t = tau * ln(100), 0.921 ms at code 5 (grid 5 us)
+    for code, tau in RESTART_TAUS.items():
+        assert f[f"restart_code{code}_ms"] == pytest.approx(tau * 1e3 * math.log(100), abs=0.01)
+    assert f["restart_ms"] == pytest.approx(0.3 * math.log(100), abs=0.01)
+    assert f["restart_worst_code"] == 0
     vt = K_Q * 300.15
     assert f["vds_m2_vt"] == pytest.approx(0.0740 / vt, rel=1e-5)
     assert f["vds_mc2_vt"] == pytest.approx((0.2180 - 0.0740) / vt, rel=1e-5)
     assert f["vds_m1_vt"] == pytest.approx((0.5100 - 0.2180) / vt, rel=1e-5)
     assert f["vds_mc1_vt"] == pytest.approx((0.8800 - 0.5100) / vt, rel=1e-5)
+    assert f["vsd_mp1_v"] == pytest.approx(1.0685 - 0.4521, rel=1e-5)
     assert f["tau_vcore_ms"] == pytest.approx(1.5, rel=3e-3)
     assert f["c_vcore_ff"] == pytest.approx(300, rel=3e-3)
     assert f["g_vcore_ns"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_func_restart_worst_both_orders(tmp_path, monkeypatch, capsys):
+    # the slowest code is picked wherever it stands among the columns
+    for taus, code in (({0: 0.1e-3, 5: 0.2e-3, 15: 0.4e-3}, 15),
+                       ({0: 0.4e-3, 5: 0.2e-3, 15: 0.1e-3}, 0),
+                       ({0: 0.1e-3, 5: 0.4e-3, 15: 0.2e-3}, 5)):
+        func_files(str(tmp_path), taus=taus)
+        assert run_post(monkeypatch, tmp_path, "func") == 0
+        f = figures(capsys.readouterr().out)
+        assert f["restart_worst_code"] == code
+        assert f["restart_ms"] == pytest.approx(0.4 * math.log(100), abs=0.01)
 
 
 def test_func_temperature_scales_vt(tmp_path, monkeypatch, capsys):
@@ -124,8 +151,8 @@ def test_func_temperature_scales_vt(tmp_path, monkeypatch, capsys):
 
 
 def test_func_never_restarts_fails(tmp_path, monkeypatch, capsys):
-    # VREF stays at 0 after EN rises: the restart figure cannot be measured
-    func_files(str(tmp_path), restart_tau=1.0)
+    # VREF at code 15 is still rising at the end: its restart cannot be measured
+    func_files(str(tmp_path), taus={0: 0.3e-3, 5: 0.2e-3, 15: 1.0})
     assert run_post(monkeypatch, tmp_path, "func") == 1
     assert "post func" in capsys.readouterr().err
 
@@ -162,27 +189,59 @@ def test_func_no_temp_fails(tmp_path, monkeypatch):
 
 
 # ---- post startup ------------------------------------------------------------
-def startup_files(d, final, wave):
-    (d / "startup_op.txt").write_text(f"v(vref) = {final:.10e}\n")
+def startup_files(d, finals, waves):
+    """finals and waves in the deck's column order, codes 0, 5 and 15."""
+    (d / "startup_op.txt").write_text(
+        "".join(f"v(vref{c}) = {v:.10e}\n" for c, v in zip(post.CODES, finals)))
     t = np.linspace(0, 10e-3, 5001)
-    write_cols(str(d / "startup_tran.txt"), [t, wave(t)])
+    write_cols(str(d / "startup_tran.txt"), [t] + [w(t) for w in waves])
+
+
+def approach(final, tau):
+    return lambda t: final * (1 - np.exp(-t / tau))
 
 
 def test_startup_known(tmp_path, monkeypatch, capsys):
-    startup_files(tmp_path, 0.22, lambda t: 0.22 * (1 - np.exp(-t / 0.3e-3)))
+    finals = (0.245, 0.22, 0.20)
+    taus = (0.5e-3, 0.3e-3, 0.2e-3)
+    startup_files(tmp_path, finals, [approach(v, tau) for v, tau in zip(finals, taus)])
     assert run_post(monkeypatch, tmp_path, "startup") == 0
     f = figures(capsys.readouterr().out)
-    assert f["settle_ms"] == pytest.approx(0.3 * math.log(100), abs=0.005)
+    for code, tau in zip(post.CODES, taus):
+        assert f[f"settle_code{code}_ms"] == pytest.approx(tau * 1e3 * math.log(100), abs=0.005)
+    assert f["settle_ms"] == pytest.approx(0.5 * math.log(100), abs=0.005)
+    assert f["settle_worst_code"] == 0
+    assert f["vref_final_v"] == pytest.approx(0.22, rel=1e-9)
+
+
+def test_startup_worst_both_orders(tmp_path, monkeypatch, capsys):
+    for taus, code in (((0.2e-3, 0.3e-3, 0.5e-3), 15), ((0.5e-3, 0.3e-3, 0.2e-3), 0)):
+        startup_files(tmp_path, (0.22,) * 3, [approach(0.22, tau) for tau in taus])
+        assert run_post(monkeypatch, tmp_path, "startup") == 0
+        f = figures(capsys.readouterr().out)
+        assert f["settle_worst_code"] == code
+        assert f["settle_ms"] == pytest.approx(0.5 * math.log(100), abs=0.005)
 
 
 def test_startup_flat_zero_fails(tmp_path, monkeypatch):
-    startup_files(tmp_path, 0.22, lambda t: 0.0 * t)
-    assert run_post(monkeypatch, tmp_path, "startup") == 1
+    # one dead copy fails the bench, whichever code it is
+    for dead in range(3):
+        waves = [approach(0.22, 0.3e-3)] * 3
+        waves[dead] = lambda t: 0.0 * t
+        startup_files(tmp_path, (0.22,) * 3, waves)
+        assert run_post(monkeypatch, tmp_path, "startup") == 1
 
 
 def test_startup_late_creep_fails(tmp_path, monkeypatch):
     # fast to 0.21 V, then a slow creep that is still 2% low at the end
-    startup_files(tmp_path, 0.22, lambda t: 0.21 + 0.0056 * t / 10e-3)
+    waves = [approach(0.22, 0.3e-3)] * 3
+    waves[1] = lambda t: 0.21 + 0.0056 * t / 10e-3
+    startup_files(tmp_path, (0.22,) * 3, waves)
+    assert run_post(monkeypatch, tmp_path, "startup") == 1
+
+
+def test_startup_missing_column_fails(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path, (0.22,) * 3, [approach(0.22, 0.3e-3)] * 2)
     assert run_post(monkeypatch, tmp_path, "startup") == 1
 
 
