@@ -428,6 +428,28 @@ signoff/kitref2t.toml startup func --corner ss_cold --at temp=0 --samples
 2.72 to 2.82 ms and tau_vcore of 0.468 to 0.484 ms, so the late dip stays
 inside the 1% band on every sample.
 
+**Trim codes.** The startup and func benches ran code 5 alone, and the
+start-up row was missed at codes 0 to 2, unseen. Both decks now hold three
+copies of the IP at codes 0, 5 and 15, each with its own trim pins driven
+through 1 kOhm (func: each on its own supply, so each copy's current reads
+alone), and print each code's figure and the worst under the row's name.
+The table gives the figures at 0 C, where they are worst (`signoff sim
+signoff/kitref2t.toml startup func --corner tt,ss_cold,ff_hot`, extracted;
+every figure at 70 C is under 0.08 ms).
+
+| Figure at 0 C, code 0 / 5 / 15 | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| start-up from the supply (ms) | 2.64 / 1.09 / 1.27 | 1.14 / 0.47 / 0.54 | 0.48 / 0.20 / 0.23 |
+| restart by EN (ms) | 2.47 / 2.76 / 2.86 | 1.03 / 1.14 / 1.31 | 0.46 / 0.49 / 0.58 |
+
+The start-up row is missed at code 0 at ss_cold, 0 C (2.64 ms). The late
+dip under the final value deepens as the code falls (-0.85% at code 5,
+-1.31% at code 0), and with vch and vcl driven as ideal 20 us ramps it falls
+to -0.25%, so the dip comes from the cascode-gate lines settling. Code 5
+passes only because vch's own overshoot and fall pull vcore down. The fix is
+a start-up aid on vcore, to be worked on the circuit with both outputs
+(`signoff/pending`).
+
 **C_vcore** is 187 fF extracted against 124 fF for the schematic core (func
 bench at ss_cold, 0 C, `--schematic` for the second figure), whose 0.31 ms
 would meet the 0.4 ms row. A breakdown of Im(Y) at the pole (probe, not
