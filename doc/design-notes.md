@@ -442,11 +442,10 @@ every figure at 70 C is under 0.08 ms).
 | start-up from the supply (ms) | 2.64 / 1.09 / 1.27 | 1.14 / 0.47 / 0.54 | 0.48 / 0.20 / 0.23 |
 | restart by EN (ms) | 2.47 / 2.76 / 2.86 | 1.03 / 1.14 / 1.31 | 0.46 / 0.49 / 0.58 |
 
-The start-up row is missed at code 0 at ss_cold, 0 C (2.64 ms). The late
-dip under the final value deepens as the code falls (-0.85% at code 5,
--1.31% at code 0), and with vch and vcl driven as ideal 20 us ramps it falls
-to -0.25%, so the dip comes from the cascode-gate lines settling. Code 5
-passes only because vch's own overshoot and fall pull vcore down. The fix is
+The start-up row is missed at code 0 at ss_cold, 0 C (2.64 ms): VREF
+comes back from its overshoot and dips more than 1% under the final value
+before it lands. Code 5 passes because vch's own overshoot and fall pull
+vcore down in time (Overshoot, above). The fix is
 a start-up aid on vcore, to be worked on the circuit with both outputs
 (`signoff/pending`).
 
