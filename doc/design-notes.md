@@ -444,7 +444,9 @@ every figure at 70 C is under 0.08 ms).
 
 The start-up row is missed at code 0 at ss_cold, 0 C (2.64 ms): VREF
 comes back from its overshoot and dips more than 1% under the final value
-before it lands. Code 5 passes because vch's own overshoot and fall pull
+before it lands. In the same run the peak is 23.8, 27.2 and 31.2% above the
+final value at codes 0, 5 and 15, and the late dip -1.31% (at 1.86 ms),
+-0.86% and -0.30%. Code 5 passes because vch's own overshoot and fall pull
 vcore down in time (Overshoot, above). The fix is
 a start-up aid on vcore, to be worked on the circuit with both outputs
 (`signoff/pending`).
