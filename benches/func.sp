@@ -2,10 +2,14 @@
 * func.sp  Power-up, settled VREF, supply current and EN restart
 *------------------------------------------------------------------------------
 .include $ROOT/blocks/kitref2t.spice
-.param tramp=10u ten_off=20m ten_on=22m tstop=40m
+.param tramp=10u ten_off=20m ten_on=22m tadc_off=28m tstop=40m
 
 * EN low from 20 to 22 ms, 1 us edges, to each copy through 1 kOhm
 Ven  en_src 0 dc {vdd} PWL(0 0 {tramp} {vdd} {ten_off} {vdd} {ten_off+1u} 0 {ten_on} 0 {ten_on+1u} {vdd})
+
+* EN_ADC of code 5 low from 28 ms to the end, 1 us edge, through 1 kOhm;
+* the other copies keep it on the rail
+Vena ena_src 0 dc {vdd} PWL(0 0 {tramp} {vdd} {tadc_off} {vdd} {tadc_off+1u} 0)
 
 * Three copies of the IP, one per trim code, each on its own supply through
 * the rail resistance, so that each copy's current is read alone.
@@ -18,8 +22,10 @@ Rt0  VDD TRIM0 1k
 Rt1  TRIM1 0 1k
 Rt2  VDD TRIM2 1k
 Rt3  TRIM3 0 1k
+Rena ena_src EN_ADC 1k
 Cload VREF 0 5p
-xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF kitref2t
+Cres VREF_ADC 0 5p
+xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF EN_ADC VREF_ADC kitref2t
 
 * code 0 (0000)
 Vsup0 vsup0 0 dc {vdd} PWL(0 0 {tramp} {vdd})
@@ -29,8 +35,10 @@ Rt00  TRIM00 0 1k
 Rt01  TRIM01 0 1k
 Rt02  TRIM02 0 1k
 Rt03  TRIM03 0 1k
+Rena0 VDD0 EN_ADC0 1k
 Cload0 VREF0 0 5p
-xdut0 VDD0 0 EN0 TRIM00 TRIM01 TRIM02 TRIM03 VREF0 kitref2t
+Cres0 VREF_ADC0 0 5p
+xdut0 VDD0 0 EN0 TRIM00 TRIM01 TRIM02 TRIM03 VREF0 EN_ADC0 VREF_ADC0 kitref2t
 
 * code 15 (1111)
 Vsup15 vsup15 0 dc {vdd} PWL(0 0 {tramp} {vdd})
@@ -40,8 +48,10 @@ Rt150 VDD15 TRIM150 1k
 Rt151 VDD15 TRIM151 1k
 Rt152 VDD15 TRIM152 1k
 Rt153 VDD15 TRIM153 1k
+Rena15 VDD15 EN_ADC15 1k
 Cload15 VREF15 0 5p
-xdut15 VDD15 0 EN15 TRIM150 TRIM151 TRIM152 TRIM153 VREF15 kitref2t
+Cres15 VREF_ADC15 0 5p
+xdut15 VDD15 0 EN15 TRIM150 TRIM151 TRIM152 TRIM153 VREF15 EN_ADC15 VREF_ADC15 kitref2t
 
 * vcore admittance probe, zero at DC and in the transient
 Iprobe 0 xdut.vcore dc 0 ac 1
@@ -64,6 +74,6 @@ wrdata func_zcore.txt v(xdut.vcore)
 
 * power-up from 0 V, EN off and on again
 tran 5u 40m 0 20u uic
-wrdata func_tran.txt v(VREF) i(Vsup) v(EN) v(VREF0) v(VREF15)
+wrdata func_tran.txt v(VREF) i(Vsup) v(EN) v(VREF0) v(VREF15) v(VREF_ADC)
 .endc
 .end

@@ -11,8 +11,10 @@ Rt1  TRIM1 0 1k
 Rt2  VDD TRIM2 1k
 Rt3  TRIM3 0 1k
 
+Rena VDD EN_ADC 1k
 Cload VREF 0 5p
-xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF kitref2t
+Cres VREF_ADC 0 5p
+xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF EN_ADC VREF_ADC kitref2t
 
 * The default solver is kept because KLU gives wrong .noise results in
 * ngspice 45. Vsup serves only as the input reference that .noise requires.

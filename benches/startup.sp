@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* startup.sp  Power-up from a 10 us ramp into 5 pF, trim codes 0, 5 and 15
+* startup.sp  Power-up from a 10 us ramp, trim codes 0, 5 and 15
 *------------------------------------------------------------------------------
 .include $ROOT/blocks/kitref2t.spice
 
@@ -7,8 +7,8 @@
 Vsup vsup 0 dc {vdd} PWL(0 0 10u {vdd})
 Rrail vsup VDD 10
 
-* Three copies of the IP, one per trim code, each with its own EN and trim
-* pins driven from the rail or ground through 1 kOhm.
+* Three copies of the IP, one per trim code, each with its own EN, EN_ADC and
+* trim pins driven from the rail or ground through 1 kOhm.
 
 * code 0 (0000)
 Ren0  VDD EN0 1k
@@ -16,8 +16,10 @@ Rt00  TRIM00 0 1k
 Rt01  TRIM01 0 1k
 Rt02  TRIM02 0 1k
 Rt03  TRIM03 0 1k
+Rena0 VDD EN_ADC0 1k
 Cload0 VREF0 0 5p
-xdut0 VDD 0 EN0 TRIM00 TRIM01 TRIM02 TRIM03 VREF0 kitref2t
+Cres0 VREF_ADC0 0 5p
+xdut0 VDD 0 EN0 TRIM00 TRIM01 TRIM02 TRIM03 VREF0 EN_ADC0 VREF_ADC0 kitref2t
 
 * code 5 (0101), the default
 Ren5  VDD EN5 1k
@@ -25,8 +27,10 @@ Rt50  VDD TRIM50 1k
 Rt51  TRIM51 0 1k
 Rt52  VDD TRIM52 1k
 Rt53  TRIM53 0 1k
+Rena5 VDD EN_ADC5 1k
 Cload5 VREF5 0 5p
-xdut5 VDD 0 EN5 TRIM50 TRIM51 TRIM52 TRIM53 VREF5 kitref2t
+Cres5 VREF_ADC5 0 5p
+xdut5 VDD 0 EN5 TRIM50 TRIM51 TRIM52 TRIM53 VREF5 EN_ADC5 VREF_ADC5 kitref2t
 
 * code 15 (1111)
 Ren15 VDD EN15 1k
@@ -34,8 +38,10 @@ Rt150 VDD TRIM150 1k
 Rt151 VDD TRIM151 1k
 Rt152 VDD TRIM152 1k
 Rt153 VDD TRIM153 1k
+Rena15 VDD EN_ADC15 1k
 Cload15 VREF15 0 5p
-xdut15 VDD 0 EN15 TRIM150 TRIM151 TRIM152 TRIM153 VREF15 kitref2t
+Cres15 VREF_ADC15 0 5p
+xdut15 VDD 0 EN15 TRIM150 TRIM151 TRIM152 TRIM153 VREF15 EN_ADC15 VREF_ADC15 kitref2t
 
 * Gear: the trapezoidal rule rings on the picoamp nodes
 .option method=gear
@@ -47,9 +53,9 @@ set wr_singlescale
 * The final values are the operating point of the same circuit, not the end
 * of the record, so a dead or creeping start fails in kitref2t/post.py.
 op
-print v(VREF0) v(VREF5) v(VREF15) > startup_op.txt
+print v(VREF0) v(VREF5) v(VREF15) v(VREF_ADC0) v(VREF_ADC5) v(VREF_ADC15) > startup_op.txt
 
 tran 2u 10m 0 10u uic
-wrdata startup_tran.txt v(VREF0) v(VREF5) v(VREF15)
+wrdata startup_tran.txt v(VREF0) v(VREF5) v(VREF15) v(VREF_ADC0) v(VREF_ADC5) v(VREF_ADC15)
 .endc
 .end

@@ -415,3 +415,68 @@ def segment_off_pct(on, off):
     if np.any(a_off < 0):
         raise MeasureError("off currents: negative value")
     return [float(x) for x in a_off / a_on * 100.0]
+
+
+# ---- edges, windows and samples ----------------------------------------------
+def edge_times(t, v, level, edge):
+    """Times at which v crosses level, 'rise' or 'fall', interpolated in t."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    ta = _arr(t, "t")
+    va = _arr(v, "v")
+    _same_len(ta, va, "t", "v")
+    _increasing(ta, "t")
+    level = float(level)
+    if not math.isfinite(level):
+        raise MeasureError("level: NaN or inf")
+    if edge == "rise":
+        idx = np.nonzero((va[:-1] < level) & (va[1:] >= level))[0]
+    else:
+        idx = np.nonzero((va[:-1] > level) & (va[1:] <= level))[0]
+    frac = (level - va[idx]) / (va[idx + 1] - va[idx])
+    return [float(x) for x in ta[idx] + frac * (ta[idx + 1] - ta[idx])]
+
+
+def _window(t, v, t0, t1):
+    ta = _arr(t, "t")
+    va = _arr(v, "v")
+    _same_len(ta, va, "t", "v")
+    _increasing(ta, "t")
+    t0, t1 = float(t0), float(t1)
+    if not t1 > t0:
+        raise MeasureError(f"window {t0:g} to {t1:g} s is empty")
+    if t0 < ta[0] or t1 > ta[-1]:
+        raise MeasureError(f"window {t0:g} to {t1:g} s outside the record {ta[0]:g} to {ta[-1]:g} s")
+    sel = (ta >= t0) & (ta <= t1)
+    if sel.sum() < 3:
+        raise MeasureError(f"fewer than 3 points between {t0:g} and {t1:g} s")
+    return ta[sel], va[sel]
+
+
+def settled_mean(t, v, t0, t1, span):
+    """Mean of v over t0 to t1; fails when v moves by more than span there."""
+    _, w = _window(t, v, t0, t1)
+    moved = float(w.max() - w.min())
+    if moved > span:
+        raise MeasureError(f"not settled: v moves by {moved:.4g} between {t0:g} and {t1:g} s, "
+                           f"more than {span:g}")
+    return float(w.mean())
+
+
+def peak_move(t, v, t0, t1, ref):
+    """Signed v - ref of the largest |v - ref| over t0 to t1."""
+    _, w = _window(t, v, t0, t1)
+    d = w - float(ref)
+    return float(d[int(np.argmax(np.abs(d)))])
+
+
+def sampled_errors(t, v, instants, ref):
+    """v at each instant, read linearly between points, minus ref."""
+    ta = _arr(t, "t")
+    va = _arr(v, "v")
+    _same_len(ta, va, "t", "v")
+    _increasing(ta, "t")
+    ti = _arr(instants, "instants")
+    if ti.min() < ta[0] or ti.max() > ta[-1]:
+        raise MeasureError("an instant lies outside the record")
+    return [float(x) for x in np.interp(ti, ta, va) - float(ref)]

@@ -210,8 +210,7 @@ def ac_lines(vdd, temp, name):
 def transistor_deck(header, netlist, top, vdd, temp):
     lines = trim.bench_deck("kitref2t model bench, transistors (written by kitref2t/model.py)",
                             (header, netlist, top),
-                            [f"{trim.DUT} VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF {trim.TOP_CELL}"],
-                            ac=True)
+                            trim.DUT_CARDS, ac=True)
     lines += trim.op_points("fit", FIT_VDD, FIT_CODES, TEMPS)
     for v in LINE_VDDS:
         lines += trim.op_points("line", v, FIT_CODES, [LINE_TEMP])

@@ -31,7 +31,7 @@ DOC         = "doc"
 MODEL_SWEEP = "build/model_sweep"
 SOURCE      = "kitref2t/plots.py"
 
-CELLS   = ("kr_core", "kr_cbias", "kr_ibias", "kr_buf")
+CELLS   = ("kr_core", "kr_cbias", "kr_ibias", "kr_buf", "kr_bufadc")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TEMPS   = (0.0, 70.0)
@@ -152,8 +152,8 @@ def trimmed_curve(log_text, vdd):
 
 
 def psrr_curve(path):
-    """(freqs, PSRR in dB) from psrr_ac.txt."""
-    ac = read_columns(path, 3)
+    """(freqs, PSRR in dB at VREF) from psrr_ac.txt."""
+    ac = read_columns(path, post.PSRR_COLUMNS)
     mag = np.hypot(ac[:, 1], ac[:, 2])
     if np.any(mag <= 0):
         raise MeasureError(f"{path}: |VREF/VDD| is zero at some frequency")

@@ -8,9 +8,10 @@ import sys
 
 import numpy as np
 
-from kitref2t.measure import (K_Q, MeasureError, line_mv_per_v, loop_margins,
-                              node_time_constant, psrr_db, read_columns, rms_noise,
-                              settle_ms, spot_noise)
+from kitref2t.measure import (K_Q, MeasureError, edge_times, line_mv_per_v, loop_margins,
+                              node_time_constant, peak_move, psrr_db, read_columns,
+                              rms_noise, sampled_errors, settle_ms, settled_mean,
+                              spot_noise, worst)
 
 
 # ---- run folder and prints ---------------------------------------------------
@@ -80,9 +81,14 @@ def worst_code(figures, pick=max):
 FUNC_SETTLED = (18e-3, 20e-3)
 FUNC_OFF = (21e-3, 22e-3)
 FUNC_EN_ON = 22e-3 + 1e-6
-# func_tran.txt: time, VREF (code 5), i(Vsup), EN, VREF at codes 0 and 15
-FUNC_COLUMNS = 6
+# EN_ADC of code 5 low from 28 ms: VREF_ADC is down and the current read
+# from 38 ms, after the tail's ramp and VREF_ADC's fall at ss_cold, 0 C
+FUNC_ADC_OFF = (38e-3, 40e-3)
+# func_tran.txt: time, VREF (code 5), i(Vsup), EN, VREF at codes 0 and 15,
+# VREF_ADC (code 5)
+FUNC_COLUMNS = 7
 FUNC_VREF_COLUMNS = {5: 1, 0: 4, 15: 5}
+FUNC_VREF_ADC_COLUMN = 6
 
 
 def post_func():
@@ -129,6 +135,14 @@ def post_func():
     emit("off_na", window_mean(t, isup, *FUNC_OFF) * 1e9)
     emit("vref_off_v", window_mean(t, vref, *FUNC_OFF))
 
+    # the ADC output, code 5: idd_na above is with both outputs on
+    vadc = tr[:, FUNC_VREF_ADC_COLUMN]
+    vadc_set = window_mean(t, vadc, *FUNC_SETTLED)
+    emit("vref_adc_v", vadc_set)
+    emit("vref_adc_offset_mv", (vadc_set - v_set) * 1e3)
+    emit("idd_adc_off_na", window_mean(t, isup, *FUNC_ADC_OFF) * 1e9)
+    emit("vref_adc_off_v", window_mean(t, vadc, *FUNC_ADC_OFF))
+
     # restart at each code: the last exit from VREF's 1% band, timed from
     # the EN edge
     after = t >= FUNC_EN_ON
@@ -147,32 +161,50 @@ def post_func():
 
 
 # ---- startup -----------------------------------------------------------------
-# startup_tran.txt: time, then VREF at each code in CODES
-STARTUP_COLUMNS = 1 + len(CODES)
+# startup_tran.txt: time, then VREF at each code in CODES, then VREF_ADC at
+# each code
+STARTUP_COLUMNS = 1 + 2 * len(CODES)
 
 def post_startup():
     d = run_dir()
-    op = read_prints(os.path.join(d, "startup_op.txt"), [f"v(vref{c})" for c in CODES])
+    op = read_prints(os.path.join(d, "startup_op.txt"),
+                     [f"v(vref{c})" for c in CODES] + [f"v(vref_adc{c})" for c in CODES])
     tr = read_columns(os.path.join(d, "startup_tran.txt"), STARTUP_COLUMNS)
-    settle = {}
-    for k, c in enumerate(CODES):
-        settle[c] = settle_ms(tr[:, 0], tr[:, 1 + k], op[f"v(vref{c})"])
-        emit(f"settle_code{c}_ms", settle[c])
-    code, value = worst_code(settle)
-    emit("settle_ms", value)
-    emit("settle_worst_code", code)
+    for output, first in (("", 1), ("_adc", 1 + len(CODES))):
+        settle = {}
+        for k, c in enumerate(CODES):
+            settle[c] = settle_ms(tr[:, 0], tr[:, first + k], op[f"v(vref{output}{c})"])
+            emit(f"settle{output}_code{c}_ms", settle[c])
+        code, value = worst_code(settle)
+        emit(f"settle{output}_ms", value)
+        emit(f"settle{output}_worst_code", code)
     emit("vref_final_v", op["v(vref5)"])
+    emit("vref_adc_final_v", op["v(vref_adc5)"])
 
 
 # ---- psrr --------------------------------------------------------------------
+def psrr_figures(f, h, prefix):
+    emit(f"{prefix}_100hz_db", psrr_db(f, h, 100.0))
+    emit(f"{prefix}_dc_db", psrr_db(f, h, f[0]))
+    emit(f"{prefix}_1khz_db", psrr_db(f, h, 1e3))
+
+
+# psrr_ac.txt: frequency, then VREF and VREF_ADC, each as re, im
+PSRR_COLUMNS = 5
+
+
 def post_psrr():
     d = run_dir()
+    ac = read_columns(os.path.join(d, "psrr_ac.txt"), PSRR_COLUMNS)
+    psrr_figures(ac[:, 0], ac[:, 1] + 1j * ac[:, 2], "psrr")
+    psrr_figures(ac[:, 0], ac[:, 3] + 1j * ac[:, 4], "psrr_adc")
+
+
+def post_psrr_vref():
+    # psrr_ac.txt of a deck without the ADC output: frequency, VREF as re, im
+    d = run_dir()
     ac = read_columns(os.path.join(d, "psrr_ac.txt"), 3)
-    f = ac[:, 0]
-    h = ac[:, 1] + 1j * ac[:, 2]
-    emit("psrr_100hz_db", psrr_db(f, h, 100.0))
-    emit("psrr_dc_db", psrr_db(f, h, f[0]))
-    emit("psrr_1khz_db", psrr_db(f, h, 1e3))
+    psrr_figures(ac[:, 0], ac[:, 1] + 1j * ac[:, 2], "psrr")
 
 
 # ---- line --------------------------------------------------------------------
@@ -191,6 +223,83 @@ def post_stab():
     emit("pm_deg", m["pm_deg"])
     emit("ugf_hz", m["ugf_hz"])
     emit("gm_db", m["gm_db"])
+
+
+# ---- stab_adc ----------------------------------------------------------------
+def post_stab_adc():
+    d = run_dir()
+    ac = read_columns(os.path.join(d, "stab_adc_t.txt"), 3)
+    m = loop_margins(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
+    emit("pm_deg", m["pm_deg"])
+    emit("ugf_hz", m["ugf_hz"])
+    emit("gm_db", m["gm_db"])
+
+
+# ---- adc ---------------------------------------------------------------------
+# timing of benches/adc.sp: sampling from 15 ms for 8 periods of 1 ms, EN_ADC
+# low at 30 ms and high again at 40 ms, record to 50 ms
+ADC_SAMPLE_START = 15e-3
+ADC_SAMPLES = 8
+ADC_PERIOD = 1e-3
+ADC_EN_OFF = 30e-3
+ADC_EN_ON = 40e-3
+ADC_STOP = 50e-3
+# settled windows before each event, and the most VREF or VREF_ADC may move
+# inside one
+ADC_SETTLED_S = 1e-3
+ADC_SETTLED_V = 0.1e-3
+# the sampling instant: the connect switch's gate falls through 90% of its swing
+ADC_SAMPLE_LEVEL = 0.9
+# adc_tran.txt: time, VREF, VREF_ADC, csamp, connect gate, EN_ADC, i(Vsup)
+ADC_COLUMNS = 7
+
+
+def post_adc():
+    d = run_dir()
+    tr = read_columns(os.path.join(d, "adc_tran.txt"), ADC_COLUMNS)
+    t, vref, vadc, vsamp, gate, en_adc = (tr[:, k] for k in range(6))
+    isup = -tr[:, 6]
+    if t[-1] < ADC_STOP * 0.999:
+        raise MeasureError(f"transient ended at {t[-1]:g} s, before {ADC_STOP:g} s")
+
+    # settled levels before sampling
+    before = (ADC_SAMPLE_START - ADC_SETTLED_S, ADC_SAMPLE_START)
+    vref_set = settled_mean(t, vref, *before, ADC_SETTLED_V)
+    vadc_set = settled_mean(t, vadc, *before, ADC_SETTLED_V)
+    emit("vref_v", vref_set)
+    emit("vref_adc_v", vadc_set)
+    emit("vref_adc_offset_mv", (vadc_set - vref_set) * 1e3)
+    emit("idd_na", window_mean(t, isup, *before) * 1e9)
+
+    # sampling error: the sampling capacitor at each instant against
+    # VREF_ADC's settled value
+    instants = edge_times(t, gate, ADC_SAMPLE_LEVEL * gate.max(), "fall")
+    if len(instants) != ADC_SAMPLES:
+        raise MeasureError(f"{len(instants)} sampling instants, expected {ADC_SAMPLES}")
+    errors = sampled_errors(t, vsamp, instants, vadc_set)
+    emit("adc_err_first_mv", errors[0] * 1e3)
+    emit("adc_err_last_mv", errors[-1] * 1e3)
+    emit("adc_err_mv", worst([abs(e) for e in errors], "max")[0] * 1e3)
+
+    # VREF's peak move while sampling and after each EN_ADC edge, each from
+    # a settled level just before
+    sampling_end = ADC_SAMPLE_START + ADC_SAMPLES * ADC_PERIOD
+    kicks = {"sample": peak_move(t, vref, ADC_SAMPLE_START, sampling_end, vref_set)}
+    edges = {"off": (ADC_EN_OFF, ADC_EN_ON), "on": (ADC_EN_ON, ADC_STOP)}
+    levels = {}
+    for name, (t_edge, t_next) in edges.items():
+        levels[name] = settled_mean(t, vref, t_edge - ADC_SETTLED_S, t_edge, ADC_SETTLED_V)
+        kicks[name] = peak_move(t, vref, t_edge, t_next, levels[name])
+    for name, value in kicks.items():
+        emit(f"vref_kick_{name}_mv", value * 1e3)
+    emit("vref_kick_mv", worst([abs(k) for k in kicks.values()], "max")[0] * 1e3)
+
+    # EN_ADC low: VREF_ADC pulled down and the current; EN_ADC high again:
+    # VREF_ADC back within 1% of its level before
+    emit("vref_adc_off_v", window_mean(t, vadc, ADC_EN_ON - ADC_SETTLED_S, ADC_EN_ON))
+    emit("idd_adc_off_na", window_mean(t, isup, ADC_EN_ON - ADC_SETTLED_S, ADC_EN_ON) * 1e9)
+    after = t >= ADC_EN_ON
+    emit("en_adc_on_ms", settle_ms(t[after] - ADC_EN_ON, vadc[after], vadc_set))
 
 
 # ---- noise -------------------------------------------------------------------
@@ -221,6 +330,7 @@ def post_noise():
 
 # ---- command -----------------------------------------------------------------
 BENCHES = {"func": post_func, "startup": post_startup, "psrr": post_psrr,
+           "psrr_vref": post_psrr_vref, "adc": post_adc, "stab_adc": post_stab_adc,
            "line": post_line, "stab": post_stab, "noise": post_noise}
 
 

@@ -23,6 +23,10 @@ POINT = re.compile(r"^pt phase=(\w+) code=(\d+) temp=(\S+) vdd=(\S+) plot=(\S+) 
 # trim segments, read at codes 0 and 15
 TOP_CELL = "kitref2t"
 DUT = "xdut"
+# the IP's cards in a bench: EN_ADC from the rail through 1 kOhm and the
+# ADC's 5 pF reservoir on VREF_ADC
+DUT_CARDS = [f"{DUT} VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF EN_ADC VREF_ADC {TOP_CELL}",
+             "Rena VDD EN_ADC 1k", "Cres VREF_ADC 0 5p"]
 CORE_CELL = "kr_core"
 BITS = range(4)
 SEGMENT_CODES = (0, 15)
@@ -244,7 +248,7 @@ def op_points(phase, v, codes, temps):
 
 def deck(header, netlist, top, vdd, temp, segments):
     lines = bench_deck("kitref2t trim bench (written by kitref2t/trim.py)", (header, netlist, top),
-                       [f"{DUT} VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF {TOP_CELL}"])
+                       DUT_CARDS)
     lines += op_points("search", SEARCH_VDD, CODES, SEARCH_TEMPS)
     lines += op_points("tc", vdd, CODES, TC_TEMPS)
     lines += segment_points(segments, vdd, temp)

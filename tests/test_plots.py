@@ -103,8 +103,9 @@ F = np.logspace(0, 6, 121)
 
 
 def test_psrr_curve_known(tmp_path):
+    # VREF_ADC's columns differ, so a curve read from them fails the check
     h = 1e-3 / (1 + 1j * F / 100.0)
-    write_cols(tmp_path / "psrr_ac.txt", [F, h.real, h.imag])
+    write_cols(tmp_path / "psrr_ac.txt", [F, h.real, h.imag, 10 * h.real, 10 * h.imag])
     f, psrr = plots.psrr_curve(str(tmp_path / "psrr_ac.txt"))
     assert f == pytest.approx(F)
     assert psrr[0] == pytest.approx(60.0, abs=1e-3)
@@ -117,7 +118,7 @@ def test_psrr_curve_garbled_fails():
 
 
 def test_psrr_curve_zero_fails(tmp_path):
-    write_cols(tmp_path / "psrr_ac.txt", [F, np.zeros(F.size), np.zeros(F.size)])
+    write_cols(tmp_path / "psrr_ac.txt", [F, np.zeros(F.size), np.zeros(F.size), 1e-3 + 0 * F, 0 * F])
     with pytest.raises(MeasureError, match="zero"):
         plots.psrr_curve(str(tmp_path / "psrr_ac.txt"))
 
@@ -126,7 +127,7 @@ def test_restart_curve_known(tmp_path):
     t = np.linspace(0, 40e-3, 4001)
     v = np.where(t < 22e-3, 0.0, 0.23)
     write_cols(tmp_path / "func_tran.txt", [t, v, -58e-9 * np.ones(t.size), np.full(t.size, 1.8),
-                                            v + 0.02, v - 0.02])
+                                            v + 0.02, v - 0.02, v + 0.001])
     after, vref = plots.restart_curve(str(tmp_path / "func_tran.txt"))
     assert after[0] == pytest.approx(0.0, abs=1e-12)
     assert after[-1] == pytest.approx(18e-3)
@@ -135,7 +136,7 @@ def test_restart_curve_known(tmp_path):
 
 def test_restart_curve_short_record_fails(tmp_path):
     t = np.linspace(0, 20e-3, 201)
-    write_cols(tmp_path / "func_tran.txt", [t] * 6)
+    write_cols(tmp_path / "func_tran.txt", [t] * 7)
     with pytest.raises(MeasureError, match="before EN rises"):
         plots.restart_curve(str(tmp_path / "func_tran.txt"))
 
@@ -198,7 +199,7 @@ def test_model_sweep_bad_code_and_voltage_fail(tmp_path):
 
 
 # ---- vref_temp.png -----------------------------------------------------------
-SIM_LOG = "Not a sign-off. Schematic of kr_ibias, kr_cbias, kr_buf; runs in build/plots/trim/spec\n"
+SIM_LOG = "Not a sign-off. Schematic of kr_ibias, kr_cbias, kr_buf, kr_bufadc; runs in build/plots/trim/spec\n"
 
 
 def trim_runs(tmp_path, monkeypatch):
@@ -265,7 +266,7 @@ def test_vref_temp_missing_run_fails(tmp_path, monkeypatch):
 # ---- signoff sim output ------------------------------------------------------
 @pytest.mark.parametrize("text, words", [
     (SIM_LOG, "kr_core extracted, other blocks schematic"),
-    ("Not a sign-off. Schematic of kr_ibias, kr_cbias, kr_core, kr_buf; runs in x\n", "schematic"),
+    ("Not a sign-off. Schematic of kr_ibias, kr_cbias, kr_core, kr_buf, kr_bufadc; runs in x\n", "schematic"),
 ])
 def test_netlists_known(tmp_path, monkeypatch, text, words):
     monkeypatch.setattr(plots, "RUNS", str(tmp_path))

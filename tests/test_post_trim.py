@@ -64,7 +64,7 @@ OP_NAMES = {
 RESTART_TAUS = {0: 0.3e-3, 5: 0.2e-3, 15: 0.25e-3}
 
 
-def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, taus=None):
+def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, taus=None, iadc_off=52e-9):
     taus = dict(RESTART_TAUS if taus is None else taus)
     with open(os.path.join(d, "func_op.txt"), "w") as fh:
         for k, v in OP_NAMES.items():
@@ -79,12 +79,16 @@ def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, taus=None):
         v = np.where(t <= 20.001e-3, code_vset, 0.0)
         return np.where(on, code_vset * (1 - np.exp(-(t - 22e-3 - 1e-6) / tau)), v)
 
-    i = np.where(low, ioff, idd)
+    # EN_ADC of code 5 falls at 28 ms; VREF_ADC is 1.5 mV above VREF while on
+    # and 10 mV once pulled down
+    adc_off = t >= 28e-3
+    i = np.where(low, ioff, np.where(adc_off, iadc_off, idd))
     en = np.where(low, 0.0, 1.8)
+    vadc = np.where(adc_off, 0.010, vref(vset + 1.5e-3, taus[5]))
     # Vsup's current is negative when the source delivers
     write_cols(os.path.join(d, "func_tran.txt"),
                [t, vref(vset, taus[5]), -i, en, vref(vset + 0.025, taus[0]),
-                vref(vset - 0.02, taus[15])])
+                vref(vset - 0.02, taus[15]), vadc])
     # vcore: 0.2 nS in parallel with 300 fF, a 1.5 ms time constant
     f = np.logspace(-1, 5, 121)
     z = 1 / (0.2e-9 + 2j * math.pi * f * 300e-15)
@@ -115,6 +119,10 @@ def test_func_known(tmp_path, monkeypatch, capsys):
     assert f["vref_code15_v"] == pytest.approx(0.20, rel=1e-5)
     assert f["idd_na"] == pytest.approx(58.0, rel=1e-5)   # sign of i(Vsup) turned
     assert f["off_na"] == pytest.approx(0.3, rel=1e-5)
+    assert f["idd_adc_off_na"] == pytest.approx(52.0, rel=1e-5)
+    assert f["vref_adc_v"] == pytest.approx(0.2215, rel=1e-5)
+    assert f["vref_adc_offset_mv"] == pytest.approx(1.5, rel=1e-4)
+    assert f["vref_adc_off_v"] == pytest.approx(0.010, rel=1e-5)
     # 1% band of an exponential: t = tau * ln(100), 0.921 ms at code 5 (grid 5 us)
     for code, tau in RESTART_TAUS.items():
         assert f[f"restart_code{code}_ms"] == pytest.approx(tau * 1e3 * math.log(100), abs=0.01)
@@ -189,12 +197,16 @@ def test_func_no_temp_fails(tmp_path, monkeypatch):
 
 
 # ---- post startup ------------------------------------------------------------
-def startup_files(d, finals, waves):
-    """finals and waves in the deck's column order, codes 0, 5 and 15."""
+def startup_files(d, finals, waves, adc_finals=None, adc_waves=None):
+    """finals and waves in the deck's column order, codes 0, 5 and 15, VREF
+    then VREF_ADC; VREF_ADC is VREF's copy unless given."""
+    adc_finals = finals if adc_finals is None else adc_finals
+    adc_waves = waves if adc_waves is None else adc_waves
     (d / "startup_op.txt").write_text(
-        "".join(f"v(vref{c}) = {v:.10e}\n" for c, v in zip(post.CODES, finals)))
+        "".join(f"v(vref{c}) = {v:.10e}\n" for c, v in zip(post.CODES, finals))
+        + "".join(f"v(vref_adc{c}) = {v:.10e}\n" for c, v in zip(post.CODES, adc_finals)))
     t = np.linspace(0, 10e-3, 5001)
-    write_cols(str(d / "startup_tran.txt"), [t] + [w(t) for w in waves])
+    write_cols(str(d / "startup_tran.txt"), [t] + [w(t) for w in waves] + [w(t) for w in adc_waves])
 
 
 def approach(final, tau):
@@ -212,6 +224,28 @@ def test_startup_known(tmp_path, monkeypatch, capsys):
     assert f["settle_ms"] == pytest.approx(0.5 * math.log(100), abs=0.005)
     assert f["settle_worst_code"] == 0
     assert f["vref_final_v"] == pytest.approx(0.22, rel=1e-9)
+
+
+def test_startup_adc_known_both_orders(tmp_path, monkeypatch, capsys):
+    # VREF_ADC slower than VREF at one code, in either column order
+    finals = (0.245, 0.22, 0.20)
+    vref_waves = [approach(v, 0.2e-3) for v in finals]
+    for taus, code in (((0.3e-3, 0.6e-3, 0.4e-3), 5), ((0.6e-3, 0.3e-3, 0.4e-3), 0)):
+        adc = [approach(v + 1e-3, tau) for v, tau in zip(finals, taus)]
+        startup_files(tmp_path, finals, vref_waves, [v + 1e-3 for v in finals], adc)
+        assert run_post(monkeypatch, tmp_path, "startup") == 0
+        f = figures(capsys.readouterr().out)
+        assert f["settle_ms"] == pytest.approx(0.2 * math.log(100), abs=0.005)
+        assert f["settle_adc_worst_code"] == code
+        assert f["settle_adc_ms"] == pytest.approx(0.6 * math.log(100), abs=0.005)
+        assert f["vref_adc_final_v"] == pytest.approx(0.221, rel=1e-9)
+
+
+def test_startup_adc_dead_fails(tmp_path, monkeypatch):
+    finals = (0.22,) * 3
+    waves = [approach(0.22, 0.3e-3)] * 3
+    startup_files(tmp_path, finals, waves, finals, [lambda t: 0.0 * t] * 3)
+    assert run_post(monkeypatch, tmp_path, "startup") == 1
 
 
 def test_startup_worst_both_orders(tmp_path, monkeypatch, capsys):
@@ -249,12 +283,26 @@ def test_startup_missing_column_fails(tmp_path, monkeypatch, capsys):
 def test_psrr_known(tmp_path, monkeypatch, capsys):
     # h = 1e-3 / (1 + j f / 100 Hz): 60 dB at DC, 63.01 dB at 100 Hz
     f = np.logspace(0, 6, 61)
+    # VREF_ADC 20 dB worse than VREF
     h = 1e-3 / (1 + 1j * f / 100.0)
-    write_cols(str(tmp_path / "psrr_ac.txt"), [f, h.real, h.imag])
+    write_cols(str(tmp_path / "psrr_ac.txt"), [f, h.real, h.imag, 10 * h.real, 10 * h.imag])
     assert run_post(monkeypatch, tmp_path, "psrr") == 0
     out = figures(capsys.readouterr().out)
     assert out["psrr_100hz_db"] == pytest.approx(60 + 10 * math.log10(2), abs=1e-3)
     assert out["psrr_dc_db"] == pytest.approx(60.0, abs=1e-3)
+    assert out["psrr_adc_100hz_db"] == pytest.approx(40 + 10 * math.log10(2), abs=1e-3)
+    assert out["psrr_adc_dc_db"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_psrr_vref_only_fails_as_psrr(tmp_path, monkeypatch, capsys):
+    # a file without VREF_ADC's columns fails the psrr bench and serves psrr_vref
+    f = np.logspace(0, 6, 61)
+    h = 1e-3 / (1 + 1j * f / 100.0)
+    write_cols(str(tmp_path / "psrr_ac.txt"), [f, h.real, h.imag])
+    assert run_post(monkeypatch, tmp_path, "psrr") == 1
+    assert run_post(monkeypatch, tmp_path, "psrr_vref") == 0
+    out = figures(capsys.readouterr().out)
+    assert out["psrr_100hz_db"] == pytest.approx(60 + 10 * math.log10(2), abs=1e-3)
 
 
 # ---- post line ---------------------------------------------------------------
