@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 SHELL   := /bin/bash
 CONFIG  := signoff/kitref2t.toml
-BENCHES := func startup psrr line stab trim model
+BENCHES := func startup psrr line stab stab_adc adc trim model
 PYTHON  ?= python3
 OSDI    := build/kitref2t.osdi
 

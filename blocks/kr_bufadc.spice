@@ -9,14 +9,16 @@ XMIP  en_adc_b en_adc   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8  as=0.1218 ad
 XMIN  en_adc_b en_adc   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8  as=0.1218 ad=0.1218 ps=1.42  pd=1.42
 
 * sink bias, one mirror unit into four nfet fingers
+* A finger of the same nfet then sinks a quarter unit, four a whole one.
 XMFN  vbn   vbp     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMNB  vbn   vbn     vss vss sky130_fd_pr__nfet_01v8 w=1    l=4  as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=4 m=4
 
 * tail switch gate ramp
-* r is slewed by a quarter unit each way into CR, so the pair's common source
-* moves over about a millisecond at ss_cold, 0 C. A step of s couples through
-* MP1's gate capacitance into VREF faster than kr_buf can hold it; the ramp's
-* rate follows the unit current, as kr_buf's loop does.
+* r is slewed by a quarter unit each way into MS's own gate, so the tail turns
+* on and off over about 2 ms at ss_cold, 0 C. The pair's common source moves
+* by about 0.3 V then, and a faster step couples through MP1's gate into VREF
+* before kr_buf can hold it. The rate follows the unit current, as kr_buf's
+* loop does. Four units in series carry a quarter unit.
 XMRU1 ru1   vbp     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMRU2 ru2   vbp     ru1 vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMRU3 ru3   vbp     ru2 vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
@@ -26,15 +28,24 @@ XMRDS r     en_adc  rd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  as=0.1218 ad=0.1
 XMRD  rd    vbn     vss vss sky130_fd_pr__nfet_01v8 w=1    l=4  as=0.29   ad=0.29   ps=2.58  pd=2.58
 
 * tail switch, in the tail's source
+* 10/10 gives r about 0.85 pF once the switch conducts, where the ramp must
+* be slow; its drop at ten units is microvolts
 XMS   t     r       vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=10 as=2.9    ad=2.9    ps=20.58 pd=20.58
 
 * keep-alive, a quarter unit past the switch
+* With EN_ADC low it holds t near vdd and s a few Vt below its on level, and
+* flows through MP2 into the out pull-down. Without it s floated down by about
+* 0.5 V, t by 0.3 V, and the tail came on abruptly at the end of the ramp:
+* VREF moved by 1.2 to 2.0 mV against 0.5 to 0.6 mV with it.
 XMK1  k1    vbp     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMK2  k2    vbp     k1  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMK3  k3    vbp     k2  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMK4  t     vbp     k3  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 
 * tail, ten pfet 2/4 mirror units
+* Each sample drops VREF_ADC by about 21 mV; ten units at ss_cold, 0 C bring
+* it back in about five time constants of the 0.7 ms tracking window (eight
+* left 0.33 mV at the sampling instant against a 0.45 mV limit).
 XMT1  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMT2  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMT3  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
@@ -47,16 +58,22 @@ XMT9  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.5
 XMT10 s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 
 * input pair, in its own n-well on s
+* A well on vdd would couple the rail into VREF. WL = 24 um^2 keeps the
+* offset within 5 mV on the mismatch samples (5/1 gave -7.7 to +7.8 mV);
+* 40 um^2 doubled the gate charge that each enable moves into VREF.
 XMP1  a     inp     s   s   sky130_fd_pr__pfet_01v8 w=6    l=4  as=1.74   ad=1.74   ps=12.58 pd=12.58
 XMP2  out   inn     s   s   sky130_fd_pr__pfet_01v8 w=6    l=4  as=1.74   ad=1.74   ps=12.58 pd=12.58
 
 * load, diode MN1 on MP1's side
+* kr_buf's load: L = 8 for output resistance and W/L = 1 for weak inversion
+* at ff_hot, so MN2 stays saturated at Vds = VREF_ADC
 XMN1  a     a       vss vss sky130_fd_pr__nfet_01v8 w=8    l=8  as=2.32   ad=2.32   ps=16.58 pd=16.58
 XMN2  out   a       vss vss sky130_fd_pr__nfet_01v8 w=8    l=8  as=2.32   ad=2.32   ps=16.58 pd=16.58
 
 * out pull-downs
-* MPDE with EN low; one sink unit with EN_ADC low, so VREF_ADC falls only as
-* the tail's ramp lets go of it
+* MPDE with EN low. With EN_ADC low one sink unit pulls out down; it cannot
+* overcome the tail until the ramp lets go, so VREF_ADC falls slowly and s
+* follows it, and it holds out near 10 mV against the keep-alive.
 XMPDE out   en_b     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42  pd=1.42
 XMPDS out   en_adc_b pd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42  pd=1.42
 XMPDI pd    vbn      vss vss sky130_fd_pr__nfet_01v8 w=1    l=4 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=4 m=4

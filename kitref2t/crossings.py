@@ -42,10 +42,11 @@ FUNC_HEADROOM = ["vcore_v", "vch_v", "vcl_v", "vcas_v", "vds_m1_vt", "vds_mc1_vt
                  "vds_mc1b_vt", "vsd_mfb_v", "vds_m2_vt", "vds_mc2_vt", "vsd_mp1_v",
                  "vds_mn2_vt"]
 BENCHES = [
-    ("func",    [],             ["vref_v", "idd_na", "restart_ms"] + FUNC_HEADROOM),
-    ("startup", [],             ["settle_ms"]),
-    ("psrr",    [],             ["psrr_100hz_db"]),
-    ("stab",    ["cload=5p"],   ["pm_deg"]),
+    ("func",     [],             ["vref_v", "idd_na", "restart_ms", "vref_adc_v"] + FUNC_HEADROOM),
+    ("startup",  [],             ["settle_ms", "settle_adc_ms"]),
+    ("psrr",     [],             ["psrr_100hz_db", "psrr_adc_100hz_db"]),
+    ("stab",     ["cload=5p"],   ["pm_deg"]),
+    ("stab_adc", ["cload=5p"],   ["pm_deg"]),
 ]
 
 ROW = re.compile(r"^row (\S+), (met|missed|measured|not measured)\b")

@@ -142,6 +142,7 @@ def post_func():
     emit("vref_adc_offset_mv", (vadc_set - v_set) * 1e3)
     emit("idd_adc_off_na", window_mean(t, isup, *FUNC_ADC_OFF) * 1e9)
     emit("vref_adc_off_v", window_mean(t, vadc, *FUNC_ADC_OFF))
+    emit("vref_adc_en_off_v", window_mean(t, vadc, *FUNC_OFF))
 
     # restart at each code: the last exit from VREF's 1% band, timed from
     # the EN edge

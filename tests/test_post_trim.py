@@ -85,6 +85,7 @@ def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, taus=None, iadc_off=52e-9):
     i = np.where(low, ioff, np.where(adc_off, iadc_off, idd))
     en = np.where(low, 0.0, 1.8)
     vadc = np.where(adc_off, 0.010, vref(vset + 1.5e-3, taus[5]))
+    vadc = np.where(low, 0.002, vadc)
     # Vsup's current is negative when the source delivers
     write_cols(os.path.join(d, "func_tran.txt"),
                [t, vref(vset, taus[5]), -i, en, vref(vset + 0.025, taus[0]),
@@ -123,6 +124,7 @@ def test_func_known(tmp_path, monkeypatch, capsys):
     assert f["vref_adc_v"] == pytest.approx(0.2215, rel=1e-5)
     assert f["vref_adc_offset_mv"] == pytest.approx(1.5, rel=1e-4)
     assert f["vref_adc_off_v"] == pytest.approx(0.010, rel=1e-5)
+    assert f["vref_adc_en_off_v"] == pytest.approx(0.002, rel=1e-5)
     # 1% band of an exponential: t = tau * ln(100), 0.921 ms at code 5 (grid 5 us)
     for code, tau in RESTART_TAUS.items():
         assert f[f"restart_code{code}_ms"] == pytest.approx(tau * 1e3 * math.log(100), abs=0.01)
