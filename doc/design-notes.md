@@ -841,6 +841,13 @@ against 2.64 ms at code 0 before), while the EN restart rose from 2.86 to
 3.26 ms (`signoff/pending`). kr_buf's phase margin moved from 79.8 to
 79.6 deg.
 
+At the crossings, outside CI, the cell's shortest bench gave 87.3 to
+88.3 deg at 5 pF (stab_adc at ff, 1.5 V, 0 and 70 C and at ss, 1.95 V,
+70 C), and the adc bench at the same points gave a sampling error of at
+most 0.038 mV and VREF moves of at most 0.595 mV (`signoff sim
+signoff/kitref2t.toml stab_adc adc --corner ff_hot --at vdd=1.5 --at
+temp=0,70`, and `--corner ss_cold --at vdd=1.95 --at temp=70`).
+
 **Sampling error.** The first timing connected the capacitor from 0.12 to
 0.5 ms. At ss_cold, 0 C VREF_ADC recovered from the 21 mV drop with a time
 constant of 108 us (ten units, pair 5/1) and was still 0.64 to 0.80 mV low
