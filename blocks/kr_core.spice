@@ -43,14 +43,25 @@ XMSF  nsf   vdd   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29 
 * Every other dummy stripe is on vss too, so nd carries only the units' drains.
 XMD   nd    vss   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=10 m=10
 
+* Trim keepers: an off segment's source bus floats up to nd, so its units
+* carry the leakage of the bus's n+ junctions, 0.8% of a unit's current at
+* ss, 1.95 V, 70 C. A stacked switch does not move that, and the switches
+* stay at 1/0.18 because at L = 0.5 an off switch leaks 25 times more. Each
+* keeper is a p+ island in M1's n-well ring (vtub, on VREF), source and drain
+* on the bus, and its junction feeds the bus with about 80% of that leakage
+* at 70 C. The p+ junction grows less with temperature than the n+ one, so
+* the keepers never feed more than the bus loses over 0 to 70 C.
+
 * trim segment 0, 1 unit, one switch finger per unit
 XM2A0 nd    vcore ns0   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS0  ns0   trim0 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMK0  ns0   vtub  ns0   vtub  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58  ad=0.58  ps=4.58  pd=4.58
 
 * trim segment 1, 2 units, one switch finger per unit
 XM2B0 nd    vcore ns1   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2B1 nd    vcore ns1   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS1  ns1   trim1 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=2 m=2
+XMK1  ns1   vtub  ns1   vtub  sky130_fd_pr__pfet_01v8     w=4.5  l=0.5  as=1.305 ad=1.305 ps=9.58  pd=9.58
 
 * trim segment 2, 4 units, one switch finger per unit
 XM2C0 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
@@ -58,6 +69,7 @@ XM2C1 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145
 XM2C2 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2C3 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS2  ns2   trim2 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=4 m=4
+XMK2  ns2   vtub  ns2   vtub  sky130_fd_pr__pfet_01v8     w=9.5  l=0.5  as=2.755 ad=2.755 ps=19.58 pd=19.58
 
 * trim segment 3, 8 units, one switch finger per unit
 XM2D0 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
@@ -69,5 +81,7 @@ XM2D5 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145
 XM2D6 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2D7 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS3  ns3   trim3 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=8 m=8
+XMK3A ns3   vtub  ns3   vtub  sky130_fd_pr__pfet_01v8     w=8.5  l=0.5  as=2.465 ad=2.465 ps=17.58 pd=17.58
+XMK3B ns3   vtub  ns3   vtub  sky130_fd_pr__pfet_01v8     w=8.5  l=0.5  as=2.465 ad=2.465 ps=17.58 pd=17.58
 
 .ends kr_core

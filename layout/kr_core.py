@@ -35,6 +35,11 @@ DEVICES = {
     "M2":   Device("nfet_01v8",     1.0, 0.18, 8),
     "MS":   Device("nfet_01v8",     1.0, 0.18, 1),
 }
+# Trim keepers: single-finger p+ islands, source and drain on a segment's
+# bus, gate and n-well on vtub; the leakage follows the islands' perimeter.
+KEEPER_L = 0.5
+KEEPERS = [("ns3", 8.5), ("ns3", 8.5), ("ns2", 9.5), ("ns1", 4.5), ("ns0", 2.0)]
+KEEPER_PITCH = 2.1
 M2_FIXED_UNITS = 4
 TRIM_BITS = 4
 M1_ROWS = 2
@@ -432,6 +437,32 @@ def draw_switches(sheet, x0, y_guard):
     return rows, tracks
 
 
+def draw_keepers(sheet, x0, y0, tracks, x_vtub, y_vtub):
+    """Keeper islands in a row from x0, bottoms at y0, in an n-well joined to
+    the tub's n-well ring at its left. Each island's stripes go down to its
+    bus's track; the gates go up to a vtub track at y_vtub, which runs left to
+    the tub's n-tap ring at x_vtub. Returns {net: [x of its stripes]}."""
+    strips, pads, x = {}, [], x0
+    for net, w in KEEPERS:
+        device = Device("pfet_01v8", w, KEEPER_L, 1)
+        row = draw_row(sheet, x, y0, device, [net, net], ["vtub"], "vtub", "up", "right",
+                       tracks={net: tracks[net]})
+        strips.setdefault(net, []).extend(row.strips[net])
+        pads.append(row.pad)
+        x += KEEPER_PITCH
+    top = max(y0 + w for _, w in KEEPERS) + NWELL_ENC
+    sheet.rect("nwell", x0 - NWELL_ENC - 0.7, y0 - NWELL_ENC, pads[-1][0] + 0.4, top)
+    for px, py in pads:
+        sheet.vwire("met1", px, py, y_vtub)
+    sheet.hwire("met1", y_vtub, x_vtub, pads[-1][0] + 0.13)
+    return strips
+
+
+def keeper_span():
+    """Width taken by the keepers' n-well beyond the tub."""
+    return (len(KEEPERS) - 1) * KEEPER_PITCH + row_width(Device("pfet_01v8", 1.0, KEEPER_L, 1), 1) + 0.3
+
+
 def array_row(names):
     """Stripe nets and gate nets of one array row: a dummy finger at each end,
     then the units of the grid row. Dummy fingers have their gates on vss and
@@ -498,8 +529,14 @@ def build():
     # ---- M1 tub at the origin, guard ring and switch row under the right side
     tub, (nx_y, riser), dnwell, ptap, ntap = draw_tub(sheet, 0.0, 0.0)
     y_guard = tub[1] - GUARD_IN - TAP_W
-    array_x0 = tub[2] + 3.2
+    keeper_x0 = tub[2] + 0.6 + NWELL_ENC
+    array_x0 = keeper_x0 + keeper_span() + 3.2
     switches, switch_tracks = draw_switches(sheet, array_x0, y_guard)
+
+    # ---- trim keepers between the tub and the array, over the switch tracks
+    keeper_y0 = max(switch_tracks[f"ns{k}"] for k in range(TRIM_BITS)) + TRACK_W / 2 + 0.5
+    keepers = draw_keepers(sheet, keeper_x0, keeper_y0, switch_tracks,
+                           ntap[2] - TAP_W / 2, ntap[3] - TAP_W - 0.5)
 
     # ---- M2 array in its tap ring, MC2 over it
     ring_y0 = max(switch_tracks.values()) + TRACK_W / 2 + 0.5
@@ -577,7 +614,7 @@ def build():
     labels.append(("met2", "nd", x_nd, (array[0][1] + mc2_nd) / 2))
     for net, row in switches.items():
         ty = switch_tracks[net]
-        track(sheet, net, ty, row.strips[net], [x_src[net]])
+        track(sheet, net, ty, row.strips[net] + keepers.get(net, []), [x_src[net]])
         sheet.via1(x_src[net], ty)
         sheet.vwire("met2", x_src[net], ty, max(sources[net] for _, _, sources in array if net in sources))
         labels.append(("met1", net, row.strips[net][0], ty))
@@ -622,7 +659,8 @@ def build():
     names = [("M1 tub", (tub[0] + tub[2]) / 2, tub[1] + 0.8), ("MC1", x_left + 0.3, mc1_y + mc1.w / 2),
              ("MC1B", x_left + 0.3, mc1b_y + mc1b.w / 2), ("MH", x_left + 0.3, mh_y + mh.w / 2),
              ("MC2", array_x0 + 0.3, mc2_y + mc2.w / 2), ("M2 array", (ring[0] + ring[2]) / 2, ring[1] + 0.8),
-             ("switches", array_x0, y_guard + TAP_W + 0.1)]
+             ("switches", array_x0, y_guard + TAP_W + 0.1),
+             ("keepers", keeper_x0, keeper_y0 + max(w for _, w in KEEPERS) + 1.0)]
     width, height = dnwell[2] - dnwell[0], dnwell[3] - dnwell[1]
     figures = {"tub_area_um2": width * height, "tub_perimeter_um": 2 * (width + height),
                "width_um": guard[2] - guard[0], "height_um": guard[3] - guard[1]}

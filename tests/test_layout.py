@@ -111,12 +111,12 @@ def test_gate_counts():
     m2_places = rows * len(grid[0])
     lvt = d["M1"].fingers + 2 * kr.M1_ROWS + d["MC1"].fingers + d["MC1B"].fingers
     switches = kr.M2_FIXED_UNITS + 2 ** kr.TRIM_BITS - 1
-    total = (lvt + d["MH"].fingers + d["MC2"].fingers
+    total = (lvt + d["MH"].fingers + d["MC2"].fingers + len(kr.KEEPERS)
              + m2_places * d["M2"].fingers + 2 * rows + switches * d["MS"].fingers)
     assert units <= m2_places
     assert len(gates(cell)) == total
     assert len(gates(cell, "lvtn")) == lvt
-    assert len(gates(cell, "nwell")) == d["MH"].fingers
+    assert len(gates(cell, "nwell")) == d["MH"].fingers + len(kr.KEEPERS)
 
 
 # ---- The schematic against the table ---------------------------------------------
@@ -161,6 +161,8 @@ def test_schematic_matches_table():
         wanted[key("MS", net, kr.SWITCH_GATE[net], "vss", "vss")] += d["MS"].w * d["MS"].fingers * count
     grid = kr.centroid_grid(units, *kr.M2_GRID)
     wanted[key("M2", "nd", "vss", "vss", "vss")] += d["M2"].w * kr.off_dummies(grid)
+    for net, w in kr.KEEPERS:
+        wanted[("pfet_01v8", kr.KEEPER_L, net, "vtub", net, "vtub")] += w
     found = schematic_widths()
     assert set(found) == set(wanted)
     for k in wanted:
