@@ -29,6 +29,8 @@ SEGMENT_CODES = (0, 15)
 ROLES = ("switch", "unit")
 SWITCH = re.compile(r"^sw code=(\d+) bit=(\d+) role=(switch|unit) temp=(\S+) vdd=(\S+) "
                     r"plot=(\S+) dev=(\S+) id=(\S+)\s*$")
+# an on switch's drop, read at code 15
+DROP = re.compile(r"^drop bit=(\d+) plot=(\S+) dev=(\S+) vds=(\S+)\s*$")
 
 
 def env(name):
@@ -161,7 +163,9 @@ def trim_segments(subckts):
 
     The switch fingers are the MOS whose gate is the port trim<bit>. Each has
     one channel terminal on a port (VSS) and one on the segment's source net;
-    the units are the other MOS with a channel terminal on that net.
+    the units are the other MOS with one channel terminal on that net. A MOS
+    with both channel terminals on the net (a keeper) carries no channel
+    current and is not a unit.
     """
     # Find devices by net, not by name, so the drawn core's renumbered
     # devices are read too.
@@ -194,7 +198,8 @@ def trim_segments(subckts):
                 raise MeasureError(f"switch {bit}: {name} has {len(inner)} channel terminals "
                                    "off the ports, expected 1 (the segment's source net)")
             nets.add(inner[0])
-        units = [d[0] for d in devices if d[0] not in switch_names and (d[1] in nets or d[3] in nets)]
+        units = [d[0] for d in devices if d[0] not in switch_names
+                 and (d[1] in nets) != (d[3] in nets)]
         if not units:
             raise MeasureError(f"switch {bit} drives no unit (nets {sorted(nets)})")
         if taken & set(units):
@@ -266,6 +271,42 @@ def segment_points(segments, vdd, temp):
                     out += [f"let {name} = @{dev}[id]",
                             f'echo "sw code={code} bit={bit} role={role} temp={temp:g} vdd={vdd} '
                             f'plot=$curplot dev={dev} id=$&{name}"']
+                    if code == 15 and role == "switch":
+                        out += [f"let drop_{bit}_{i} = @{dev}[vds]",
+                                f'echo "drop bit={bit} plot=$curplot dev={dev} vds=$&drop_{bit}_{i}"']
+    return out
+
+
+def parse_drops(text, segments):
+    """Largest |Vds| of each segment's switch fingers at code 15, in V, bit 0..3."""
+    drops, plots = {}, set()
+    for line in text.splitlines():
+        if not line.startswith("drop "):
+            continue
+        m = DROP.match(line)
+        if not m:
+            raise MeasureError(f"unparsed drop line {line!r}")
+        bit, plot, dev, vds = m.groups()
+        try:
+            bit, vds = int(bit), float(vds)
+        except ValueError:
+            raise MeasureError(f"garbled drop line {line!r}") from None
+        if not math.isfinite(vds):
+            raise MeasureError(f"garbled drop line {line!r}: NaN or inf")
+        if bit not in segments or dev not in segments[bit]["switch"]:
+            raise MeasureError(f"unexpected drop line {line!r}")
+        if (bit, dev) in drops:
+            raise MeasureError(f"drop of {dev} repeated")
+        plots.add(plot)
+        drops[(bit, dev)] = abs(vds)
+    if len(plots) > 1:
+        raise MeasureError("drop lines from more than one plot")
+    out = []
+    for bit in BITS:
+        missing = [d for d in segments[bit]["switch"] if (bit, d) not in drops]
+        if missing:
+            raise MeasureError(f"segment {bit}: no drop for {missing}")
+        out.append(max(drops[(bit, d)] for d in segments[bit]["switch"]))
     return out
 
 
@@ -399,15 +440,18 @@ def v27(sweep, code):
 
 
 # ---- run ---------------------------------------------------------------------
-def bench_inputs():
-    """(header, netlist, top level, run folder, supply, temperature) from signoff's environment."""
+def bench_inputs(top=None):
+    """(header, netlist, top level, run folder, supply, temperature) from signoff's environment.
+
+    top is the top level's file, blocks/kitref2t.spice unless given.
+    """
     header, netlist, rundir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     try:
         vdd = float(env("SIGNOFF_VDD"))
         temp = float(env("SIGNOFF_TEMP"))
     except ValueError:
         raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
-    top = os.path.abspath(os.path.join("blocks", f"{TOP_CELL}.spice"))
+    top = os.path.abspath(top or os.path.join("blocks", f"{TOP_CELL}.spice"))
     for p in (header, netlist, top):
         if not os.path.isfile(p):
             raise MeasureError(f"{p}: no such file")
@@ -431,15 +475,28 @@ def run_ngspice(rundir, name, text, timeout=1500):
 
 
 # ---- command -----------------------------------------------------------------
-def main():
+def top_argument(argv):
+    """The file after --top, the only option; None without it."""
+    if not argv:
+        return None
+    if len(argv) != 2 or argv[0] != "--top":
+        raise MeasureError(f"usage: python3 -m kitref2t.trim [--top FILE], got {argv}")
+    return argv[1]
+
+
+def main(argv=None):
     try:
-        header, netlist, top, rundir, vdd, temp = bench_inputs()
+        top = top_argument(sys.argv[1:] if argv is None else argv)
+        header, netlist, top, rundir, vdd, temp = bench_inputs(top)
         segments = trim_segments(read_subckts([header, netlist, top]))
         stdout = run_ngspice(rundir, "trim", deck(header, netlist, top, vdd, temp, segments))
 
         # picked code and figures
         search, sweep = parse(stdout, vdd)
         figures = segment_figures(parse_segments(stdout, segments, vdd, temp))
+        drops = parse_drops(stdout, segments)
+        figures += [(f"seg{bit}_switch_drop_mv", drops[bit] * 1e3) for bit in BITS]
+        figures.append(("seg_switch_drop_mv_max", worst(drops, "max")[0] * 1e3))
         code, table = pick_trim_code(search, CODES, SEARCH_TEMPS)
         for c in CODES:
             if c not in {k[0] for k in sweep}:

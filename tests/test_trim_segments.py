@@ -97,9 +97,57 @@ def test_segments_missing_cell_fails(tmp_path):
 def test_deck_reads_every_device():
     lines = trim.segment_points(FLAT_SEGMENTS, 1.95, 70.0)
     lets = [l for l in lines if l.startswith("let ")]
-    assert len(lets) == 2 * 12
+    currents = [l for l in lets if l.endswith("[id]")]
+    drops = [l for l in lets if l.endswith("[vds]")]
+    assert len(currents) == 2 * 12
+    assert len(drops) == 6
     assert len({l.split()[1] for l in lets}) == len(lets)
     assert f"let unit0_3_1 = @{flat('x12', NFET)}[id]" in lets
+    assert f"let drop_3_1 = @{flat('x14', NFET)}[vds]" in lets
+
+
+def test_segments_skip_keeper(tmp_path):
+    # a p-channel keeper with source and drain on the segment's bus is no unit
+    text = open(case("trim_core_flat.spice")).read().replace(
+        "C0 a_90_8# VSS 4f",
+        "X17 a_90_8# VTUB a_90_8# VTUB sky130_fd_pr__pfet_01v8 w=8.5 l=0.5")
+    text += ".subckt sky130_fd_pr__pfet_01v8 d g s b\nMp d g s b pmos_model\n.ends\n"
+    p = tmp_path / "cells.spice"
+    p.write_text(text)
+    assert trim.trim_segments(trim.read_subckts([str(p)])) == FLAT_SEGMENTS
+
+
+# ------------------------------------------------------------------------------
+# Switch drops
+# ------------------------------------------------------------------------------
+DROPS = "".join(f"drop bit={b} plot=op274 dev={d} vds={v}\n" for b, d, v in [
+    (0, flat("m5"), "1.0e-5"), (1, flat("x8", NFET), "2.0e-5"), (2, flat("x10", NFET), "-4.0e-5"),
+    (3, flat("x13", NFET), "3.0e-5"), (3, flat("x14", NFET), "-6.0e-5"), (3, flat("x15", NFET), "5.0e-5")])
+
+
+def test_drops_known_answer():
+    # a swapped finger reads a negative Vds; the largest |Vds| of a segment counts
+    assert trim.parse_drops(DROPS, FLAT_SEGMENTS) == pytest.approx([1e-5, 2e-5, 4e-5, 6e-5])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drops_either_order(order):
+    text = "".join(DROPS.splitlines(keepends=True)[::order])
+    assert trim.parse_drops(text, FLAT_SEGMENTS)[3] == pytest.approx(6e-5)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("vds=2.0e-5", "vds=2.O-5"), "garbled"),
+    (lambda t: t.replace("vds=2.0e-5", "vds=nan"), "NaN"),
+    (lambda t: t.replace("vds=2.0e-5", "vds="), "unparsed"),
+    (lambda t: t.replace("plot=op274", "plot=op275", 1), "more than one plot"),
+    (lambda t: "".join(l for l in t.splitlines(keepends=True) if "x14" not in l), "no drop"),
+    (lambda t: t + t.splitlines(keepends=True)[0], "repeated"),
+    (lambda t: t.replace("bit=0", "bit=1", 1), "unexpected drop line"),
+])
+def test_drops_broken_fails(edit, message):
+    with pytest.raises(MeasureError, match=message):
+        trim.parse_drops(edit(DROPS), FLAT_SEGMENTS)
 
 
 # ------------------------------------------------------------------------------
