@@ -37,7 +37,7 @@ CROSSINGS = [
     for scale in (0.5, 1.0, 2.0) for corner in ("tt", "ss_cold", "ff_hot")
 ]
 
-# bench, extra --at values, figures read from its post
+# bench, extra --at values, figures read from its post or command
 FUNC_HEADROOM = ["vcore_v", "vch_v", "vcl_v", "vcas_v", "vds_m1_vt", "vds_mc1_vt",
                  "vds_mc1b_vt", "vsd_mfb_v", "vds_m2_vt", "vds_mc2_vt", "vsd_mp1_v",
                  "vds_mn2_vt"]
@@ -46,7 +46,12 @@ BENCHES = [
     ("startup", [],             ["settle_ms"]),
     ("psrr",    [],             ["psrr_100hz_db"]),
     ("stab",    ["cload=5p"],   ["pm_deg"]),
+    ("trim",    [],             ["code", "tc_ppm_per_c", "tc_untrimmed_end_ppm_per_c",
+                                 "trim_reach_up_ppm_per_c", "trim_reach_down_ppm_per_c",
+                                 "seg_off_pct_max", "seg_switch_drop_mv_max"]),
 ]
+# the trim bench is a command, not a deck; it prints to command.log
+COMMANDS = {"trim": "python3 -m kitref2t.trim"}
 
 ROW = re.compile(r"^row (\S+), (met|missed|measured|not measured)\b")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -109,7 +114,14 @@ def write_scaled(scale, cells):
 
     # benches: the top level from the copy, their own tub estimates scaled
     top_include = f"$ROOT/blocks/{TOP}.spice"
+    for bench, command in COMMANDS.items():
+        key = f'command = "{command}"'
+        if config.count(key) != 1:
+            raise MeasureError(f"{CONFIG}: expected exactly one line {key}")
+        config = config.replace(key, f'command = "{command} --top {folder}/blocks/{TOP}.spice"')
     for bench, _, _ in BENCHES:
+        if bench in COMMANDS:
+            continue
         deck = f"benches/{bench}.sp"
         key = f'deck = "{deck}"'
         if config.count(key) != 1:
@@ -149,13 +161,14 @@ def library_cells():
 # Runs
 # ------------------------------------------------------------------------------
 def read_figures(folder, bench, names):
-    """Figures that the bench's post printed in its one run folder."""
+    """Figures that the bench's post (or command) printed in its one run folder."""
     top = os.path.join(folder, "spec", bench)
     runs = sorted(os.listdir(top)) if os.path.isdir(top) else []
     if len(runs) != 1:
         raise MeasureError(f"{top}: {len(runs)} run folders, expected 1")
-    log = os.path.join(top, runs[0], "post.log")
-    where = f"{bench}/{runs[0]}/post.log"
+    name = "command.log" if bench in COMMANDS else "post.log"
+    log = os.path.join(top, runs[0], name)
+    where = f"{bench}/{runs[0]}/{name}"
     try:
         with open(log, encoding="utf-8") as fh:
             text = fh.read()
