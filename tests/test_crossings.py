@@ -162,3 +162,50 @@ def test_read_figures_garbled_fails(tmp_path):
     folder = run_folder(tmp_path, "psrr_100hz_db = 47.9x27\n")
     with pytest.raises(MeasureError, match="garbled"):
         crossings.read_figures(folder, "psrr", ["psrr_100hz_db"])
+
+
+# ------------------------------------------------------------------------------
+# Trim bench at the crossings
+# ------------------------------------------------------------------------------
+TRIM_LOG = ("search code 0: V(0 C) = 0.250000 V, V(70 C) = 0.260000 V\n"
+            "code = 9\nseg_off_pct_max = 0.45676\nseg_switch_drop_mv_max = 5.7e-05\n")
+
+
+def trim_folder(tmp_path, text, name="command.log"):
+    folder = tmp_path / "spec" / "trim" / "ss_cold_temp_70.0_vdd_1.95"
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+    return str(tmp_path)
+
+
+def test_read_figures_trim_command_log(tmp_path):
+    folder = trim_folder(tmp_path, TRIM_LOG)
+    assert crossings.read_figures(folder, "trim", ["seg_off_pct_max", "code"]) == {
+        "seg_off_pct_max": 0.45676, "code": 9.0}
+
+
+def test_read_figures_trim_needs_command_log(tmp_path):
+    folder = trim_folder(tmp_path, TRIM_LOG, name="post.log")
+    with pytest.raises(MeasureError, match="cannot read"):
+        crossings.read_figures(folder, "trim", ["seg_off_pct_max"])
+
+
+def test_read_figures_trim_garbled_fails(tmp_path):
+    folder = trim_folder(tmp_path, TRIM_LOG.replace("0.45676", "0.456x76"))
+    with pytest.raises(MeasureError, match="garbled"):
+        crossings.read_figures(folder, "trim", ["seg_off_pct_max"])
+
+
+def test_trim_bench_listed_with_its_figures():
+    benches = {name: figures for name, _, figures in crossings.BENCHES}
+    assert "trim" in crossings.COMMANDS
+    assert {"seg_off_pct_max", "seg_switch_drop_mv_max", "tc_ppm_per_c"} <= set(benches["trim"])
+
+
+@pytest.mark.parametrize("out, status", [
+    ("row trim_segment_off, met on the schematic: 0.45 % (at most 0.5) at ss_cold\n", "ok"),
+    ("row trim_segment_off, missed on the schematic: 0.84 % (at most 0.5) at ss_cold\n", "missed"),
+])
+def test_judge_trim_row(out, status):
+    rows = dict(ROWS, trim_segment_off=(None, False))
+    assert crossings.judge(0 if status == "ok" else 1, out, "", "ss_cold", rows)[0] == status
