@@ -216,6 +216,104 @@ drain diffusion in the layout, and counting it so in the schematic, took the
 worst segment to 0.237% at ff_hot (trim bench, extracted). The sign-off run
 gives 0.267% at ff_hot, under the 0.5% row.
 
+**Off segments at ss, 70 C.** The row was met at the three corners but not
+at the crossing ss, 1.95 V, 70 C, where the worst segment carried 0.84% of
+its on current (`signoff sim signoff/kitref2t.toml trim --corner ss_cold
+--at vdd=1.95 --at temp=70`, extracted). At ss a unit carries 56 pA at
+70 C against 203 pA at ff, while the junction leakage is the same at every
+corner. An off segment's bus floats up to within 2.5 mV of nd, and its
+units then carry exactly what the bus loses to the substrate. At that
+crossing this was 0.456 pA for segment 0: 0.32 pA through the units' own
+source junctions, 0.12 pA through the switch's drain junction and only
+0.023 pA through the switch's channel (device currents of the trim deck, a
+probe, not kept). A switch sized for less channel leakage cannot meet the
+row, because the units' junctions alone give 0.58%.
+
+The attempts, each at the crossing, are given in the following table. The
+first two are schematic probes of kr_core with the trim bench
+(`--schematic`, the unchanged core gives 0.821% there), the third is the
+kept circuit.
+
+| Attempt | seg_off_pct_max | Run |
+|---|---|---|
+| switches at 1/0.5 in place of 1/0.18 | 1.785% | trim bench, schematic |
+| a stack of two 1/0.18 switches a finger | 0.797% (0.798% unchanged) | op probe of the trim deck, schematic |
+| junction keepers on the buses | 0.457% | trim bench, extracted |
+
+At L = 0.5 the nfet_01v8's threshold is lower than at 0.18 (the kit's
+halo), and an off switch leaked 0.58 pA against 0.023 pA. The stack leaves
+the bus's junctions as they were. The kept mend feeds each bus from a
+keeper: a single-finger pfet_01v8 island (L = 0.5) whose source and drain
+are both on the bus and whose gate and n-well are on vtub, the deep n-well
+port that the top level ties to VREF. The reverse leakage of its p+
+junction flows into the bus and carries most of what the bus's n+
+junctions take, so the units carry only the rest. The leakage follows the
+islands' perimeter (63 fA per um at 70 C), so segment k gets about
+2.5 * 2^k um of island height: 2, 4.5 and 9.5 um for segments 0 to 2 and
+two islands of 8.5 um for segment 3. They sit in an n-well joined to M1's
+n-well ring, between the tub and the array (`layout/kr_core.py`), which
+makes the core 2997 um^2 against 2608 um^2.
+
+The keepers are sized to feed about 80% of the bus's leakage at 70 C in the
+schematic. The p+ junction's leakage grows by 660 times from 0 to 70 C and
+the n+ junction's by 370 times, so at lower temperatures the keepers feed
+less and never more than the bus loses. The bus has no channel from vtub,
+so nothing but junctions is added. vtub is driven by the buffer and is as
+quiet as VREF, where a keeper's n-well on VDD would couple the rail into
+the floating buses (section 6) and, at 0 C, leak more than the bus loses.
+The match rests on the kit's junction models, which carry no process or
+mismatch spread. With the schematic's sizes the crossing stays under 0.5%
+for any keeper leakage between 0.6 and 2.2 times its model.
+
+The extracted netlist gives each keeper more junction than is drawn. Magic
+puts the whole p+ area of a bus on one terminal of one keeper and the drain
+area again on the drain, so the keepers leak about 1.5 to 1.9 times their
+drawn figure, as with the shorted dummies of section 5. The extracted core
+then feeds segments 1 to 3 more than their buses lose, and the units carry
+the difference the other way: 0.44 to 0.46% against 0.22 to 0.29% for the
+schematic core at the crossing (op probe on the schematic keepers). Both
+meet the row, but the extracted figure sits near the top of that window,
+and a keeper drawn as two fingers with their drains on the bus and a shared
+source on vtub would be extracted as drawn. The switches' drop and the trim figures are given in the
+following table (`signoff sim signoff/kitref2t.toml trim --corner ss_cold`,
+`--corner ff_hot` and `--corner ss_cold --at vdd=1.95 --at temp=70`,
+extracted), against the same runs before the keepers.
+
+| Figure | ss_cold | ff_hot | ss, 1.95 V, 70 C |
+|---|---|---|---|
+| seg_off_pct_max, before / after (%) | not run / 0.106 | 0.262 / 0.095 | 0.839 / 0.457 |
+| on switch drop, worst segment (mV) | 6.9e-7 | 1.6e-4 | 5.7e-5 |
+| TC after trim, before / after (ppm/C) | 8.6 / 7.4 | 22.3 / 18.6 | 8.7 / 7.4 |
+| code 5 end-to-end TC, before / after (ppm/C) | +156.8 / +167.9 | -133.0 / -129.9 | +156.7 / +167.8 |
+| reach up / down, after (ppm/C) | 312.5 / 352.1 | 341.8 / 379.6 | 312.8 / 351.7 |
+
+The on switch drops a fraction of a microvolt against the 0.2 mV budget at
+ff_hot. Code 5's untrimmed TC moves up by 11 ppm/C at ss_cold, because an
+off segment no longer pulls VREF down at the hot end; that row was already
+missed there and stays in `signoff/pending`.
+
+The keepers add junction capacitance to the buses and feed the off buses
+from VREF during start-up. The following table gives the turn-on figures
+at ss_cold, 0 C, where they are tightest (`signoff sim signoff/kitref2t.toml
+startup --corner ss_cold --at temp=0` and `func`, the same command with
+and without the keepers, extracted), at each code the benches run.
+
+| Figure | code 0 | code 5 | code 15 |
+|---|---|---|---|
+| start-up, before / after (ms) | 2.64 / 1.16 | 1.09 / 1.20 | 1.27 / 1.27 |
+| restart by EN, before / after (ms) | 2.47 / 2.78 | 2.76 / 2.84 | 2.86 / 2.87 |
+| start-up at 1.2 V (stretch), before / after (ms) | 2.60 / 1.20 | 1.12 / 1.23 | 1.30 / 1.30 |
+
+At code 0 every bus floats, and without the keepers the buses were charged
+from vcore through the units alone, which held start-up at 2.64 ms against
+the 2 ms row. The keepers charge them from VREF, and code 0 starts in
+1.16 ms. At code 5 start-up loses 0.11 ms and the restart 0.08 ms, and the
+worst code of each is code 15, unchanged within 0.01 ms. tau_vcore stays at
+0.475 ms. The restart row was already missed at ss_cold, 0 C and stays in
+`signoff/pending`. PSRR at 100 Hz is unchanged: 64.0 dB at ss_cold, 0 C
+(crossings, section 9) and 64.1 dB at vcore (`signoff run
+signoff/kr_core.toml`, which passes with the keepers drawn).
+
 ## 4. Cascode bias (kr_cbias)
 
 **Mismatch of the first stack.** A mismatch sample gave VREF = 0.465 V at
@@ -613,29 +711,54 @@ buffer's output; the phase margin is 79.8 to 84.5 degrees over 2 to 10 pF
 
 ## 9. Crossings
 
-`make crossings` runs the func, startup, psrr and stab benches once at the
-corners the ranges allow (ff at 1.5 V and 70 C, ss at 1.95 V and 70 C, ff at
-1.5 V and 0 C) and with every wire-load and tub estimate at half and twice
-its value against the three corners, each at its own temperature. It is not
-part of CI. The table gives its figures (extracted core; the estimates
-scale the schematic blocks' wire loads and the tub's perimeter at the top
-level).
+`make crossings` runs the func, startup, psrr, stab and trim benches once at
+the corners the ranges allow (ff at 1.5 V and 70 C, ss at 1.95 V and 70 C,
+ff at 1.5 V and 0 C) and with every wire-load and tub estimate at half and
+twice its value against the three corners, each at its own temperature. It
+is not part of CI. Each run is judged as in sign-off: a row missed at a
+corner that it names makes the run missed, and a run that gives no figure
+fails. The trim bench sweeps 0 to 70 C at the case's supply and reads the
+trim segments at the case's supply and temperature; at the scaled estimates
+it reads the scaled top level (`python3 -m kitref2t.trim --top FILE`).
+
+The crossings first left the trim bench out, and the off-segment row was
+missed at ss, 1.95 V and 70 C (0.84%) with nothing to show it. Section 3
+gives the cause and the keepers that mend it.
+
+The table gives the figures of `make crossings` after the keepers and with
+the start-up and func benches at codes 0, 5 and 15 (extracted core; the
+estimates scale the schematic blocks' wire loads and the tub's perimeter at
+the top level). Start-up and restart are the worst of the three codes.
 
 | Case | VREF (V) | IDD (nA) | Vds(M2) / Vds(MC2) (Vt) | Start-up (ms) | Restart (ms) | PSRR 100 Hz (dB) | Phase margin, 5 pF (deg) |
 |---|---|---|---|---|---|---|---|
-| ff, 1.5 V, 70 C | 0.2260 | 1006 | 3.38 / 4.20 | 0.021 | 0.022 | 87.3 | 79.8 |
-| ss, 1.95 V, 70 C | 0.2353 | 316 | 3.43 / 4.47 | 0.054 | 0.082 | 92.7 | 80.8 |
-| ff, 1.5 V, 0 C | 0.2281 | 20.3 | 3.53 / 6.10 | 0.210 | 0.493 | 81.1 | 81.4 |
-| tt, estimates x0.5 / x2 | 0.2303 | 60.2 | 3.52 / 5.33 | 0.088 / 0.090 | 0.206 / 0.211 | 88.2 / 88.3 | 81.4 / 81.3 |
-| ss_cold, 0 C, estimates x0.5 / x2 | 0.2327 | 4.39 | 3.57 / 6.28 | 1.085 / 1.117 | 2.74 / 2.80 | 64.9 / 62.0 | 82.8 / 82.6 |
-| ff_hot, 70 C, estimates x0.5 / x2 | 0.2260 | 1016 | 3.39 / 4.19 | 0.019 / 0.019 | 0.022 / 0.023 | 89.7 / 89.7 | 79.9 / 79.8 |
+| ff, 1.5 V, 70 C | 0.2261 | 1006 | 3.38 / 4.20 | 0.025 | 0.026 | 87.3 | 79.0 |
+| ss, 1.95 V, 70 C | 0.2355 | 316 | 3.43 / 4.48 | 0.071 | 0.098 | 92.8 | 80.0 |
+| ff, 1.5 V, 0 C | 0.2281 | 20.3 | 3.53 / 6.10 | 0.238 | 0.582 | 81.8 | 80.6 |
+| tt, estimates x0.5 / x1 / x2 | 0.2304 | 60.2 | 3.52 / 5.33 | 0.104 / 0.103 / 0.103 | 0.324 / 0.327 / 0.329 | 88.8 / 88.8 / 89.0 | 80.6 / 80.5 / 80.5 |
+| ss_cold, 0 C, estimates x0.5 / x1 / x2 | 0.2327 | 4.39 | 3.57 / 6.28 | 1.262 / 1.272 / 1.290 | 2.85 / 2.87 / 2.91 | 65.0 / 64.0 / 62.0 | 82.0 / 82.0 / 81.9 |
+| ff_hot, 70 C, estimates x0.5 / x1 / x2 | 0.2261 | 1016 | 3.39 / 4.19 | 0.023 / 0.023 / 0.023 | 0.026 / 0.026 / 0.026 | 89.7 / 89.7 / 89.7 | 79.0 / 79.0 / 79.0 |
+
+The trim bench's figures in the same run are given in the following table.
+The segment row is judged at each case's own supply and temperature, the
+drop is the largest on switch's Vds at code 15.
+
+| Case | Code | TC after trim (ppm/C) | Code 5 end-to-end TC (ppm/C) | Reach up / down (ppm/C) | Worst off segment (%) | On switch drop (mV) |
+|---|---|---|---|---|---|---|
+| ff, 1.5 V, 70 C | 3 | 18.2 | -129.4 | 341.7 / 379.5 | 0.095 | 2.1e-4 |
+| ss, 1.95 V, 70 C | 9 | 7.4 | +167.8 | 312.8 / 351.7 | 0.457 | 5.7e-5 |
+| ff, 1.5 V, 0 C | 3 | 18.2 | -129.4 | 341.7 / 379.5 | 0.026 | 2.6e-6 |
+| tt, estimates x0.5 / x1 / x2 | 6 | 20.5 / 20.6 / 21.0 | +27.2 / +27.0 / +26.6 | 326.6 / 366.0 | 0.011 | 7.7e-6 |
+| ss_cold, 0 C, estimates x0.5 / x1 / x2 | 9 | 7.4 / 7.4 / 7.3 | +168.3 / +167.9 / +167.3 | 312.5 / 352.1 | 0.105 | 6.9e-7 |
+| ff_hot, 70 C, estimates x0.5 / x1 / x2 | 3 | 18.5 / 18.6 / 18.8 | -129.8 / -129.9 / -130.1 | 341.8 / 379.5 | 0.095 | 1.6e-4 |
 
 Every block works at every crossing. The rows missed are those already
-missed at ss_cold, 0 C (restart and vcore's time constant), and PSRR at
-ss_cold keeps 7.0 dB with the estimates doubled. Start-up at ss_cold, 0 C
-stays at 1.12 ms with the estimates doubled. No new row is needed for the
-crossings. These figures are from `make crossings` after the fourth
-start-up attempt (section 5).
+missed at the corners (restart and vcore's time constant at ss_cold, 0 C,
+and code 5's untrimmed TC at ss_cold and ff_hot, all in `signoff/pending`).
+The off-segment row now holds at every case, with the least margin at ss,
+1.95 V, 70 C. PSRR at ss_cold keeps 7.0 dB with the estimates doubled, and
+start-up at ss_cold, 0 C stays at 1.29 ms. At tt the trim bench now picks
+code 6, where codes 5 and 6 were a near tie before (section 11).
 
 ## 10. Simulator
 
