@@ -310,8 +310,10 @@ the 2 ms row. The keepers charge them from VREF, and code 0 starts in
 1.16 ms. At code 5 start-up loses 0.11 ms and the restart 0.08 ms, and the
 worst code of each is code 15, unchanged within 0.01 ms. tau_vcore stays at
 0.475 ms. The restart row was already missed at ss_cold, 0 C and stays in
-`signoff/pending`. PSRR at 100 Hz is unchanged: 64.0 dB at ss_cold, 0 C
-(crossings, section 9) and 64.1 dB at vcore (`signoff run
+`signoff/pending`. PSRR at 100 Hz is unchanged: 74.5 / 91.0 dB at tt,
+64.0 / 91.3 dB at ss_cold and 82.7 / 89.7 dB at ff_hot at 0 / 70 C
+(`signoff sim signoff/kitref2t.toml psrr --corner tt,ss_cold,ff_hot`,
+extracted), and 64.1 dB at vcore at ss_cold, 0 C (`signoff run
 signoff/kr_core.toml`, which passes with the keepers drawn).
 
 ## 4. Cascode bias (kr_cbias)
