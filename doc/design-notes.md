@@ -533,9 +533,10 @@ start-up row was missed at codes 0 to 2, unseen. Both decks now hold three
 copies of the IP at codes 0, 5 and 15, each with its own trim pins driven
 through 1 kOhm (func: each on its own supply, so each copy's current reads
 alone), and print each code's figure and the worst under the row's name.
-The table gives the figures at 0 C, where they are worst (`signoff sim
-signoff/kitref2t.toml startup func --corner tt,ss_cold,ff_hot`, extracted;
-every figure at 70 C is under 0.08 ms).
+The table gives the figures at 0 C, where they are worst, before the trim
+keepers of section 3 (`signoff sim signoff/kitref2t.toml startup func
+--corner tt,ss_cold,ff_hot`, extracted; every figure at 70 C is under 0.08
+ms).
 
 | Figure at 0 C, code 0 / 5 / 15 | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -547,9 +548,9 @@ comes back from its overshoot and dips more than 1% under the final value
 before it lands. In the same run the peak is 23.8, 27.2 and 31.2% above the
 final value at codes 0, 5 and 15, and the late dip -1.31% (at 1.86 ms),
 -0.86% and -0.30%. Code 5 passes because vch's own overshoot and fall pull
-vcore down in time (Overshoot, above). The fix is
-a start-up aid on vcore, to be worked on the circuit with both outputs
-(`signoff/pending`).
+vcore down in time (Overshoot, above). At code 0 every trim bus floats and
+was charged from vcore through the units alone. The trim keepers charge the
+buses from VREF, and code 0 then starts in 1.16 ms (section 3).
 
 **C_vcore** is 187 fF extracted against 124 fF for the schematic core (func
 bench at ss_cold, 0 C, `--schematic` for the second figure), whose 0.31 ms
