@@ -110,8 +110,8 @@ def test_segments_skip_keeper(tmp_path):
     # a p-channel keeper with source and drain on the segment's bus is no unit
     text = open(case("trim_core_flat.spice")).read().replace(
         "C0 a_90_8# VSS 4f",
-        "X17 a_90_8# VTUB a_90_8# VTUB sky130_fd_pr__pfet_01v8 w=8.5 l=0.5\n"
-        ".subckt sky130_fd_pr__pfet_01v8 d g s b\nMp d g s b pmos_model\n.ends")
+        "X17 a_90_8# VTUB a_90_8# VTUB sky130_fd_pr__pfet_01v8 w=8.5 l=0.5")
+    text += ".subckt sky130_fd_pr__pfet_01v8 d g s b\nMp d g s b pmos_model\n.ends\n"
     p = tmp_path / "cells.spice"
     p.write_text(text)
     assert trim.trim_segments(trim.read_subckts([str(p)])) == FLAT_SEGMENTS
