@@ -14,8 +14,8 @@ XMFN  vbn   vbp     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.5
 XMNB  vbn   vbn     vss vss sky130_fd_pr__nfet_01v8 w=1    l=4  as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=4 m=4
 
 * tail switch gate ramp
-* r is slewed by a quarter unit each way into MS's own gate, so the tail turns
-* on and off over about 2 ms at ss_cold, 0 C. The pair's common source moves
+* r is slewed by a quarter unit each way into CR, so the tail turns on and
+* off over about 5 ms at ss_cold, 0 C. The pair's common source moves
 * by about 0.3 V then, and a faster step couples through MP1's gate into VREF
 * before kr_buf can hold it. The rate follows the unit current, as kr_buf's
 * loop does. Four units in series carry a quarter unit.
@@ -28,24 +28,27 @@ XMRDS r     en_adc  rd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  as=0.1218 ad=0.1
 XMRD  rd    vbn     vss vss sky130_fd_pr__nfet_01v8 w=1    l=4  as=0.29   ad=0.29   ps=2.58  pd=2.58
 
 * tail switch, in the tail's source
-* 10/10 gives r about 0.85 pF once the switch conducts, where the ramp must
-* be slow; its drop at ten units is microvolts
-XMS   t     r       vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=10 as=2.9    ad=2.9    ps=20.58 pd=20.58
+* small, so its gate does not carry r up with vdd at power-up
+XMS   t     r       vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 
-* keep-alive, a quarter unit past the switch
+* ramp capacitor, to vss
+* about 1.6 pF once r is above an nfet threshold, where the switch turns on
+* and off. Held as the switch's own gate (10/20), r followed vdd up at
+* power-up and VREF_ADC took 3.2 ms to start at ss_cold, 0 C; a 10/10
+* switch moved VREF by up to 1.06 mV on the tt samples.
+XMCR  vss   r       vss vss sky130_fd_pr__nfet_01v8 w=14   l=14 as=4.06   ad=4.06   ps=28.58 pd=28.58
+
+* keep-alive, one unit past the switch
 * With EN_ADC low it holds t near vdd and s a few Vt below its on level, and
 * flows through MP2 into the out pull-down. Without it s floated down by about
-* 0.5 V, t by 0.3 V, and the tail came on abruptly at the end of the ramp:
-* VREF moved by 1.2 to 2.0 mV against 0.5 to 0.6 mV with it.
-XMK1  k1    vbp     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
-XMK2  k2    vbp     k1  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
-XMK3  k3    vbp     k2  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
-XMK4  t     vbp     k3  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
+* 0.5 V, t by 0.3 V, and the tail came on abruptly at the end of the ramp.
+XMK1  t     vbp     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 
 * tail, ten pfet 2/4 mirror units
-* Each sample drops VREF_ADC by about 21 mV; ten units at ss_cold, 0 C bring
-* it back in about five time constants of the 0.7 ms tracking window (eight
-* left 0.33 mV at the sampling instant against a 0.45 mV limit).
+* Each sample drops VREF_ADC by about 21 mV; ten units and the keep-alive at
+* ss_cold, 0 C bring it back in about five time constants of the 0.7 ms
+* tracking window (eight units left 0.33 mV at the sampling instant against
+* a 0.45 mV limit).
 XMT1  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMT2  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 XMT3  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
@@ -58,11 +61,12 @@ XMT9  s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.5
 XMT10 s     vbp     t   vdd sky130_fd_pr__pfet_01v8 w=2    l=4  as=0.58   ad=0.58   ps=4.58  pd=4.58
 
 * input pair, in its own n-well on s
-* A well on vdd would couple the rail into VREF. WL = 24 um^2 keeps the
-* offset within 5 mV on the mismatch samples (5/1 gave -7.7 to +7.8 mV);
-* 40 um^2 doubled the gate charge that each enable moves into VREF.
-XMP1  a     inp     s   s   sky130_fd_pr__pfet_01v8 w=6    l=4  as=1.74   ad=1.74   ps=12.58 pd=12.58
-XMP2  out   inn     s   s   sky130_fd_pr__pfet_01v8 w=6    l=4  as=1.74   ad=1.74   ps=12.58 pd=12.58
+* A well on vdd would couple the rail into VREF. WL = 48 um^2 holds the
+* offset within 5 mV on the mismatch samples (5/1 gave -7.7 to +7.8 mV, 6/4
+* up to +6.0 mV); the gate charge that each enable moves into VREF grows
+* with it, and 14/4 moved VREF by 1.0 mV at 0 C.
+XMP1  a     inp     s   s   sky130_fd_pr__pfet_01v8 w=12   l=4  as=3.48   ad=3.48   ps=24.58 pd=24.58
+XMP2  out   inn     s   s   sky130_fd_pr__pfet_01v8 w=12   l=4  as=3.48   ad=3.48   ps=24.58 pd=24.58
 
 * load, diode MN1 on MP1's side
 * kr_buf's load: L = 8 for output resistance and W/L = 1 for weak inversion
@@ -71,12 +75,12 @@ XMN1  a     a       vss vss sky130_fd_pr__nfet_01v8 w=8    l=8  as=2.32   ad=2.3
 XMN2  out   a       vss vss sky130_fd_pr__nfet_01v8 w=8    l=8  as=2.32   ad=2.32   ps=16.58 pd=16.58
 
 * out pull-downs
-* MPDE with EN low. With EN_ADC low one sink unit pulls out down; it cannot
-* overcome the tail until the ramp lets go, so VREF_ADC falls slowly and s
-* follows it, and it holds out near 10 mV against the keep-alive.
+* MPDE with EN low. With EN_ADC low two sink units pull out down; they
+* cannot overcome the tail until the ramp lets go, so VREF_ADC falls slowly
+* and s follows it, and they hold out near 15 mV against the keep-alive.
 XMPDE out   en_b     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42  pd=1.42
 XMPDS out   en_adc_b pd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42  pd=1.42
-XMPDI pd    vbn      vss vss sky130_fd_pr__nfet_01v8 w=1    l=4 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=4 m=4
+XMPDI pd    vbn      vss vss sky130_fd_pr__nfet_01v8 w=1    l=4 as=0.29   ad=0.29   ps=2.58  pd=2.58  mult=8 m=8
 
 * estimated wire loads
 Cw_s   s   vss 40f

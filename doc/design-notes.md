@@ -915,25 +915,26 @@ model's 0.06 mV moves the pick across a near tie.
 
 VREF_ADC comes from its own leaf cell, a PMOS-input five-transistor OTA
 wired as a follower of VREF, not of vcore. Its tail is ten pfet 2/4 mirror
-units of kr_ibias's MPB, switched in their source by MS (pfet 10/10), whose
-gate r is slewed by a quarter unit each way. A quarter unit (four units in
-series) bypasses the switch as a keep-alive. An nfet diode fed by one more
-unit biases the sinks: the ramp's pull-down and a one-unit pull-down on
-VREF_ADC, which is switched on with EN_ADC low. A separate nfet pulls
-VREF_ADC to VSS whenever EN is low, and the tail is then off because vbp is
-at VDD. The pair is 6/4 in its own n-well on the common source, and the
-load is kr_buf's 8/8 mirror.
+units of kr_ibias's MPB, switched in their source by MS (pfet 2/4), and one
+more unit bypasses the switch as a keep-alive. MS's gate r is slewed by a
+quarter unit each way (four units in series up, one nfet finger of a
+four-finger diode down) into CR, a 1.6 pF nfet capacitor to VSS. The same
+diode, fed by one unit, sinks two units from VREF_ADC when EN_ADC is low. A
+separate nfet pulls VREF_ADC to VSS whenever EN is low, and the tail is then
+off because vbp is at VDD. The pair is 12/4 in its own n-well on the common
+source, and the load is kr_buf's 8/8 mirror.
 
-The cell adds eleven and a quarter units with EN_ADC high and one and a
-quarter units with it low. The IP with both outputs on holds 22.25 units.
-The following table gives the supply current (func bench, code 5, kr_core
-extracted, other blocks schematic, `signoff sim signoff/kitref2t.toml func
---corner tt --at temp=0,27,70`).
+The cell adds twelve units with EN_ADC high (ten in the tail, the
+keep-alive, the sink feed) and two with it low (the keep-alive and the sink
+feed), so the IP with both outputs on holds 23 units. The following table
+gives the supply current (func bench, code 5, kr_core extracted, other
+blocks schematic, `signoff sim signoff/kitref2t.toml func --corner tt --at
+temp=0,27,70`).
 
 | Supply current, tt | 0 C | 27 C | 70 C |
 |---|---|---|---|
-| both outputs on (nA) | 19.0 | 119.0 | 1057 |
-| EN_ADC low (nA) | 10.7 | 67.6 | 634 |
+| both outputs on (nA) | 19.0 | 118.1 | 1012 |
+| EN_ADC low (nA) | 11.2 | 71.0 | 668 |
 
 The ADC's reference input is taken as the load: 5 pF on VREF_ADC and a
 0.5 pF sampling capacitor at 1 kS/s. In each 1 ms period a kit nfet
@@ -944,52 +945,47 @@ converts for the remaining 0.2 ms. The clocks have 100 ns edges behind
 1 kOhm. Each connection drops VREF_ADC by about 21 mV, which the buffer
 restores within the 0.7 ms of tracking.
 
-The figures below come from `signoff sim signoff/kitref2t.toml adc stab_adc
-startup psrr func --corner tt,ss_cold,ff_hot --at temp=0,70` and from the
-rows' own runs at tt (kr_core extracted, other blocks schematic).
+The figures below come from `signoff sim signoff/kitref2t.toml adc startup
+psrr stab_adc func --corner tt,ss_cold,ff_hot --at temp=0,70 --samples 0`
+and from the rows' own runs at tt (`signoff sim signoff/kitref2t.toml adc
+func --corner tt`), kr_core extracted, other blocks schematic.
 
 | Figure | Limit | Worst (where) |
 |---|---|---|
-| VREF_ADC | 0.08 to 0.6 V | 0.2276 V (ff_hot, 70 C) to 0.2369 V (ss_cold, 70 C) |
-| VREF_ADC - VREF, nominal | reported | +1.12 (ss_cold, 0 C) to +1.60 mV (ff_hot, 70 C) |
-| VREF_ADC - VREF, tt samples | within 5 mV | -1.45 to +3.83 mV |
-| Sampling error | at most 0.45 mV | 0.130 mV (ss_cold, 0 C); 0.03 to 0.04 mV elsewhere |
-| VREF's peak move, EN_ADC edges and sampling | at most 1 mV | 0.602 mV (ff_hot, 70 C, EN_ADC rising); 0.542 mV (tt sample 7) |
-| Phase margin, 2 to 10 pF | at least 55 deg | 83.5 deg (ff_hot, 2 pF, 70 C) |
-| Start-up to 1%, codes 0, 5, 15 | at most 2 ms | 1.81 ms (ss_cold, 0 C, code 0) |
+| VREF_ADC | 0.08 to 0.6 V | 0.2275 V (ff_hot, 70 C) to 0.2370 V (ss_cold, 70 C) |
+| VREF_ADC - VREF, nominal | reported | +1.05 (ss_cold, 0 C) to +1.51 mV (ss_cold, 70 C) |
+| VREF_ADC - VREF, tt samples | within 5 mV | -1.17 to +4.56 mV (sample 3) |
+| Sampling error | at most 0.45 mV | 0.102 mV (ss_cold, 0 C); 0.03 to 0.04 mV elsewhere |
+| VREF's peak move, EN_ADC edges and sampling | at most 1 mV | 0.489 mV (ff_hot, 70 C); 0.348 mV (tt sample 4) |
+| Phase margin, 2 to 10 pF | at least 55 deg | 82.5 deg (ff_hot, 2 pF, 70 C) |
+| Start-up to 1%, codes 0, 5, 15 | at most 2 ms | 1.75 ms (ss_cold, 0 C) |
 | PSRR at 100 Hz at VREF_ADC | at least 55 dB | 63.5 dB (ss_cold, 0 C) |
-| VREF_ADC with EN_ADC low | at most 0.05 V | 11.2 mV (ss_cold, 70 C) |
-| VREF_ADC settled after EN_ADC rises | reported | 2.53 ms (ss_cold, 0 C); 0.21 ms at tt |
+| VREF_ADC with EN_ADC low | within 50 mV | 20.6 mV (ff_hot, 70 C) |
+| VREF_ADC settled after EN_ADC rises | reported | 5.29 ms (ss_cold, 0 C); 2.66 ms at tt, 0 C |
 
 The locked rows keep reading VREF. With the ADC buffer in place the start-up
-row is met at every corner and code (1.71 ms at ss_cold, 0 C, code 15,
-against 2.64 ms at code 0 before), while the EN restart rose from 2.86 to
-3.26 ms (`signoff/pending`). kr_buf's phase margin moved from 79.8 to
-79.6 deg.
-
-At the crossings, outside CI, the cell's shortest bench gave 87.3 to
-88.3 deg at 5 pF (stab_adc at ff, 1.5 V, 0 and 70 C and at ss, 1.95 V,
-70 C), and the adc bench at the same points gave a sampling error of at
-most 0.038 mV and VREF moves of at most 0.595 mV (`signoff sim
-signoff/kitref2t.toml stab_adc adc --corner ff_hot --at vdd=1.5 --at
-temp=0,70`, and `--corner ss_cold --at vdd=1.95 --at temp=70`).
+row is met at every corner and code (1.63 ms at ss_cold, 0 C, code 15, against 2.64 ms at code 0 before), and the EN restart is
+3.20 ms at ss_cold, 0 C (code 15) against 2.86 ms before (`signoff/pending`). kr_buf's phase
+margin is 78.5 deg (ff_hot, 5 pF, 70 C), against 79.8 deg before.
 
 **Sampling error.** The first timing connected the capacitor from 0.12 to
 0.5 ms. At ss_cold, 0 C VREF_ADC recovered from the 21 mV drop with a time
 constant of 108 us (ten units, pair 5/1) and was still 0.64 to 0.80 mV low
 at the sampling instant. Cause: 0.38 ms of tracking is 3.5 time constants.
-Fix: tracking from 0.1 to 0.8 ms. With the 6/4 pair eight units gave
-0.33 mV (164 us), too close to 0.45 mV, so the tail has ten units
-(0.130 mV).
+Fix: tracking from 0.1 to 0.8 ms. With a 6/4 pair eight units gave 0.33 mV
+(164 us), too close to 0.45 mV, so the tail has ten units.
 
 **Offset.** With kr_buf's 5/1 pair the tt samples spread from -7.7 to
-+7.8 mV (sigma 4.2 mV, operating-point probe with eight units). A probe
-over pair sizes gave -4.1 to +4.5 mV at 10/2, -4.0 to +4.2 mV at 6/4,
--3.2 to +3.5 mV at 10/4 and -2.4 to +2.8 mV at 20/4, so area beyond about
-40 um^2 buys little and the load and the systematic +1.5 mV (MN1 at
-0.4 V against MN2 at VREF_ADC) set the rest. Fix: 6/4, the least area that
-keeps the samples inside 5 mV, because the gate area sets the charge that
-each enable moves into VREF.
++7.8 mV (sigma 4.2 mV, operating-point probe with eight units). The spread
+falls as 1/sqrt(WL) of the pair, on top of a systematic +1.0 to +1.5 mV
+that neither a longer load (8/16) nor a longer pair removed; an lvt load
+lowered it to +0.7 to +1.4 mV but widened the spread (-1.4 to +6.5 mV).
+The ten samples are fixed draws in the order of the netlist's devices, so
+every change of the cell's device list redraws them: with a 6/4 pair one
+draw gave -1.45 to +3.83 mV and the next, after the trim keepers landed in
+kr_core, -0.89 to +5.96 mV. Fix: 12/4, whose random part is 0.7 of 6/4's;
+its present draw is -1.17 to +4.56 mV. The larger gate moves more charge
+into VREF at each enable, which the next item bounds.
 
 **VREF's move at EN_ADC edges.** The common source s steps by about 0.5 V
 when the tail turns on, and MP1's gate charge goes into VREF's 5 pF. The
@@ -1002,9 +998,13 @@ recorded attempts, each on the whole IP over the three corners at 0 and
 | pair 10/4, the same ramp | 2.2 (ss_cold, 0 C) to 4.1 mV (tt, 70 C) |
 | pair 8/4, a 0.8 pF MIM capacitor from r to s for a Miller-limited slope | -5.7 to -9.8 mV |
 | pair 6/4, r slewed by a quarter unit into a pfet capacitor | 1.2 to 2.0 mV |
-| the same with the 10/10 switch as the ramp's capacitor | 1.2 to 2.0 mV |
+| the same with a 10/10 switch as the ramp's capacitor | 1.2 to 2.0 mV |
 | the same with a quarter-unit keep-alive past the switch | 0.46 to 0.60 mV |
 | keep-alive without the ramp, r driven by the EN_ADC inverter | 0.95 to 2.1 mV |
+| pair 14/4, one-unit keep-alive, 10/10 switch as the capacitor | 0.86 to 1.05 mV |
+| pair 12/4, the same | 0.71 to 0.88 mV; 1.06 mV on tt sample 7 |
+| pair 12/4, a 10/20 switch as the capacitor | 0.24 to 0.52 mV, but start-up 3.2 ms |
+| pair 12/4, a 2/4 switch and a 1.6 pF nfet capacitor to VSS | 0.21 to 0.49 mV |
 
 The Miller capacitor failed because s floats with the tail off and r
 dragged it down through the capacitor before the switch conducted. A slower
@@ -1012,13 +1012,23 @@ ramp alone did not help, because with the tail off t floated 0.3 V below
 VDD and s 0.5 V below its on level: the switch first charged t, and the
 tail then came on within about 0.1 ms however slowly r moved. The
 keep-alive holds t near VDD and s a few Vt under its on level, so the
-remaining step follows the ramp, and VREF_ADC's own rise, paced by the
-tail, carries the rest of s's move. Both are kept.
+remaining step follows the ramp. With the switch's own gate as the
+ramp's capacitor, r followed VDD up through that gate at power-up and
+VREF_ADC took 3.2 ms to start at ss_cold, 0 C; the capacitor to VSS holds r
+low then, so the tail is on from the first microseconds at power-up and
+slow only when EN_ADC toggles.
+
+At the crossings, outside CI, the cell's shortest bench gave 86.6 to
+88.1 deg at 5 pF (stab_adc at ff, 1.5 V, 0 and 70 C and at ss, 1.95 V,
+70 C), and the adc bench at the same points gave a sampling error of at
+most 0.038 mV and VREF moves of at most 0.42 mV (`signoff sim
+signoff/kitref2t.toml adc --corner ff_hot --at vdd=1.5 --at temp=0,70
+--samples 0`, and `--corner ss_cold --at vdd=1.95 --at temp=70`).
 
 **Planted fault.** `tests/faults/bufadc_inn_on_vref.patch` wires the
 ADC buffer's inverting input to VREF in place of its own output at the top
 level. The loop is then open and VREF_ADC leaves VREF, so its supply
 rejection was estimated to fall under 55 dB wherever the output sits on a
 rail. One run on a patched copy (`signoff sim signoff/kitref2t.toml psrr`)
-gave 37.7 dB at ss_cold, 41.4 dB at tt and 40.6 dB at ff_hot, 70 C, and
-57.4 to 72.2 dB at 0 C, so spec:adc_psrr_100hz fails.
+gave 35.4 dB at ss_cold, 38.7 dB at tt and 38.4 dB at ff_hot, 70 C (66.4 to
+71.6 dB at 0 C), so spec:adc_psrr_100hz fails.
