@@ -4,6 +4,7 @@
 import csv
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -27,7 +28,11 @@ PSRR_HZ = 100.0
 OSDI = os.path.join("build", "kitref2t.osdi")
 MODULE = "kitref2t"
 SWEEP_COLUMNS = ("corner", "code", "temp_c", "vref_v")
-CODE_COLUMNS = ("corner", "code", "vref_0c_v", "vref_27c_v", "vref_70c_v", "tc_end_ppm_per_c")
+CODE_COLUMNS = ("corner", "code", "vref_0c_v", "vref_27c_v", "vref_70c_v", "tc_end_ppm_per_c",
+                "vref_adc_27c_v")
+# VREF_ADC at each operating point, echoed after its pt line
+ADC_POINT = re.compile(r"^pa phase=(\w+) code=(\d+) temp=(\S+) vdd=(\S+) plot=(\S+) "
+                       r"vref_adc=(\S+)\s*$")
 
 
 # ---- trim ratio from the netlist ---------------------------------------------
@@ -145,6 +150,24 @@ def fit(points, r):
     return dict(zip(("V0", "a1", "a2", "n", "S_line"), (float(x) for x in p))), resid
 
 
+def fit_offset(vref, vref_adc):
+    """Vos, Vos_tc and the largest residual of VREF_ADC - VREF = Vos + Vos_tc*(T - T0).
+
+    Both map (code, temp_c) -> volts over the same points.
+    """
+    if set(vref) != set(vref_adc):
+        raise MeasureError("VREF and VREF_ADC points differ")
+    if len({t for _, t in vref}) < 2:
+        raise MeasureError("the offset fit needs two temperatures or more")
+    keys = sorted(vref)
+    a = np.array([[1.0, t + 273.15 - T0_K] for _, t in keys])
+    d = np.array([vref_adc[k] - vref[k] for k in keys])
+    if not np.all(np.isfinite(d)):
+        raise MeasureError("offset points hold NaN or inf")
+    p, _, _, _ = np.linalg.lstsq(a, d, rcond=None)
+    return float(p[0]), float(p[1]), float(np.max(np.abs(a @ p - d)))
+
+
 def model_vref(params, r, code, temp_c, vdd):
     """The model's equation at one point, for the tests."""
     dt = temp_c + 273.15 - T0_K
@@ -207,14 +230,66 @@ def ac_lines(vdd, temp, name):
                f"wrdata {name} v(VREF)"])
 
 
+def with_adc(lines):
+    """Control lines with VREF_ADC echoed, as a pa line, after every pt line."""
+    out = []
+    for line in lines:
+        out.append(line)
+        if line.startswith('echo "pt '):
+            head = line[len('echo "pt '):line.index(" vref=")]
+            out.append(f'echo "pa {head} vref_adc=$&v(VREF_ADC)"')
+    return out
+
+
+def adc_points_of(text, phase, codes, temps, vdd):
+    """(code, temp_c) -> VREF_ADC of one phase's pa lines.
+
+    Every pa line must follow the pt line of the same point and plot, so a
+    VREF_ADC is never read from another operating point.
+    """
+    last, got = None, {}
+    for line in text.splitlines():
+        if line.startswith("pt "):
+            last = trim.POINT.match(line)
+            continue
+        if not line.startswith("pa "):
+            continue
+        m = ADC_POINT.match(line)
+        if not m:
+            raise MeasureError(f"unparsed ADC point line {line!r}")
+        if last is None or m.groups()[:5] != last.groups()[:5]:
+            raise MeasureError(f"ADC point line {line!r} does not follow its own pt line")
+        last = None
+        ph, code, temp, v, _, value = m.groups()
+        try:
+            key, v, value = (int(code), float(temp)), float(v), float(value)
+        except ValueError:
+            raise MeasureError(f"garbled ADC point line {line!r}") from None
+        if ph != phase or abs(v - vdd) > 1e-9:
+            continue
+        if key in got:
+            raise MeasureError(f"{phase}: ADC point at code {key[0]}, {key[1]:g} C repeated")
+        if not math.isfinite(value):
+            raise MeasureError(f"{phase}: VREF_ADC at code {key[0]}, {key[1]:g} C is not finite")
+        got[key] = value
+    want = {(c, float(t)) for c in codes for t in temps}
+    missing = sorted(want - set(got))
+    if missing:
+        raise MeasureError(f"{phase}: no ADC point at code {missing[0][0]}, {missing[0][1]:g} C, {vdd} V")
+    extra = sorted(set(got) - want)
+    if extra:
+        raise MeasureError(f"{phase}: unexpected ADC point at code {extra[0][0]}, {extra[0][1]:g} C")
+    return got
+
+
 def transistor_deck(header, netlist, top, vdd, temp):
     lines = trim.bench_deck("kitref2t model bench, transistors (written by kitref2t/model.py)",
                             (header, netlist, top),
                             trim.DUT_CARDS, ac=True)
-    lines += trim.op_points("fit", FIT_VDD, FIT_CODES, TEMPS)
+    lines += with_adc(trim.op_points("fit", FIT_VDD, FIT_CODES, TEMPS))
     for v in LINE_VDDS:
         lines += trim.op_points("line", v, FIT_CODES, [LINE_TEMP])
-    lines += trim.op_points("check", vdd, CHECK_CODES, TEMPS)
+    lines += with_adc(trim.op_points("check", vdd, CHECK_CODES, TEMPS))
     lines += ac_lines(vdd, temp, "transistors_ac.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -228,9 +303,10 @@ def model_card(params, r):
 def model_deck(osdi, params, r, vdd, temp):
     lines = trim.bench_deck("kitref2t model bench, Verilog-A model (written by kitref2t/model.py)",
                             (), [model_card(params, r),
-                                 "Nref VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF kref"], ac=True)
+                                 "Nref VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF EN_ADC VREF_ADC kref",
+                                 "Rena VDD EN_ADC 1k", "Cres VREF_ADC 0 5p"], ac=True)
     lines.insert(lines.index(".control") + 1, f"pre_osdi {osdi}")
-    lines += trim.op_points("sweep", vdd, CODES, TEMPS)
+    lines += with_adc(trim.op_points("sweep", vdd, CODES, TEMPS))
     lines += ac_lines(vdd, temp, "model_ac.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -242,13 +318,14 @@ def read_ac(path):
 
 
 # ---- sweep files -------------------------------------------------------------
-def code_table(sweep):
-    """Rows (code, V(0 C), V(27 C), V(70 C), end-to-end TC in ppm/C) of a full sweep."""
+def code_table(sweep, sweep_adc):
+    """Rows (code, V(0 C), V(27 C), V(70 C), end-to-end TC in ppm/C, VREF_ADC(27 C)) of a full sweep."""
     table = []
     for code in CODES:
         v0, v70 = trim.vrefs_at(sweep, code, (0.0, 70.0))
         v27 = trim.v27(sweep, code)
-        table.append((code, v0, v27, v70, end_tc_ppm(0.0, v0, 70.0, v70, v27)))
+        table.append((code, v0, v27, v70, end_tc_ppm(0.0, v0, 70.0, v70, v27),
+                      trim.v27(sweep_adc, code)))
     return table
 
 
@@ -259,11 +336,11 @@ def write_csv(path, columns, rows):
         out.writerows(rows)
 
 
-def write_sweep(rundir, corner, sweep):
+def write_sweep(rundir, corner, sweep, sweep_adc):
     rows = [(corner, c, f"{t:g}", f"{sweep[(c, t)]:.6f}") for c in CODES for t in TEMPS]
     write_csv(os.path.join(rundir, "model_sweep.csv"), SWEEP_COLUMNS, rows)
-    rows = [(corner, c, f"{a:.6f}", f"{b:.6f}", f"{d:.6f}", f"{tc:.2f}")
-            for c, a, b, d, tc in code_table(sweep)]
+    rows = [(corner, c, f"{a:.6f}", f"{b:.6f}", f"{d:.6f}", f"{tc:.2f}", f"{e:.6f}")
+            for c, a, b, d, tc, e in code_table(sweep, sweep_adc)]
     write_csv(os.path.join(rundir, "model_codes.csv"), CODE_COLUMNS, rows)
 
 
@@ -301,9 +378,9 @@ def collect(runs, out):
         shutil.copyfile(os.path.join(folder, "model_sweep.csv"), os.path.join(out, f"{corner}.csv"))
         shutil.copyfile(os.path.join(folder, "model_codes.csv"),
                         os.path.join(out, "codes", f"{corner}.csv"))
-        print(f"{corner}: code  V(0 C)     V(27 C)    V(70 C)    end TC (ppm/C)")
-        for _, code, v0, v27, v70, tc in codes:
-            print(f"{corner}: {int(code):4d}  {v0}   {v27}   {v70}   {float(tc):+8.1f}")
+        print(f"{corner}: code  V(0 C)     V(27 C)    V(70 C)    end TC (ppm/C)  VREF_ADC(27 C)")
+        for _, code, v0, v27, v70, tc, adc in codes:
+            print(f"{corner}: {int(code):4d}  {v0}   {v27}   {v70}   {float(tc):+8.1f}        {adc}")
 
 
 # ---- command -----------------------------------------------------------------
@@ -326,26 +403,35 @@ def bench():
     for v in LINE_VDDS:
         points += [(c, t, v, x) for (c, t), x in points_of(text, "line", FIT_CODES, [LINE_TEMP], v).items()]
     check = points_of(text, "check", CHECK_CODES, TEMPS, vdd)
+    check_adc = adc_points_of(text, "check", CHECK_CODES, TEMPS, vdd)
+    fit_vref = points_of(text, "fit", FIT_CODES, TEMPS, FIT_VDD)
+    fit_adc = adc_points_of(text, "fit", FIT_CODES, TEMPS, FIT_VDD)
     freqs, h = read_ac(os.path.join(rundir, "transistors_ac.txt"))
 
     # fit
     params, resid = fit(points, r)
     params["H_rip"], params["f_rip"] = ripple(freqs, h)
+    params["Vos"], params["Vos_tc"], resid_adc = fit_offset(fit_vref, fit_adc)
 
     # compiled model
     text = trim.run_ngspice(rundir, "model", model_deck(osdi, params, r, vdd, temp))
     sweep = points_of(text, "sweep", CODES, TEMPS, vdd)
+    sweep_adc = adc_points_of(text, "sweep", CODES, TEMPS, vdd)
     model_freqs, model_h = read_ac(os.path.join(rundir, "model_ac.txt"))
     err, err_code, err_temp = largest_error(sweep, check)
-    write_sweep(rundir, corner, sweep)
+    err_adc, err_adc_code, err_adc_temp = largest_error(sweep_adc, check_adc)
+    write_sweep(rundir, corner, sweep, sweep_adc)
 
     # figures
-    for code, v0, v27, v70, tc in code_table(sweep):
+    for code, v0, v27, v70, tc, adc in code_table(sweep, sweep_adc):
         print(f"model code {code:2d}  {v0:.6f} V at 0 C  {v27:.6f} V at 27 C  {v70:.6f} V at 70 C  "
-              f"{tc:+.1f} ppm/C end to end")
+              f"{tc:+.1f} ppm/C end to end  VREF_ADC {adc:.6f} V at 27 C")
     figures = [
         ("err_mv", err), ("err_code", err_code), ("err_temp_c", err_temp),
         ("fit_resid_mv", resid * 1e3),
+        ("err_adc_mv", err_adc), ("err_adc_code", err_adc_code), ("err_adc_temp_c", err_adc_temp),
+        ("vos_adc_mv", params["Vos"] * 1e3), ("vos_adc_tc_uv_per_k", params["Vos_tc"] * 1e6),
+        ("fit_adc_resid_mv", resid_adc * 1e3),
         ("v0_mv", params["V0"] * 1e3), ("a1_uv_per_k", params["a1"] * 1e6),
         ("a2_nv_per_k2", params["a2"] * 1e9), ("n_eff", params["n"]),
         ("r", r), ("w2_fixed_um", w_fixed), ("w2_unit_um", w_unit),

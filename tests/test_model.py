@@ -201,6 +201,71 @@ def test_ripple_dc_not_reached():
         model.ripple(f, 2e-5 * (1 + 1j * f / 0.5))
 
 
+# ---- ADC output --------------------------------------------------------------
+# VREF_ADC - VREF = 1.5 mV + 4 uV/K * (T - 27 C), on the fit's codes
+KNOWN_VOS, KNOWN_VOS_TC = 1.5e-3, 4e-6
+
+
+def adc_of(sweep, vos=KNOWN_VOS, vos_tc=KNOWN_VOS_TC):
+    return {(c, t): v + vos + vos_tc * (t - 27.0) for (c, t), v in sweep.items()}
+
+
+def test_fit_offset_known():
+    vref = {(c, t): model.model_vref(KNOWN, KNOWN_R, c, t, 1.8)
+            for c in model.FIT_CODES for t in model.TEMPS}
+    vos, vos_tc, resid = model.fit_offset(vref, adc_of(vref))
+    assert vos == pytest.approx(KNOWN_VOS, abs=1e-9)
+    assert vos_tc == pytest.approx(KNOWN_VOS_TC, rel=1e-6)
+    assert resid < 1e-9
+    # a negative offset keeps its sign
+    vos, vos_tc, _ = model.fit_offset(vref, adc_of(vref, -2e-3, -1e-6))
+    assert (vos, vos_tc) == (pytest.approx(-2e-3, abs=1e-9), pytest.approx(-1e-6, rel=1e-6))
+
+
+def test_fit_offset_one_temperature_fails():
+    vref = {(0, 27.0): 0.23, (15, 27.0): 0.20}
+    with pytest.raises(MeasureError, match="two temperatures"):
+        model.fit_offset(vref, adc_of(vref))
+
+
+def test_fit_offset_other_points_fails():
+    vref = {(0, 0.0): 0.23, (0, 70.0): 0.23}
+    with pytest.raises(MeasureError, match="differ"):
+        model.fit_offset(vref, {(0, 0.0): 0.23, (15, 70.0): 0.23})
+
+
+def test_with_adc_follows_every_point():
+    lines = model.with_adc(trim.op_points("check", 1.8, (4, 5), (0, 70)))
+    pt = [i for i, l in enumerate(lines) if l.startswith('echo "pt ')]
+    pa = [i for i, l in enumerate(lines) if l.startswith('echo "pa ')]
+    assert len(pt) == len(pa) == 4 and [i + 1 for i in pt] == pa
+    assert "vref_adc=$&v(VREF_ADC)" in lines[pa[0]]
+
+
+ADC_TEXT = """pt phase=check code=4 temp=0 vdd=1.8 plot=op1 vref=0.232800
+pa phase=check code=4 temp=0 vdd=1.8 plot=op1 vref_adc=0.234100
+pt phase=check code=4 temp=70 vdd=1.8 plot=op2 vref=0.233800
+pa phase=check code=4 temp=70 vdd=1.8 plot=op2 vref_adc=0.235400
+"""
+
+
+def test_adc_points_known():
+    got = model.adc_points_of(ADC_TEXT, "check", (4,), (0, 70), 1.8)
+    assert got == {(4, 0.0): 0.2341, (4, 70.0): 0.2354}
+
+
+@pytest.mark.parametrize("broken, message", [
+    (ADC_TEXT.replace("vref_adc=0.235400", "vref_adc=0.23x5400"), "garbled"),
+    (ADC_TEXT.replace("plot=op2 vref_adc", "plot=op1 vref_adc"), "does not follow"),
+    ("\n".join(ADC_TEXT.splitlines()[:3]) + "\n", "no ADC point"),
+    (ADC_TEXT.replace("pa phase=check code=4 temp=70", "pa phase=check code=4 temp=70 x"), "unparsed"),
+    (ADC_TEXT + ADC_TEXT.splitlines()[3] + "\n", "does not follow"),
+])
+def test_adc_points_broken(broken, message):
+    with pytest.raises(MeasureError, match=message):
+        model.adc_points_of(broken, "check", (4,), (0, 70), 1.8)
+
+
 # ---- sweep files -------------------------------------------------------------
 def full_sweep(params):
     return {(c, t): model.model_vref(params, KNOWN_R, c, t, 1.8)
@@ -211,7 +276,8 @@ def test_sweep_files_and_collect(tmp_path, capsys):
     runs, out = tmp_path / "runs", tmp_path / "out"
     for corner in ("tt", "ss_cold", "ff_hot"):
         (runs / corner).mkdir(parents=True)
-        model.write_sweep(str(runs / corner), corner, full_sweep(KNOWN))
+        sweep = full_sweep(KNOWN)
+        model.write_sweep(str(runs / corner), corner, sweep, adc_of(sweep))
     model.collect(str(runs), str(out))
     with open(out / "tt.csv", newline="") as fh:
         rows = list(csv.reader(fh))
@@ -220,21 +286,25 @@ def test_sweep_files_and_collect(tmp_path, capsys):
     with open(out / "codes" / "ff_hot.csv", newline="") as fh:
         codes = list(csv.reader(fh))
     assert len(codes) == 17
+    # VREF_ADC at 27 C sits the offset above VREF (six decimals in the file)
+    assert float(codes[1][6]) - float(codes[1][3]) == pytest.approx(KNOWN_VOS, abs=2e-6)
     assert "end TC" in capsys.readouterr().out
 
 
 def test_code_table_known_tc():
     sweep = {(c, t): 0.2 + 1e-5 * c * (t - 27.0) for c in model.CODES for t in model.TEMPS}
-    table = model.code_table(sweep)
-    code, v0, v27, v70, tc = table[3]
+    table = model.code_table(sweep, adc_of(sweep))
+    code, v0, v27, v70, tc, adc = table[3]
     assert (code, v27) == (3, pytest.approx(0.2))
     assert tc == pytest.approx(3e-5 / 0.2 * 1e6)
+    assert adc == pytest.approx(0.2 + KNOWN_VOS)
 
 
 def test_collect_missing_corner(tmp_path):
     runs = tmp_path / "runs"
     (runs / "tt").mkdir(parents=True)
-    model.write_sweep(str(runs / "tt"), "tt", full_sweep(KNOWN))
+    sweep = full_sweep(KNOWN)
+    model.write_sweep(str(runs / "tt"), "tt", sweep, adc_of(sweep))
     with pytest.raises(MeasureError, match="ss_cold"):
         model.collect(str(runs), str(tmp_path / "out"))
 
@@ -245,12 +315,15 @@ def test_compiled_model_matches_equation(tmp_path):
     osdi = tmp_path / "kitref2t.osdi"
     subprocess.run(["openvaf", os.path.join(ROOT, "model", "kitref2t.va"), "-o", str(osdi)],
                    check=True, capture_output=True, timeout=60)
-    params = dict(KNOWN, H_rip=-2e-5, f_rip=70.0)
+    params = dict(KNOWN, H_rip=-2e-5, f_rip=70.0, Vos=KNOWN_VOS, Vos_tc=KNOWN_VOS_TC)
     deck = model.model_deck(str(osdi), params, KNOWN_R, 1.8, 27.0)
     out = trim.run_ngspice(str(tmp_path), "model", deck, timeout=60)
     sweep = model.points_of(out, "sweep", model.CODES, model.TEMPS, 1.8)
     for (code, t), vref in sweep.items():
         assert vref == pytest.approx(model.model_vref(KNOWN, KNOWN_R, code, t, 1.8), abs=2e-6)
+    expected = adc_of(sweep)
+    for key, vref_adc in model.adc_points_of(out, "sweep", model.CODES, model.TEMPS, 1.8).items():
+        assert vref_adc == pytest.approx(expected[key], abs=2e-6)
 
     # S_line + H_rip*s/(2 pi f_rip): -30e-6 V/V at DC and, at 100 Hz, the
     # rise of a one-pole rejection with its pole at 105 Hz
