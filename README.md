@@ -10,24 +10,25 @@ listed in `signoff/pending`, which CI prints.
 
 ## 1. Blocks
 
-The IP is built from four leaf cells, wired by the top level
+The IP is built from five leaf cells, wired by the top level
 `blocks/kitref2t.spice`.
 
 ```
-          VDD ──────┬───────────────┬──────────────────┬───────────────┐
-                    │               │                  │               │
-   EN ──► kr_ibias  │   kr_cbias    │     kr_core      │    kr_buf     │
-         zero-Vgs   │   mirror unit │  cascoded 2-T    │  PMOS-input   │
-         generator, │   into two    │  core + 4-bit    │  5T OTA,      │
-         EN inverter│   diodes      │  trim of M2      │  unity gain   │
-                    │               │                  │               │
-   vbp  ────────────┼──────► MFB ───┼──────────────────┼──► tail       │
-   vcas ────────────┼───────────────┼──────► MC1B      │               │
-   en_b ────────────┼───────────────┼──────► header    │               │
-                    │  vch, vcl ────┼──────► MC1, MC2  │               │
-   TRIM0..3 ────────┼───────────────┼──────► switches  │               │
-                    │               │        vcore ────┼──► inp   out ─┼──► VREF
-          VSS ──────┴───────────────┴──────────────────┴───────────────┘
+          VDD ──────┬───────────────┬──────────────────┬───────────────┬────────────────┐
+                    │               │                  │               │                │
+   EN ──► kr_ibias  │   kr_cbias    │     kr_core      │    kr_buf     │   kr_bufadc    │
+         zero-Vgs   │   mirror unit │  cascoded 2-T    │  PMOS-input   │  PMOS-input    │
+         generator, │   into two    │  core + 4-bit    │  5T OTA,      │  5T OTA, tail  │
+         EN inverter│   diodes      │  trim of M2      │  unity gain   │  switched in   │
+                    │               │                  │               │  its source    │
+   vbp  ────────────┼──────► MFB ───┼──────────────────┼──► tail ──────┼──► tail        │
+   vcas ────────────┼───────────────┼──────► MC1B      │               │                │
+   en_b ────────────┼───────────────┼──────► header    │               │                │
+                    │  vch, vcl ────┼──────► MC1, MC2  │               │                │
+   TRIM0..3 ────────┼───────────────┼──────► switches  │               │    EN_ADC ◄────┼── EN_ADC
+                    │               │        vcore ────┼──► inp   out ─┼──► inp    out ─┼──► VREF_ADC
+                    │               │                  │               ├────────────────┼──► VREF
+          VSS ──────┴───────────────┴──────────────────┴───────────────┴────────────────┘
 ```
 
 The cells are described in the following table.
@@ -38,6 +39,7 @@ The cells are described in the following table.
 | kr_cbias | `blocks/kr_cbias.spice` | one mirror unit (MFB) into two diodes, giving the cascode gates vch and vcl |
 | kr_ibias | `blocks/kr_ibias.spice` | zero-Vgs lvt array under a native cascode, the mirror gate vbp, the outer cascode gate vcas and the EN inverter |
 | kr_buf | `blocks/kr_buf.spice` | PMOS-input five-transistor OTA in weak inversion, compensated by its load |
+| kr_bufadc | `blocks/kr_bufadc.spice` | the ADC's buffer on VREF: a PMOS-input five-transistor OTA whose tail of mirror units is switched in its source by a slowly ramped switch, with its EN_ADC inverter and output pull-downs |
 
 The pins are given in the following table.
 
@@ -47,6 +49,8 @@ The pins are given in the following table.
 | EN | input | high turns the IP on |
 | TRIM3..TRIM0 | input | trim code, 5 (0101) is the untrimmed default |
 | VREF | output | the reference, 2 to 10 pF load |
+| EN_ADC | input | high turns the ADC output on (with EN high) |
+| VREF_ADC | output | the ADC's reference, a buffered copy of VREF, 2 to 10 pF and the ADC's sampling load |
 
 Trim procedure: with the part at 1.8 V, VREF is read at 0 C and at 70 C at
 each code, and the code with the least change is kept. The trim bench does
