@@ -167,9 +167,10 @@ def trim_segments(subckts):
 
     The switch fingers are the MOS whose gate is the port trim<bit>. Each has
     one channel terminal on a port (VSS) and one on the segment's source net;
-    the units are the other MOS with one channel terminal on that net. A MOS
-    with both channel terminals on the net (a keeper) carries no channel
-    current and is not a unit.
+    the units are the other MOS with one channel terminal on that net and the
+    other inside the core (nd). A keeper, with its drains on the net and its
+    source on the port vtub, is not a unit, and neither is a MOS with both
+    channel terminals on the net.
     """
     # Find devices by net, not by name, so the drawn core's renumbered
     # devices are read too.
@@ -192,6 +193,7 @@ def trim_segments(subckts):
         if not switches[bit]:
             raise MeasureError(f"no MOS in {CORE_CELL} has its gate on {port}: switch {bit} is missing")
     switch_names = {d[0] for bit in BITS for d in switches[bit]}
+    outside = set(ports)
 
     segments, taken = {}, set()
     for bit in BITS:
@@ -203,7 +205,7 @@ def trim_segments(subckts):
                                    "off the ports, expected 1 (the segment's source net)")
             nets.add(inner[0])
         units = [d[0] for d in devices if d[0] not in switch_names
-                 and (d[1] in nets) != (d[3] in nets)]
+                 and (d[1] in nets) != (d[3] in nets) and not {d[1], d[3]} & outside]
         if not units:
             raise MeasureError(f"switch {bit} drives no unit (nets {sorted(nets)})")
         if taken & set(units):

@@ -106,11 +106,16 @@ def test_deck_reads_every_device():
     assert f"let drop_3_1 = @{flat('x14', NFET)}[vds]" in lets
 
 
-def test_segments_skip_keeper(tmp_path):
-    # a p-channel keeper with source and drain on the segment's bus is no unit
-    text = open(case("trim_core_flat.spice")).read().replace(
-        "C0 a_90_8# VSS 4f",
-        "X17 a_90_8# VTUB a_90_8# VTUB sky130_fd_pr__pfet_01v8 w=8.5 l=0.5")
+@pytest.mark.parametrize("keeper", [
+    "X17 a_90_8# VTUB VTUB VTUB sky130_fd_pr__pfet_01v8 w=10.85 l=0.5\n"
+    "X18 VTUB VTUB a_90_8# VTUB sky130_fd_pr__pfet_01v8 w=10.85 l=0.5",
+    "X17 a_90_8# VTUB a_90_8# VTUB sky130_fd_pr__pfet_01v8 w=8.5 l=0.5",
+])
+def test_segments_skip_keeper(tmp_path, keeper):
+    # a p-channel keeper with its drains on the segment's bus and its source on
+    # the port vtub is no unit, nor is one with source and drain on the bus
+    text = open(case("trim_core_flat.spice")).read().replace("C0 a_90_8# VSS 4f", keeper)
+    text = text.replace("TRIM3 VCORE\n", "TRIM3 VCORE VTUB\n").replace("VCORE kr_core", "VCORE VREF kr_core")
     text += ".subckt sky130_fd_pr__pfet_01v8 d g s b\nMp d g s b pmos_model\n.ends\n"
     p = tmp_path / "cells.spice"
     p.write_text(text)
