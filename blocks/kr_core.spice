@@ -55,13 +55,13 @@ XMD   nd    vss   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145
 * trim segment 0, 1 unit, one switch finger per unit
 XM2A0 nd    vcore ns0   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS0  ns0   trim0 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58
-XMK0  ns0   vtub  ns0   vtub  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58  ad=0.58  ps=4.58  pd=4.58
+XMK0  ns0   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=2.3   l=0.5  as=0.3335 ad=0.667  ps=2.59   pd=5.18   mult=2 m=2
 
 * trim segment 1, 2 units, one switch finger per unit
 XM2B0 nd    vcore ns1   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2B1 nd    vcore ns1   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS1  ns1   trim1 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=2 m=2
-XMK1  ns1   vtub  ns1   vtub  sky130_fd_pr__pfet_01v8     w=4.5  l=0.5  as=1.305 ad=1.305 ps=9.58  pd=9.58
+XMK1  ns1   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=5.15  l=0.5  as=0.7468 ad=1.494  ps=5.44   pd=10.88  mult=2 m=2
 
 * trim segment 2, 4 units, one switch finger per unit
 XM2C0 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
@@ -69,7 +69,7 @@ XM2C1 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145
 XM2C2 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2C3 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS2  ns2   trim2 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=4 m=4
-XMK2  ns2   vtub  ns2   vtub  sky130_fd_pr__pfet_01v8     w=9.5  l=0.5  as=2.755 ad=2.755 ps=19.58 pd=19.58
+XMK2  ns2   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=10.85 l=0.5  as=1.573  ad=3.146  ps=11.14  pd=22.28  mult=2 m=2
 
 * trim segment 3, 8 units, one switch finger per unit
 XM2D0 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
@@ -81,7 +81,7 @@ XM2D5 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145
 XM2D6 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2D7 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS3  ns3   trim3 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=8 m=8
-XMK3A ns3   vtub  ns3   vtub  sky130_fd_pr__pfet_01v8     w=8.5  l=0.5  as=2.465 ad=2.465 ps=17.58 pd=17.58
-XMK3B ns3   vtub  ns3   vtub  sky130_fd_pr__pfet_01v8     w=8.5  l=0.5  as=2.465 ad=2.465 ps=17.58 pd=17.58
+XMK3A ns3   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=10.85 l=0.5  as=1.573  ad=3.146  ps=11.14  pd=22.28  mult=2 m=2
+XMK3B ns3   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=10.85 l=0.5  as=1.573  ad=3.146  ps=11.14  pd=22.28  mult=2 m=2
 
 .ends kr_core

@@ -35,11 +35,14 @@ DEVICES = {
     "M2":   Device("nfet_01v8",     1.0, 0.18, 8),
     "MS":   Device("nfet_01v8",     1.0, 0.18, 1),
 }
-# Trim keepers: single-finger p+ islands, source and drain on a segment's
-# bus, gate and n-well on vtub; the leakage follows the islands' perimeter.
+# Trim keepers: two fingers each, the outer drains on a segment's bus, the
+# shared source, gates and n-well on vtub; the leakage follows the drains'
+# outer perimeter. A keeper with source and drain both on the bus extracted
+# with the bus's whole p+ area on its source on top of each drain.
 KEEPER_L = 0.5
-KEEPERS = [("ns3", 8.5), ("ns3", 8.5), ("ns2", 9.5), ("ns1", 4.5), ("ns0", 2.0)]
-KEEPER_PITCH = 2.1
+KEEPER_FINGERS = 2
+KEEPERS = [("ns3", 10.85), ("ns3", 10.85), ("ns2", 10.85), ("ns1", 5.15), ("ns0", 2.3)]
+KEEPER_PITCH = 2.6
 M2_FIXED_UNITS = 4
 TRIM_BITS = 4
 M1_ROWS = 2
@@ -439,14 +442,16 @@ def draw_switches(sheet, x0, y_guard):
 
 def draw_keepers(sheet, x0, y0, tracks, x_vtub, y_vtub):
     """Keeper islands in a row from x0, bottoms at y0, in an n-well joined to
-    the tub's n-well ring at its left. Each island's stripes go down to its
-    bus's track; the gates go up to a vtub track at y_vtub, which runs left to
-    the tub's n-tap ring at x_vtub. Returns {net: [x of its stripes]}."""
+    the tub's n-well ring at its left. Each island's drains go down to its
+    bus's track; its source and gates go up to a vtub track at y_vtub, which
+    runs left to the tub's n-tap ring at x_vtub. Returns {net: [x of its
+    drains]}."""
     strips, pads, x = {}, [], x0
     for net, w in KEEPERS:
-        device = Device("pfet_01v8", w, KEEPER_L, 1)
-        row = draw_row(sheet, x, y0, device, [net, net], ["vtub"], "vtub", "up", "right",
-                       tracks={net: tracks[net]})
+        device = Device("pfet_01v8", w, KEEPER_L, KEEPER_FINGERS)
+        row = draw_row(sheet, x, y0, device, regions_for(KEEPER_FINGERS, net, "vtub"),
+                       ["vtub"] * KEEPER_FINGERS, "vtub", "up", "right",
+                       tracks={net: tracks[net], "vtub": y_vtub})
         strips.setdefault(net, []).extend(row.strips[net])
         pads.append(row.pad)
         x += KEEPER_PITCH
@@ -460,7 +465,7 @@ def draw_keepers(sheet, x0, y0, tracks, x_vtub, y_vtub):
 
 def keeper_span():
     """Width taken by the keepers' n-well beyond the tub."""
-    return (len(KEEPERS) - 1) * KEEPER_PITCH + row_width(Device("pfet_01v8", 1.0, KEEPER_L, 1), 1) + 0.3
+    return (len(KEEPERS) - 1) * KEEPER_PITCH + row_width(Device("pfet_01v8", 1.0, KEEPER_L, 1), KEEPER_FINGERS) + 0.3
 
 
 def array_row(names):

@@ -111,12 +111,13 @@ def test_gate_counts():
     m2_places = rows * len(grid[0])
     lvt = d["M1"].fingers + 2 * kr.M1_ROWS + d["MC1"].fingers + d["MC1B"].fingers
     switches = kr.M2_FIXED_UNITS + 2 ** kr.TRIM_BITS - 1
-    total = (lvt + d["MH"].fingers + d["MC2"].fingers + len(kr.KEEPERS)
+    keepers = kr.KEEPER_FINGERS * len(kr.KEEPERS)
+    total = (lvt + d["MH"].fingers + d["MC2"].fingers + keepers
              + m2_places * d["M2"].fingers + 2 * rows + switches * d["MS"].fingers)
     assert units <= m2_places
     assert len(gates(cell)) == total
     assert len(gates(cell, "lvtn")) == lvt
-    assert len(gates(cell, "nwell")) == d["MH"].fingers + len(kr.KEEPERS)
+    assert len(gates(cell, "nwell")) == d["MH"].fingers + keepers
 
 
 # ---- The schematic against the table ---------------------------------------------
@@ -162,7 +163,7 @@ def test_schematic_matches_table():
     grid = kr.centroid_grid(units, *kr.M2_GRID)
     wanted[key("M2", "nd", "vss", "vss", "vss")] += d["M2"].w * kr.off_dummies(grid)
     for net, w in kr.KEEPERS:
-        wanted[("pfet_01v8", kr.KEEPER_L, net, "vtub", net, "vtub")] += w
+        wanted[("pfet_01v8", kr.KEEPER_L, net, "vtub", "vtub", "vtub")] += w * kr.KEEPER_FINGERS
     found = schematic_widths()
     assert set(found) == set(wanted)
     for k in wanted:
