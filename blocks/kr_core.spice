@@ -37,7 +37,7 @@ XM2F0 nd    vcore nsf   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145
 XM2F1 nd    vcore nsf   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2F2 nd    vcore nsf   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2F3 nd    vcore nsf   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
-XMSF  nsf   vdd   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=4 m=4
+XMSF  nsf   vdd   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.145 ps=2.58  pd=1.29  mult=4 m=4
 
 * array dummies beside a unit's drain, gate and far side on vss (off)
 * Every other dummy stripe is on vss too, so nd carries only the units' drains.
@@ -55,21 +55,21 @@ XMD   nd    vss   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145
 * trim segment 0, 1 unit, one switch finger per unit
 XM2A0 nd    vcore ns0   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XMS0  ns0   trim0 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58
-XMK0  ns0   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=2.3   l=0.5  as=0.3335 ad=0.667  ps=2.59   pd=5.18   mult=2 m=2
+XMK0  ns0   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=2.25  l=0.5  as=0.3262 ad=0.6525 ps=2.54   pd=5.08   mult=2 m=2
 
 * trim segment 1, 2 units, one switch finger per unit
 XM2B0 nd    vcore ns1   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2B1 nd    vcore ns1   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
-XMS1  ns1   trim1 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=2 m=2
-XMK1  ns1   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=5.15  l=0.5  as=0.7468 ad=1.494  ps=5.44   pd=10.88  mult=2 m=2
+XMS1  ns1   trim1 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.145 ps=2.58  pd=1.29  mult=2 m=2
+XMK1  ns1   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=4.1   l=0.5  as=0.5945 ad=1.189  ps=4.39   pd=8.78   mult=2 m=2
 
 * trim segment 2, 4 units, one switch finger per unit
 XM2C0 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2C1 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2C2 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2C3 nd    vcore ns2   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
-XMS2  ns2   trim2 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=4 m=4
-XMK2  ns2   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=10.85 l=0.5  as=1.573  ad=3.146  ps=11.14  pd=22.28  mult=2 m=2
+XMS2  ns2   trim2 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.145 ps=2.58  pd=1.29  mult=4 m=4
+XMK2  ns2   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=8.8   l=0.5  as=1.276  ad=2.552  ps=9.09   pd=18.18  mult=2 m=2
 
 * trim segment 3, 8 units, one switch finger per unit
 XM2D0 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
@@ -80,8 +80,8 @@ XM2D4 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145
 XM2D5 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2D6 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
 XM2D7 nd    vcore ns3   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8
-XMS3  ns3   trim3 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.29  ps=2.58  pd=2.58  mult=8 m=8
-XMK3A ns3   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=10.85 l=0.5  as=1.573  ad=3.146  ps=11.14  pd=22.28  mult=2 m=2
-XMK3B ns3   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=10.85 l=0.5  as=1.573  ad=3.146  ps=11.14  pd=22.28  mult=2 m=2
+XMS3  ns3   trim3 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29  ad=0.145 ps=2.58  pd=1.29  mult=8 m=8
+XMK3A ns3   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=8.8   l=0.5  as=1.276  ad=2.552  ps=9.09   pd=18.18  mult=2 m=2
+XMK3B ns3   vtub  vtub  vtub  sky130_fd_pr__pfet_01v8     w=8.8   l=0.5  as=1.276  ad=2.552  ps=9.09   pd=18.18  mult=2 m=2
 
 .ends kr_core

@@ -41,7 +41,7 @@ DEVICES = {
 # with the bus's whole p+ area on its source on top of each drain.
 KEEPER_L = 0.5
 KEEPER_FINGERS = 2
-KEEPERS = [("ns3", 10.85), ("ns3", 10.85), ("ns2", 10.85), ("ns1", 5.15), ("ns0", 2.3)]
+KEEPERS = [("ns3", 8.8), ("ns3", 8.8), ("ns2", 8.8), ("ns1", 4.1), ("ns0", 2.25)]
 KEEPER_PITCH = 2.6
 M2_FIXED_UNITS = 4
 TRIM_BITS = 4
