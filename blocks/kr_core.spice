@@ -44,13 +44,17 @@ XMSF  nsf   vdd   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.29 
 XMD   nd    vss   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=10 m=10
 
 * Trim keepers: an off segment's source bus floats up to nd, so its units
-* carry the leakage of the bus's n+ junctions, 0.8% of a unit's current at
-* ss, 1.95 V, 70 C. A stacked switch does not move that, and the switches
+* carry the leakage of the bus's n+ junctions, 0.7 to 0.8% of a unit's current
+* at ss, 1.95 V, 70 C. A stacked switch does not move that, and the switches
 * stay at 1/0.18 because at L = 0.5 an off switch leaks 25 times more. Each
-* keeper is a p+ island in M1's n-well ring (vtub, on VREF), source and drain
-* on the bus, and its junction feeds the bus with about 80% of that leakage
-* at 70 C. The p+ junction grows less with temperature than the n+ one, so
-* the keepers never feed more than the bus loses over 0 to 70 C.
+* keeper is two fingers in M1's n-well ring (vtub, on VREF), outer drains on
+* the bus and a shared source on vtub, and its drains' p+ junction feeds the
+* bus with 78% of that leakage at 70 C. The p+ junction grows more steeply
+* with temperature than the bus's n+ one, so the ratio is set at 70 C, where
+* the leakage is largest. At 0 C the keepers feed 6 to 13% of what the bus
+* loses (ss_cold), and the off units carry the rest.
+* A keeper with source and drain both on the bus is avoided, because Magic
+* extracts it with the bus's whole p+ area on its source on top of its drain.
 
 * trim segment 0, 1 unit, one switch finger per unit
 XM2A0 nd    vcore ns0   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.18 as=0.145 ad=0.145 ps=1.29  pd=1.29  mult=8  m=8

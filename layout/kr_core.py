@@ -37,7 +37,7 @@ DEVICES = {
 }
 # Trim keepers: two fingers each, the outer drains on a segment's bus, the
 # shared source, gates and n-well on vtub; the leakage follows the drains'
-# outer perimeter. A keeper with source and drain both on the bus extracted
+# outer perimeter. A keeper with source and drain both on the bus is extracted
 # with the bus's whole p+ area on its source on top of each drain.
 KEEPER_L = 0.5
 KEEPER_FINGERS = 2
