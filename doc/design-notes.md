@@ -232,89 +232,122 @@ row, because the units' junctions alone give 0.58%.
 The attempts, each at the crossing, are given in the following table. The
 first two are schematic probes of kr_core with the trim bench
 (`--schematic`, the unchanged core gives 0.821% there), the third is the
-kept circuit.
+first keepers and the fourth the kept circuit.
 
 | Attempt | seg_off_pct_max | Run |
 |---|---|---|
 | switches at 1/0.5 in place of 1/0.18 | 1.785% | trim bench, schematic |
 | a stack of two 1/0.18 switches a finger | 0.797% (0.798% unchanged) | op probe of the trim deck, schematic |
-| junction keepers on the buses | 0.457% | trim bench, extracted |
+| single-finger junction keepers on the buses | 0.457% | trim bench, extracted |
+| two-finger junction keepers, drains on the buses | 0.186% | trim bench, extracted |
 
 At L = 0.5 the nfet_01v8's threshold is lower than at 0.18 (the kit's
 halo), and an off switch leaked 0.58 pA against 0.023 pA. The stack leaves
 the bus's junctions as they were. The kept mend feeds each bus from a
-keeper: a single-finger pfet_01v8 island (L = 0.5) whose source and drain
-are both on the bus and whose gate and n-well are on vtub, the deep n-well
-port that the top level ties to VREF. The reverse leakage of its p+
+keeper, a pfet_01v8 of two fingers (L = 0.5) with its outer drains on the
+bus and its shared source, gates and n-well on vtub, the deep n-well port
+that the top level ties to VREF. The reverse leakage of the drains' p+
 junction flows into the bus and carries most of what the bus's n+
 junctions take, so the units carry only the rest. The leakage follows the
-islands' perimeter (63 fA per um at 70 C), so segment k gets about
-2.5 * 2^k um of island height: 2, 4.5 and 9.5 um for segments 0 to 2 and
-two islands of 8.5 um for segment 3. They sit in an n-well joined to M1's
-n-well ring, between the tub and the array (`layout/kr_core.py`), which
-makes the core 2997 um^2 against 2608 um^2.
+drains' perimeter away from the gate (63 fA per um at 70 C), so each keeper
+is a tall island: 2.25, 4.1 and 8.8 um fingers for segments 0 to 2 and two
+keepers of 8.8 um for segment 3. They sit in an n-well joined to M1's n-well
+ring, between the tub and the array (`layout/kr_core.py`), which makes the
+core 3099 um^2 against 2608 um^2 without keepers. With Vgs = 0 the channel
+from vtub adds about 1% to a keeper's current at 70 C (ss and ff, op probe,
+not kept) and nothing at 0 C.
 
-The keepers are sized to feed about 80% of the bus's leakage at 70 C in the
-schematic. The p+ junction's leakage grows by 660 times from 0 to 70 C and
-the n+ junction's by 370 times, so at lower temperatures the keepers feed
-less and never more than the bus loses. The bus has no channel from vtub,
-so nothing but junctions is added. vtub is driven by the buffer and is as
-quiet as VREF, where a keeper's n-well on VDD would couple the rail into
-the floating buses (section 6) and, at 0 C, leak more than the bus loses.
-The match rests on the kit's junction models, which carry no process or
-mismatch spread. With the schematic's sizes the crossing stays under 0.5%
-for any keeper leakage between 0.6 and 2.2 times its model.
+The keepers feed 78% of the bus's leakage at ss, 1.95 V, 70 C. The p+
+junction's leakage grows more steeply with temperature than the bus's n+
+leakage, so the ratio is set at 70 C, where the leakage is largest, and the
+keepers feed less at every lower temperature. At ss_cold (ss, 1.5 V, 0 C)
+they feed 6 to 13% of what the bus loses (trim bench, extracted, against a
+copy of its deck with the keepers' junctions scaled to nothing). vtub is
+driven by the buffer and is as quiet as VREF, where a keeper's n-well on VDD
+would couple the rail into the floating buses (section 6) and, at 0 C, leak
+more than the bus loses.
 
-The extracted netlist gives each keeper more junction than is drawn. Magic
-puts the whole p+ area of a bus on one terminal of one keeper and the drain
-area again on the drain, so the keepers leak about 1.5 to 1.9 times their
-drawn figure, as with the shorted dummies of section 5. The extracted core
-then feeds segments 1 to 3 more than their buses lose, and the units carry
-the difference the other way: 0.44 to 0.46% against 0.22 to 0.29% for the
-schematic core at the crossing (op probe on the schematic keepers). Both
-meet the row, but the extracted figure sits near the top of that window,
-and a keeper drawn as two fingers with their drains on the bus and a shared
-source on vtub would be extracted as drawn. The switches' drop and the trim figures are given in the
-following table (`signoff sim signoff/kitref2t.toml trim --corner ss_cold`,
-`--corner ff_hot` and `--corner ss_cold --at vdd=1.95 --at temp=70`,
-extracted), against the same runs before the keepers.
+**First keepers, extracted with twice their junction.** The first keepers
+were single-finger islands with source and drain both on the bus. Magic
+extracted each with the whole p+ area of its bus on the source and the
+drain's own stripe again on the drain, as with the shorted dummies of
+section 5, so the keepers leaked 1.5 to 1.9 times their drawn figure and the
+crossing read 0.457% extracted against 0.309% on the schematic. With the
+drains alone on the bus each drain stripe is extracted as drawn (the
+extracted netlist of `signoff run signoff/kr_core.toml` carries each
+keeper's area and perimeter exactly as `blocks/kr_core.spice`). The same
+extraction showed that the schematic counted a whole drain stripe for every
+switch finger where two fingers share one, so the schematic's buses of
+segments 1 to 3 lost 16% more than the drawn ones. The switches now carry
+half a stripe a finger and the keepers were sized again on the corrected
+buses, so the schematic and the extracted core agree within 0.01% at the
+crossing.
 
-| Figure | ss_cold | ff_hot | ss, 1.95 V, 70 C |
-|---|---|---|---|
-| seg_off_pct_max, before / after (%) | not run / 0.106 | 0.262 / 0.095 | 0.839 / 0.457 |
-| on switch drop, worst segment (mV) | 6.9e-7 | 1.6e-4 | 5.7e-5 |
-| TC after trim, before / after (ppm/C) | 8.6 / 7.4 | 22.3 / 18.6 | 8.7 / 7.4 |
-| code 5 end-to-end TC, before / after (ppm/C) | +156.8 / +167.9 | -133.0 / -129.9 | +156.7 / +167.8 |
-| reach up / down, after (ppm/C) | 312.5 / 352.1 | 341.8 / 379.6 | 312.8 / 351.7 |
+**Margin against the junction models.** The kit's junction models carry no
+process or mismatch spread, so the keepers are sized for the widest range of
+keeper leakage that holds the row, centred in ratio about the model. The
+following table gives seg_off_pct_max at the crossing with the keepers'
+junction area and their perimeter away from the gate scaled together (probe
+copies of the trim deck of `signoff sim signoff/kitref2t.toml trim --corner
+ss_cold --at vdd=1.95 --at temp=70 --samples 0`, not kept). Scaling ps and
+pd by the factor as well would also scale the gate edge, which leaks next to
+nothing, and at 0.4 times would leave no perimeter away from the gate.
 
-The on switch drops a fraction of a microvolt against the 0.2 mV budget at
-ff_hot. Code 5's untrimmed TC moves up by 11 ppm/C at ss_cold, because an
-off segment no longer pulls VREF down at the hot end; that row was already
-missed there and stays in `signoff/pending`.
+| Keeper leakage | 0.4x | 0.5x | 1x | 2x | 2.5x | Row met for |
+|---|---|---|---|---|---|---|
+| single-finger keepers, schematic (%) | 0.616 | 0.565 | 0.309 | 0.340 | 0.630 | 0.63x to 2.28x |
+| two-finger keepers, schematic (%) | 0.563 | 0.499 | 0.180 | 0.456 | 0.773 | 0.50x to 2.07x |
+| two-finger keepers, extracted (%) | 0.575 | 0.510 | 0.186 | 0.463 | 0.787 | 0.52x to 2.06x |
+
+An off bus without keepers loses 0.82% of segment 0's on current and 0.68%
+of the others', so the row holds for keeper currents between about 0.39 and
+1.61 times the loss, a range of 4.1 in ratio. No sizing covers 0.4x to 2.5x
+(6.25), and 78% puts the model at the geometric centre of what is covered,
+with a factor of 2 to each side. Segment 0 sets both ends, because its
+switch's drain is a whole stripe.
+
+The switches' drop and the trim figures are given in the following table
+(`signoff sim signoff/kitref2t.toml trim --corner tt,ss_cold,ff_hot
+--samples 0 -j 2` and `trim --corner ss_cold --at vdd=1.95 --at temp=70
+--samples 0`, extracted), before and after the two-finger keepers.
+
+| Figure | tt | ss_cold | ff_hot | ss, 1.95 V, 70 C |
+|---|---|---|---|---|
+| seg_off_pct_max, before / after (%) | 0.011 / 0.032 | 0.105 / 0.117 | 0.095 / 0.081 | 0.457 / 0.186 |
+| on switch drop, worst segment, after (mV) | 7.7e-6 | 6.9e-7 | 1.6e-4 | 5.6e-5 |
+| chosen code, before / after | 6 / 6 | 9 / 9 | 3 / 3 | 9 / 9 |
+| TC after trim, before / after (ppm/C) | 20.6 / 23.2 | 7.3 / 6.3 | 18.6 / 20.5 | 7.3 / 6.3 |
+| code 5 end-to-end TC, before / after (ppm/C) | +27.0 / +24.2 | +167.9 / +162.7 | -129.9 / -131.3 | +167.8 / +162.5 |
+| reach up / down, after (ppm/C) | 325.3 / 362.9 | 309.7 / 346.9 | 341.0 / 378.1 | 310.2 / 346.2 |
+
+The row now holds at the crossing with 0.31% to spare. The first keepers'
+extracted junctions fed most of the bus's loss at 27 C, so tt's 0.011% was
+a near cancellation. The keepers now feed about half of it at 27 C (probe
+copies of the tt decks, as above). Code 5's untrimmed TC stays out of its row at ss_cold and ff_hot
+(`signoff/pending`).
 
 The keepers add junction capacitance to the buses and feed the off buses
 from VREF during start-up. The following table gives the turn-on figures
 at ss_cold, 0 C, where they are tightest (`signoff sim signoff/kitref2t.toml
-startup --corner ss_cold --at temp=0` and `func`, the same command with
-and without the keepers, extracted), at each code the benches run.
+startup func --corner ss_cold --at temp=0 --samples 0 -j 2`, extracted),
+before and after the two-finger keepers, at each code the benches run.
 
 | Figure | code 0 | code 5 | code 15 |
 |---|---|---|---|
-| start-up, before / after (ms) | 2.64 / 1.16 | 1.09 / 1.20 | 1.27 / 1.27 |
-| restart by EN, before / after (ms) | 2.47 / 2.78 | 2.76 / 2.84 | 2.86 / 2.87 |
-| start-up at 1.2 V (stretch), before / after (ms) | 2.60 / 1.20 | 1.12 / 1.23 | 1.30 / 1.30 |
+| start-up, before / after (ms) | 1.57 / 1.47 | 1.57 / 1.53 | 1.63 / 1.63 |
+| start-up of VREF_ADC, before / after (ms) | 1.69 / 1.59 | 1.69 / 1.66 | 1.75 / 1.75 |
+| restart by EN, before / after (ms) | 3.03 / 2.91 | 3.17 / 3.14 | 3.20 / 3.20 |
+| start-up at 1.2 V (stretch), before / after (ms) | 1.60 / 1.50 | 1.60 / 1.57 | 1.66 / 1.66 |
 
-At code 0 every bus floats, and without the keepers the buses were charged
-from vcore through the units alone, which held start-up at 2.64 ms against
-the 2 ms row. The keepers charge them from VREF, and code 0 starts in
-1.16 ms. At code 5 start-up loses 0.11 ms and the restart 0.08 ms, and the
-worst code of each is code 15, unchanged within 0.01 ms. tau_vcore stays at
-0.475 ms. The restart row was already missed at ss_cold, 0 C and stays in
-`signoff/pending`. PSRR at 100 Hz is unchanged: 74.5 / 91.0 dB at tt,
-64.0 / 91.3 dB at ss_cold and 82.7 / 89.7 dB at ff_hot at 0 / 70 C
-(`signoff sim signoff/kitref2t.toml psrr --corner tt,ss_cold,ff_hot`,
-extracted), and 64.1 dB at vcore at ss_cold, 0 C (`signoff run
-signoff/kr_core.toml`, which passes with the keepers drawn).
+At code 0 every bus floats. Without keepers the buses were charged from
+vcore through the units alone, and start-up at code 0 took 2.64 ms
+(section 5). The keepers charge them from VREF. The worst code of each
+figure is code 15, unchanged, and tau_vcore is 0.477 ms (0.475 ms before).
+The restart row was already missed at ss_cold, 0 C and stays in
+`signoff/pending`. PSRR at 100 Hz at vcore is 74.7 / 89.9 dB at tt,
+64.1 / 89.2 dB at ss_cold and 82.7 / 88.9 dB at ff_hot at 0 / 70 C
+(`signoff run signoff/kr_core.toml`, which passes with the two-finger
+keepers drawn).
 
 ## 4. Cascode bias (kr_cbias)
 
@@ -550,7 +583,7 @@ final value at codes 0, 5 and 15, and the late dip -1.31% (at 1.86 ms),
 -0.86% and -0.30%. Code 5 passes because vch's own overshoot and fall pull
 vcore down in time (Overshoot, above). At code 0 every trim bus floats and
 was charged from vcore through the units alone. The trim keepers charge the
-buses from VREF, and code 0 then starts in 1.16 ms (section 3).
+buses from VREF, and code 0 then starts in 1.47 ms (section 3).
 
 **C_vcore** is 187 fF extracted against 124 fF for the schematic core (func
 bench at ss_cold, 0 C, `--schematic` for the second figure), whose 0.31 ms
@@ -777,6 +810,11 @@ drop is the largest on switch's Vds at code 15.
 | tt, estimates x0.5 / x1 / x2 | 6 | 20.5 / 20.6 / 21.0 | +27.2 / +27.0 / +26.6 | 326.6 / 366.0 | 0.011 | 7.7e-6 |
 | ss_cold, 0 C, estimates x0.5 / x1 / x2 | 9 | 7.4 / 7.4 / 7.3 | +168.3 / +167.9 / +167.3 | 312.5 / 352.1 | 0.105 | 6.9e-7 |
 | ff_hot, 70 C, estimates x0.5 / x1 / x2 | 3 | 18.5 / 18.6 / 18.8 | -129.8 / -129.9 / -130.1 | 341.8 / 379.5 | 0.095 | 1.6e-4 |
+
+These figures predate the two-finger keepers of section 3, which take the
+worst off segment at ss, 1.95 V, 70 C from 0.457% to 0.186% (`signoff sim
+signoff/kitref2t.toml trim --corner ss_cold --at vdd=1.95 --at temp=70
+--samples 0`, extracted).
 
 Every block works at every crossing. The rows missed are those already
 missed at the corners (restart and vcore's time constant at ss_cold, 0 C,
