@@ -345,7 +345,7 @@ vcore through the units alone, and start-up at code 0 took 2.64 ms
 figure is code 15, unchanged, and tau_vcore is 0.477 ms (0.475 ms before).
 The restart row was already missed at ss_cold, 0 C and stays in
 `signoff/pending`. PSRR at 100 Hz at vcore is 74.7 / 89.9 dB at tt,
-64.1 / 89.2 dB at ss_cold and 82.7 / 88.9 dB at ff_hot at 0 / 70 C
+64.1 / 89.2 dB at ss_cold and 82.6 / 88.9 dB at ff_hot at 0 / 70 C
 (`signoff run signoff/kr_core.toml`, which passes with the two-finger
 keepers drawn).
 
