@@ -2,7 +2,7 @@
 * func.sp  Power-up, settled VREF, supply current and EN restart
 *------------------------------------------------------------------------------
 .include $ROOT/blocks/kitref2t.spice
-.param tramp=10u ten_off=20m ten_on=22m tadc_off=28m tstop=40m
+.param tramp=10u ten_off=20m ten_on=22m tadc_off=28m tadc_sleep=21m tstop=40m
 
 * EN low from 20 to 22 ms, 1 us edges, to each copy through 1 kOhm
 Ven  en_src 0 dc {vdd} PWL(0 0 {tramp} {vdd} {ten_off} {vdd} {ten_off+1u} 0 {ten_on} 0 {ten_on+1u} {vdd})
@@ -11,8 +11,12 @@ Ven  en_src 0 dc {vdd} PWL(0 0 {tramp} {vdd} {ten_off} {vdd} {ten_off+1u} 0 {ten
 * the other copies keep it on the rail
 Vena ena_src 0 dc {vdd} PWL(0 0 {tramp} {vdd} {tadc_off} {vdd} {tadc_off+1u} 0)
 
-* Three copies of the IP, one per trim code, each on its own supply through
-* the rail resistance, so that each copy's current is read alone.
+* EN_ADC of the sleep copy low from 21 ms, while EN is low
+Vens ens_src 0 dc {vdd} PWL(0 0 {tramp} {vdd} {tadc_sleep} {vdd} {tadc_sleep+1u} 0)
+
+* Four copies of the IP, one per trim code and one more at code 5 whose
+* EN_ADC falls while EN is low, each on its own supply through the rail
+* resistance, so that each copy's current is read alone.
 
 * code 5 (0101), the default: operating point, vcore probe, current
 Vsup vsup 0 dc {vdd} PWL(0 0 {tramp} {vdd})
@@ -53,6 +57,19 @@ Cload15 VREF15 0 5p
 Cres15 VREF_ADC15 0 5p
 xdut15 VDD15 0 EN15 TRIM150 TRIM151 TRIM152 TRIM153 VREF15 EN_ADC15 VREF_ADC15 kitref2t
 
+* code 5, EN_ADC low from inside the EN-low window
+Vsups vsups 0 dc {vdd} PWL(0 0 {tramp} {vdd})
+Rrails vsups VDDS 10
+Rens  en_src ENS 1k
+Rts0  VDDS TRIMS0 1k
+Rts1  TRIMS1 0 1k
+Rts2  VDDS TRIMS2 1k
+Rts3  TRIMS3 0 1k
+Renas ens_src EN_ADCS 1k
+Cloads VREFS 0 5p
+Cress VREF_ADCS 0 5p
+xduts VDDS 0 ENS TRIMS0 TRIMS1 TRIMS2 TRIMS3 VREFS EN_ADCS VREF_ADCS kitref2t
+
 * vcore admittance probe, zero at DC and in the transient
 Iprobe 0 xdut.vcore dc 0 ac 1
 
@@ -74,6 +91,6 @@ wrdata func_zcore.txt v(xdut.vcore)
 
 * power-up from 0 V, EN off and on again
 tran 5u 40m 0 20u uic
-wrdata func_tran.txt v(VREF) i(Vsup) v(EN) v(VREF0) v(VREF15) v(VREF_ADC)
+wrdata func_tran.txt v(VREF) i(Vsup) v(EN) v(VREF0) v(VREF15) v(VREF_ADC) v(VREF_ADCS)
 .endc
 .end

@@ -85,10 +85,11 @@ FUNC_EN_ON = 22e-3 + 1e-6
 # from 38 ms, after the tail's ramp and VREF_ADC's fall at ss_cold, 0 C
 FUNC_ADC_OFF = (38e-3, 40e-3)
 # func_tran.txt: time, VREF (code 5), i(Vsup), EN, VREF at codes 0 and 15,
-# VREF_ADC (code 5)
-FUNC_COLUMNS = 7
+# VREF_ADC (code 5), VREF_ADC of the copy whose EN_ADC falls while EN is low
+FUNC_COLUMNS = 8
 FUNC_VREF_COLUMNS = {5: 1, 0: 4, 15: 5}
 FUNC_VREF_ADC_COLUMN = 6
+FUNC_VREF_ADC_SLEEP_COLUMN = 7
 
 
 def post_func():
@@ -143,6 +144,10 @@ def post_func():
     emit("idd_adc_off_na", window_mean(t, isup, *FUNC_ADC_OFF) * 1e9)
     emit("vref_adc_off_v", window_mean(t, vadc, *FUNC_ADC_OFF))
     emit("vref_adc_en_off_v", window_mean(t, vadc, *FUNC_OFF))
+
+    # EN high again with EN_ADC low: VREF_ADC's peak from the EN edge on
+    vadc_sleep = tr[:, FUNC_VREF_ADC_SLEEP_COLUMN]
+    emit("vref_adc_en_cycle_v", peak_move(t, vadc_sleep, FUNC_EN_ON, t[-1], 0.0))
 
     # restart at each code: the last exit from VREF's 1% band, timed from
     # the EN edge

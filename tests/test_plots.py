@@ -127,7 +127,7 @@ def test_restart_curve_known(tmp_path):
     t = np.linspace(0, 40e-3, 4001)
     v = np.where(t < 22e-3, 0.0, 0.23)
     write_cols(tmp_path / "func_tran.txt", [t, v, -58e-9 * np.ones(t.size), np.full(t.size, 1.8),
-                                            v + 0.02, v - 0.02, v + 0.001])
+                                            v + 0.02, v - 0.02, v + 0.001, 0.015 + 0 * t])
     after, vref = plots.restart_curve(str(tmp_path / "func_tran.txt"))
     assert after[0] == pytest.approx(0.0, abs=1e-12)
     assert after[-1] == pytest.approx(18e-3)
@@ -136,7 +136,7 @@ def test_restart_curve_known(tmp_path):
 
 def test_restart_curve_short_record_fails(tmp_path):
     t = np.linspace(0, 20e-3, 201)
-    write_cols(tmp_path / "func_tran.txt", [t] * 7)
+    write_cols(tmp_path / "func_tran.txt", [t] * 8)
     with pytest.raises(MeasureError, match="before EN rises"):
         plots.restart_curve(str(tmp_path / "func_tran.txt"))
 

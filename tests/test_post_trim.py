@@ -64,7 +64,10 @@ OP_NAMES = {
 RESTART_TAUS = {0: 0.3e-3, 5: 0.2e-3, 15: 0.25e-3}
 
 
-def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, taus=None, iadc_off=52e-9):
+def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, taus=None, iadc_off=52e-9,
+               sleep_bumps=((23e-3, 0.030),)):
+    """func files; sleep_bumps are (time, height) of VREF_ADC's bumps in the
+    copy whose EN_ADC falls while EN is low, on its 12 mV floor."""
     taus = dict(RESTART_TAUS if taus is None else taus)
     with open(os.path.join(d, "func_op.txt"), "w") as fh:
         for k, v in OP_NAMES.items():
@@ -86,10 +89,14 @@ def func_files(d, vset=0.22, idd=58e-9, ioff=0.3e-9, taus=None, iadc_off=52e-9):
     en = np.where(low, 0.0, 1.8)
     vadc = np.where(adc_off, 0.010, vref(vset + 1.5e-3, taus[5]))
     vadc = np.where(low, 0.002, vadc)
+    # the sleep copy: a 0.2 V bump before EN falls, outside the window read
+    sleep = 0.012 + 0.2 * np.exp(-((t - 19e-3) / 0.3e-3) ** 2)
+    for t_bump, height in sleep_bumps:
+        sleep += height * np.exp(-((t - t_bump) / 0.3e-3) ** 2)
     # Vsup's current is negative when the source delivers
     write_cols(os.path.join(d, "func_tran.txt"),
                [t, vref(vset, taus[5]), -i, en, vref(vset + 0.025, taus[0]),
-                vref(vset - 0.02, taus[15]), vadc])
+                vref(vset - 0.02, taus[15]), vadc, sleep])
     # vcore: 0.2 nS in parallel with 300 fF, a 1.5 ms time constant
     f = np.logspace(-1, 5, 121)
     z = 1 / (0.2e-9 + 2j * math.pi * f * 300e-15)
@@ -125,6 +132,7 @@ def test_func_known(tmp_path, monkeypatch, capsys):
     assert f["vref_adc_offset_mv"] == pytest.approx(1.5, rel=1e-4)
     assert f["vref_adc_off_v"] == pytest.approx(0.010, rel=1e-5)
     assert f["vref_adc_en_off_v"] == pytest.approx(0.002, rel=1e-5)
+    assert f["vref_adc_en_cycle_v"] == pytest.approx(0.042, rel=1e-4)
     # 1% band of an exponential: t = tau * ln(100), 0.921 ms at code 5 (grid 5 us)
     for code, tau in RESTART_TAUS.items():
         assert f[f"restart_code{code}_ms"] == pytest.approx(tau * 1e3 * math.log(100), abs=0.01)
@@ -151,6 +159,28 @@ def test_func_restart_worst_both_orders(tmp_path, monkeypatch, capsys):
         f = figures(capsys.readouterr().out)
         assert f["restart_worst_code"] == code
         assert f["restart_ms"] == pytest.approx(0.4 * math.log(100), abs=0.01)
+
+
+def test_func_en_cycle_peak_both_orders(tmp_path, monkeypatch, capsys):
+    # the larger of a bump and a dip, whichever comes first after EN rises
+    for bumps, peak in ((((24e-3, 0.025), (30e-3, -0.060)), -0.048),
+                        (((24e-3, -0.060), (30e-3, 0.025)), -0.048),
+                        (((24e-3, 0.070), (30e-3, -0.040)), 0.082),
+                        (((24e-3, -0.040), (30e-3, 0.070)), 0.082)):
+        func_files(str(tmp_path), sleep_bumps=bumps)
+        assert run_post(monkeypatch, tmp_path, "func") == 0
+        f = figures(capsys.readouterr().out)
+        assert f["vref_adc_en_cycle_v"] == pytest.approx(peak, rel=1e-3)
+
+
+def test_func_en_cycle_column_missing_fails(tmp_path, monkeypatch, capsys):
+    # a record written without the sleep copy's column
+    func_files(str(tmp_path))
+    p = tmp_path / "func_tran.txt"
+    rows = [" ".join(r.split()[:7]) for r in p.read_text().splitlines()]
+    p.write_text("\n".join(rows) + "\n")
+    assert run_post(monkeypatch, tmp_path, "func") == 1
+    assert "post func" in capsys.readouterr().err
 
 
 def test_func_temperature_scales_vt(tmp_path, monkeypatch, capsys):
