@@ -915,25 +915,28 @@ model's 0.06 mV moves the pick across a near tie.
 
 VREF_ADC comes from its own leaf cell, a PMOS-input five-transistor OTA
 wired as a follower of VREF, not of vcore. Its tail is ten pfet 2/4 mirror
-units of kr_ibias's MPB, switched in their source by MS (pfet 2/4), and one
-more unit bypasses the switch as a keep-alive. MS's gate r is slewed by a
-quarter unit each way (four units in series up, one nfet finger of a
-four-finger diode down) into CR, a 1.6 pF nfet capacitor to VSS. The same
-diode, fed by one unit, sinks two units from VREF_ADC when EN_ADC is low. A
-separate nfet pulls VREF_ADC to VSS whenever EN is low, and the tail is then
-off because vbp is at VDD. The pair is 12/4 in its own n-well on the common
-source, and the load is kr_buf's 8/8 mirror.
+units of kr_ibias's MPB, switched in their source by MS (pfet 2/4). One more
+unit bypasses the switch as a keep-alive, and a second one, the turn-on
+helper, bypasses it only while EN_ADC is high. MS's gate r rises by a
+quarter unit (four units in series) into CR, a 1.6 pF nfet capacitor to
+VSS. It falls by half a unit, and by eight units more while MRR, a copy of
+MS, carries less than the sixteenth of a unit that MRQ sinks. A pfet holds r
+at VDD while EN is low. The sink diode, fed by one unit, sinks two units
+from VREF_ADC when EN_ADC is low, and a separate nfet pulls VREF_ADC to VSS
+whenever EN is low, when the tail is off because vbp is at VDD. The pair is
+12/4 in its own n-well on the common source, and the load is kr_buf's 8/8
+mirror.
 
-The cell adds twelve units with EN_ADC high (ten in the tail, the
-keep-alive, the sink feed) and two with it low (the keep-alive and the sink
-feed), so the IP with both outputs on holds 23 units. The following table
-gives the supply current (func bench, code 5, kr_core extracted, other
-blocks schematic, `signoff sim signoff/kitref2t.toml func --corner tt --at
-temp=0,27,70`).
+With MS on, t sits at VDD and the keep-alive and the helper carry nothing,
+so the cell draws ten tail units, the sink feed and MRQ's sixteenth of a
+unit with EN_ADC high, and the keep-alive and the sink feed with it low. The
+following table gives the supply current (func bench, code 5, kr_core
+extracted, other blocks schematic, `signoff sim signoff/kitref2t.toml func
+--samples 0`).
 
 | Supply current, tt | 0 C | 27 C | 70 C |
 |---|---|---|---|
-| both outputs on (nA) | 19.0 | 118.1 | 1012 |
+| both outputs on (nA) | 19.1 | 118.7 | 1020 |
 | EN_ADC low (nA) | 11.2 | 71.0 | 668 |
 
 The ADC's reference input is taken as the load: 5 pF on VREF_ADC and a
@@ -945,28 +948,38 @@ converts for the remaining 0.2 ms. The clocks have 100 ns edges behind
 1 kOhm. Each connection drops VREF_ADC by about 21 mV, which the buffer
 restores within the 0.7 ms of tracking.
 
-The figures below come from `signoff sim signoff/kitref2t.toml adc startup
-psrr stab_adc func --corner tt,ss_cold,ff_hot --at temp=0,70 --samples 0`
-and from the rows' own runs at tt (`signoff sim signoff/kitref2t.toml adc
-func --corner tt`), kr_core extracted, other blocks schematic.
+The figures below come from `signoff sim signoff/kitref2t.toml adc -j 2`,
+`signoff sim signoff/kitref2t.toml func startup stab_adc psrr --samples 0
+-j 2`, each row at its own corners and temperatures, kr_core extracted and
+the other blocks schematic.
 
-| Figure | Limit | Worst (where) |
-|---|---|---|
-| VREF_ADC | 0.08 to 0.6 V | 0.2275 V (ff_hot, 70 C) to 0.2370 V (ss_cold, 70 C) |
-| VREF_ADC - VREF, nominal | reported | +1.05 (ss_cold, 0 C) to +1.51 mV (ss_cold, 70 C) |
-| VREF_ADC - VREF, tt samples | within 5 mV | -1.17 to +4.56 mV (sample 3) |
-| Sampling error | at most 0.45 mV | 0.102 mV (ss_cold, 0 C); 0.03 to 0.04 mV elsewhere |
-| VREF's peak move, EN_ADC edges and sampling | at most 1 mV | 0.489 mV (ff_hot, 70 C); 0.348 mV (tt sample 4) |
-| Phase margin, 2 to 10 pF | at least 55 deg | 82.5 deg (ff_hot, 2 pF, 70 C) |
-| Start-up to 1%, codes 0, 5, 15 | at most 2 ms | 1.75 ms (ss_cold, 0 C) |
-| PSRR at 100 Hz at VREF_ADC | at least 55 dB | 63.5 dB (ss_cold, 0 C) |
-| VREF_ADC with EN_ADC low | within 50 mV | 20.6 mV (ff_hot, 70 C) |
-| VREF_ADC settled after EN_ADC rises | reported | 5.29 ms (ss_cold, 0 C); 2.66 ms at tt, 0 C |
+| Row | Figure | Limit | Worst (where) |
+|---|---|---|---|
+| adc_function | VREF_ADC | 0.08 to 0.6 V | 0.2275 V (ff_hot, 70 C) to 0.2370 V (ss_cold, 70 C) |
+| adc_offset | VREF_ADC - VREF, nominal | within 5 mV | +1.05 (ss_cold, 0 C) to +1.51 mV (ss_cold, 70 C) |
+| adc_offset_mismatch | VREF_ADC - VREF, tt samples | within 5 mV | -1.22 to +3.51 mV (sample 2) |
+| adc_sampling_error | sampling error | at most 0.45 mV | 0.106 mV (ss_cold, 0 C); 0.03 to 0.04 mV elsewhere |
+| adc_vref_kick | VREF's peak move, EN_ADC edges and sampling | at most 1 mV | 0.960 mV (ff_hot, 70 C, EN_ADC rising); 0.47 mV at ss_cold, 0 C |
+| adc_vref_kick_mismatch | the same, tt samples | at most 1 mV | 0.834 mV (sample 7) |
+| adc_enable_on | VREF_ADC within 1% after EN_ADC rises | at most 2 ms | 1.77 ms (ss_cold, 0 C); 0.70 ms at tt, 0 C |
+| adc_phase_margin | phase margin, 2 to 10 pF | at least 55 deg | 82.5 deg (ff_hot, 2 pF, 70 C) |
+| adc_startup | start-up to 1%, codes 0, 5, 15 | at most 2 ms | 1.77 ms (ss_cold, 0 C) |
+| adc_psrr_100hz | PSRR at 100 Hz at VREF_ADC | at least 55 dB | 63.5 dB (ss_cold, 0 C) |
+| adc_off_level | VREF_ADC with EN_ADC low | within 50 mV | 20.6 mV (ff_hot, 70 C) |
+| adc_en_off_level | VREF_ADC with EN low | within 50 mV | under 0.1 mV |
+| adc_en_cycle_level | VREF_ADC's peak after EN rises with EN_ADC low | within 50 mV | 34.3 mV (ff_hot, 70 C); 14.8 mV at ss_cold, 0 C |
 
 The locked rows keep reading VREF. With the ADC buffer in place the start-up
-row is met at every corner and code (1.63 ms at ss_cold, 0 C, code 15, against 2.64 ms at code 0 before), and the EN restart is
-3.20 ms at ss_cold, 0 C (code 15) against 2.86 ms before (`signoff/pending`). kr_buf's phase
-margin is 78.5 deg (ff_hot, 5 pF, 70 C), against 79.8 deg before.
+row is met at every corner and code (1.65 ms at ss_cold, 0 C, code 15,
+against 2.64 ms at code 0 before), and the EN restart is 3.23 ms at
+ss_cold, 0 C (code 15) against 2.86 ms before (`signoff/pending`). kr_buf's
+phase margin was 78.5 deg (ff_hot, 5 pF, 70 C) with the cell before the
+turn-on helper, against 79.8 deg before.
+
+VREF_ADC's peak after EN rises with EN_ADC low is above its EN_ADC-low level
+at 70 C (34.3 against 20.6 mV at ff_hot). This was not probed. The
+keep-alive comes up with vbp and the sink units one mirror later with vbn,
+which would give such a bump.
 
 **Sampling error.** The first timing connected the capacitor from 0.12 to
 0.5 ms. At ss_cold, 0 C VREF_ADC recovered from the 21 mV drop with a time
@@ -1018,17 +1031,97 @@ VREF_ADC took 3.2 ms to start at ss_cold, 0 C; the capacitor to VSS holds r
 low then, so the tail is on from the first microseconds at power-up and
 slow only when EN_ADC toggles.
 
-At the crossings, outside CI, the cell's shortest bench gave 86.6 to
-88.1 deg at 5 pF (stab_adc at ff, 1.5 V, 0 and 70 C and at ss, 1.95 V,
-70 C), and the adc bench at the same points gave a sampling error of at
-most 0.038 mV and VREF moves of at most 0.42 mV (`signoff sim
+At the crossings, outside CI, the cell before the turn-on helper gave 86.6
+to 88.1 deg at 5 pF in its shortest bench (stab_adc at ff, 1.5 V, 0 and
+70 C and at ss, 1.95 V, 70 C), and the adc bench at the same points gave a
+sampling error of at most 0.038 mV and VREF moves of at most 0.42 mV (`signoff sim
 signoff/kitref2t.toml adc --corner ff_hot --at vdd=1.5 --at temp=0,70
---samples 0`, and `--corner ss_cold --at vdd=1.95 --at temp=70`).
+--samples 0`, and `--corner ss_cold --at vdd=1.95 --at temp=70`). The same
+runs of the final cell give a sampling error of at most 0.038 mV, VREF
+moves of 0.48 and 0.75 mV (ff, 1.5 V, 0 and 70 C) and 0.94 mV (ss, 1.95 V,
+70 C), and a turn-on of at most 0.51 ms.
+
+**EN low and high again with EN_ADC low.** While EN is low both ramp legs
+are dead (vbp at VDD, vbn at 0 V), so r kept whatever level it had. When
+EN_ADC fell while EN was low, r was still near 0 V, and when EN rose the
+whole tail came on at once: VREF_ADC rose to 0.2407 V (cell before the fix,
+func deck with its fourth copy at ss_cold, 0 C, run as written by `signoff
+sim signoff/kitref2t.toml func --corner ss_cold --at temp=0`). Cause: r had
+no defined level with EN low. Fix: a pfet (0.42/1), driven through an
+inverter from en_b, holds r at VDD while EN is low, so the tail stays off
+after EN rises until EN_ADC turns it on through the ramp. The func bench
+gained a fourth copy at code 5 whose EN_ADC falls at 21 ms, inside the EN-low
+window, and the row adc_en_cycle_level reads VREF_ADC's peak from the EN
+edge on. At power-up the pfet stays off, because EN follows VDD, and CR
+holds r low as before. With the final cell VREF's start-up is 1.65 ms and
+its restart 3.23 ms at ss_cold, 0 C, against 1.63 and 3.20 ms before; the
+final cell also has one more unit gate on vbp (the turn-on helper) and a
+larger load on vbn (the fast leg).
+
+**Turn-on by EN_ADC.** The cell before this change took 5.29 ms at ss_cold,
+0 C to bring VREF_ADC within 1% after EN_ADC rose (`signoff sim
+signoff/kitref2t.toml adc --corner ss_cold --at temp=0`). Cause: VREF_ADC
+rose from the pull-down on the keep-alive alone (one unit into 5 pF, about
+70 mV/ms), and the quarter-unit ramp turned MS on only after about 2.5 ms,
+so the last part settled on the keep-alive's small transconductance. The
+speed at which VREF_ADC rises sets VREF's move, because s follows VREF_ADC
+and MP1's gate couples s into VREF; a tail that comes on while VREF_ADC is
+still far below VREF moves VREF by up to a millivolt. A second constraint
+is r's level when EN_ADC rises, which keeps rising toward VDD for tens of
+milliseconds at ss_cold, 0 C (1.16 V after the bench's 10 ms, 1.5 V after a
+long EN_ADC low). The attempts, each on the adc bench, are listed in the
+following table. Rows marked probe come from the adc deck at ss_cold, 0 C
+with the cell changed, the others from `signoff sim signoff/kitref2t.toml
+adc --corner tt,ss_cold,ff_hot --at temp=0,70 --samples 0`. "Long low" is a
+probe of the same deck with EN_ADC low from 2 to 25 ms and EN low from 15 to
+17 ms, so that r starts from VDD.
+
+| Attempt | Turn-on, ss_cold, 0 C (bench / long low) | VREF's peak move |
+|---|---|---|
+| two-unit keep-alive, sink of four units, down ramp of one unit | 2.01 / 2.74 ms | 0.37 mV (ss_cold, 0 C), probe |
+| the same, down ramp of two units | 1.33 / 1.78 ms | 1.01 mV (ss_cold, 0 C), probe |
+| three-unit keep-alive, sink of six units, one-unit down ramp, and an nfet on the mirror node a (16/2) that pulls r down as MP1 takes current | 1.44 / 1.62 ms | 0.94 mV (ff_hot, 70 C, EN_ADC falling) |
+| keep-alive and a one-unit helper, quarter-unit ramp, the nfet on a at 16/1 | 1.93 / not run | 1.06 mV (ss_cold, 70 C) |
+| keep-alive and helper, down ramp of one unit | 2.007 / 2.73 ms | 0.73 mV (ff_hot, 70 C) |
+| keep-alive and a one-unit helper, half-unit down ramp plus eight units while MRR carries under a sixteenth of a unit, through a 0.42/1 pass device | 1.93 / 2.23 ms | 0.41 mV (ss_cold, 0 C), probe |
+| the same with a 4/0.5 pass device (kept) | 1.77 / 1.95 ms | 0.96 mV (ff_hot, 70 C) |
+
+The nfet on a closes a loop through MS and turns the tail on in a snap once
+VREF_ADC arrives, which moved VREF more than the rise itself. A larger
+keep-alive needs a larger sink, which drops VREF_ADC faster at the falling
+edge; the helper gives the rise two units while leaving the falling edge and
+the EN_ADC-low level as they were. The MRR leg takes r quickly to just above
+MS's threshold from any starting level, and the half-unit ramp then brings
+the tail on as VREF_ADC arrives. The kept cell meets the row at 1.77 ms in
+the bench and at 1.95 ms from r at VDD. Its largest move of VREF, 0.96 mV at
+ff_hot, 70 C on the rising edge, is close to the 1 mV limit. There the rise
+alone (two units into 5 pF) moves VREF by about 0.7 mV within the first
+2 us, before MS conducts, so the margin cannot be bought back by the ramp.
+
+**VREF_ADC with EN_ADC low.** The two sink units carry the keep-alive's one
+unit in triode, which holds VREF_ADC at about Vt*ln(2), 13 to 21 mV. Bringing
+it within a few millivolts of VSS would need a sink several times the
+keep-alive, and a larger sink drops VREF_ADC faster at the falling edge:
+six units against a three-unit keep-alive moved VREF by 0.94 mV at ff_hot,
+70 C against 0.47 mV with two against one (table above). A switch that
+pulls VREF_ADC to VSS only once the ramp has finished needs its own sensing
+of r, so the level was left as it is, within the 50 mV row.
+
+**EN restart with kr_bufadc.** The restart by EN went from 2.87 to 3.20 ms
+at ss_cold, 0 C, code 15, when kr_bufadc was added. Probes of the func deck
+at that corner with the code-15 copy alone (cell before this change) give
+3.200 ms as it is, 2.869 ms without kr_bufadc, 3.200 ms with MP1's gate on a
+fixed 0.215 V in place of VREF, and 2.863 ms with kr_bufadc biased from a
+second kr_ibias. Cause: the load that kr_bufadc puts on vbp, sixteen mirror
+gates (about 1.1 pF at full inversion), not its coupling into VREF. After EN
+rises vbp comes within 5 mV of its final value after 0.52 ms against
+0.22 ms without that load, and vcore's landing waits for it. The restart
+itself is left to the start-up aid.
 
 **Planted fault.** `tests/faults/bufadc_inn_on_vref.patch` wires the
 ADC buffer's inverting input to VREF in place of its own output at the top
 level. The loop is then open and VREF_ADC leaves VREF, so its supply
 rejection was estimated to fall under 55 dB wherever the output sits on a
 rail. One run on a patched copy (`signoff sim signoff/kitref2t.toml psrr`)
-gave 35.4 dB at ss_cold, 38.7 dB at tt and 38.4 dB at ff_hot, 70 C (66.4 to
-71.6 dB at 0 C), so spec:adc_psrr_100hz fails.
+gave 35.8 dB at ss_cold, 39.1 dB at tt and 38.9 dB at ff_hot, 70 C (66.4 to
+71.6 dB at 0 C) with the final cell, so spec:adc_psrr_100hz fails.
