@@ -1097,6 +1097,12 @@ the bench and at 1.95 ms from r at VDD. Its largest move of VREF, 0.96 mV at
 ff_hot, 70 C on the rising edge, is close to the 1 mV limit. There the rise
 alone (two units into 5 pF) moves VREF by about 0.7 mV within the first
 2 us, before MS conducts, so the margin cannot be bought back by the ramp.
+The mismatch row runs at tt, where the samples give 0.67 to 0.83 mV; ten
+samples at ff_hot, 70 C, outside the rows, give 0.90 to 1.0001 mV (sample 7,
+`signoff sim signoff/kitref2t.toml adc --corner ff_hot --at temp=70
+--samples 10`). Only the helper's size trades this margin against the
+turn-on at ss_cold, 0 C: with no helper the move is under 0.5 mV and the
+turn-on 5.29 ms.
 
 **VREF_ADC with EN_ADC low.** The two sink units carry the keep-alive's one
 unit in triode, which holds VREF_ADC at about Vt*ln(2), 13 to 21 mV. Bringing
