@@ -42,6 +42,7 @@ CLOADS  = ("2p", "3p", "4p", "5p", "6p", "7p", "8p", "10p")
 EN_RISE_S = 22e-3
 
 # rows drawn on the plots
+KICK_MAX_MV   = 1.0
 PSRR_MIN_DB   = 55.0
 PSRR_FREQ_HZ  = 100.0
 PM_MIN_DEG    = 55.0
@@ -58,6 +59,7 @@ GROUPS = {
     "psrr":    (("psrr",),           ("temp=" + ",".join(f"{t:g}" for t in TEMPS),)),
     "stab":    (("stab",),           ("temp=" + ",".join(f"{t:g}" for t in TEMPS),
                                       "cload=" + ",".join(CLOADS))),
+    "adc":     (("adc",),            ("temp=" + ",".join(f"{t:g}" for t in TEMPS),)),
 }
 
 
@@ -386,6 +388,50 @@ def plot_phase_margin():
     save(fig, "phase_margin.png")
 
 
+def adc_waves(path):
+    """(t, VREF, VREF_ADC, sampling capacitor) from adc_tran.txt, in s and V."""
+    tr = read_columns(path, post.ADC_COLUMNS)
+    if tr[-1, 0] < post.ADC_STOP * 0.999:
+        raise MeasureError(f"{path}: record ends at {tr[-1, 0]:g} s, before {post.ADC_STOP:g} s")
+    return tr[:, 0], tr[:, 1], tr[:, 2], tr[:, 3]
+
+
+def plot_adc():
+    fig, (samp, kick) = figure("ADC output: sampling at 1 kS/s and VREF at the EN_ADC edges",
+                               caption("adc"), ncols=2)
+    t0 = post.ADC_SAMPLE_START
+    for corner in CORNERS:
+        for temp, style in zip(TEMPS, ("-", "--")):
+            t, vref, vadc, vsamp = adc_waves(os.path.join(
+                run_folder("adc", "adc", f"{corner}_temp_{temp:.1f}"), "adc_tran.txt"))
+            label = f"{corner}, {temp:g} C"
+            if temp == COLD:
+                sel = (t >= t0) & (t <= t0 + 3 * post.ADC_PERIOD)
+                samp.plot((t[sel] - t0) * 1e3, vadc[sel] * 1e3, style, color=COLOURS[corner],
+                          label=f"VREF_ADC, {label}")
+                samp.plot((t[sel] - t0) * 1e3, vsamp[sel] * 1e3, ":", color=COLOURS[corner], lw=1)
+            before = (t >= post.ADC_EN_OFF - post.ADC_SETTLED_S) & (t < post.ADC_EN_OFF)
+            sel = t >= post.ADC_EN_OFF - post.ADC_SETTLED_S
+            ref = float(np.mean(vref[before]))
+            kick.plot(t[sel] * 1e3, (vref[sel] - ref) * 1e3, style, color=COLOURS[corner], label=label)
+    samp.set_title("VREF_ADC (solid) and the sampling capacitor (dotted), 0 C", fontsize=9)
+    samp.set_xlabel(f"time after {t0 * 1e3:g} ms (ms)")
+    samp.set_ylabel("voltage (mV)")
+    kick.set_title("VREF's move, EN_ADC low at 30 ms and high at 40 ms", fontsize=9)
+    kick.set_xlabel("time (ms)")
+    kick.set_ylabel("VREF less its level before (mV)")
+    for level in (-KICK_MAX_MV, KICK_MAX_MV):
+        kick.axhline(level, color="0.4", ls=":", lw=1)
+    kick.annotate(f"limit +-{KICK_MAX_MV:g} mV", (post.ADC_EN_OFF * 1e3, KICK_MAX_MV), xytext=(0, 3),
+                  textcoords="offset points", fontsize=8)
+    kick.set_ylim(-1.5 * KICK_MAX_MV, 1.5 * KICK_MAX_MV)
+    for ax in (samp, kick):
+        ax.grid(True, alpha=0.4)
+    samp.legend(fontsize=7, loc="lower right")
+    kick.legend(fontsize=7, ncol=2, loc="lower right")
+    save(fig, "adc.png")
+
+
 # ---- command -----------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kitref2t.plots")
@@ -405,7 +451,7 @@ def main(argv=None):
     # Each plot stands alone, so a missing model sweep stops only its own.
     failed = []
     for name, draw in (("psrr.png", plot_psrr), ("startup.png", plot_startup),
-                       ("phase_margin.png", plot_phase_margin),
+                       ("phase_margin.png", plot_phase_margin), ("adc.png", plot_adc),
                        ("vref_temp.png", lambda: plot_vref_temp(vdd))):
         try:
             draw()

@@ -324,3 +324,35 @@ def test_sim_args_all_corners_nominal():
     assert args[args.index("--corner") + 1] == "tt,ss_cold,ff_hot"
     assert args[-2:] == ["--samples", "0"]
     assert "cload=2p,3p,4p,5p,6p,7p,8p,10p" in args
+
+
+# ---- ADC output ----------------------------------------------------------------
+def adc_file(path, stop=50e-3):
+    t = np.linspace(0, stop, 2001)
+    cols = [t, np.full(t.size, 0.23), np.full(t.size, 0.2315), np.where(t > 0.015, 0.2315, 0.0),
+            np.full(t.size, 1.8), np.full(t.size, 1.8), np.full(t.size, -118e-9)]
+    write_cols(path, cols)
+
+
+def test_adc_waves_known(tmp_path):
+    adc_file(tmp_path / "adc_tran.txt")
+    t, vref, vadc, vsamp = plots.adc_waves(str(tmp_path / "adc_tran.txt"))
+    assert t[-1] == pytest.approx(50e-3)
+    assert np.all(vref == 0.23) and np.all(vadc == 0.2315)
+    assert vsamp[0] == 0.0 and vsamp[-1] == 0.2315
+
+
+def test_adc_waves_short_record_fails(tmp_path):
+    adc_file(tmp_path / "adc_tran.txt", stop=35e-3)
+    with pytest.raises(MeasureError, match="before"):
+        plots.adc_waves(str(tmp_path / "adc_tran.txt"))
+
+
+def test_adc_waves_garbled_fails(tmp_path):
+    adc_file(tmp_path / "adc_tran.txt")
+    p = tmp_path / "adc_tran.txt"
+    rows = p.read_text().splitlines()
+    rows[10] = rows[10].replace("e", "q", 1)
+    p.write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        plots.adc_waves(str(p))
