@@ -8,7 +8,10 @@ kitref2t review table
 The plan was reviewed before design (D1 to D11, R2-1), the first circuit was
 reviewed once it worked at typical (R3-1 to R3-6), and the bias change of
 section 4 of ``doc/design-notes.md`` was reviewed before it landed (RV-1 to
-RV-8). The table below gives each finding with its failing case, its
+RV-8). The drawn reference was reviewed with probe runs (R4-1 to R4-5), the
+plan of the ADC output and the turn-on work was reviewed before design (R5-1
+to R5-5), and the ADC buffer and the trim keepers were reviewed by reading
+and probe runs before they landed (RA-1 to RA-8). The table below gives each finding with its failing case, its
 severity, the fix or the reason for none, the test or run that covers it and
 its result now. Unless a row names another, the run is
 ``signoff run signoff/kitref2t.toml`` with kr_core extracted and the other
@@ -29,13 +32,13 @@ blocks as schematic transistors.
      - high
      - pair chosen from the sizing tables: lvt 5/0.5 M1 over nfet_01v8 1/0.18 M2, M1's body at its source in an isolated p-well; the 0.25 V target is not reached by any pair in the tables
      - ``make tables``; func.vcore_v, trim rows
-     - VREF 0.226 to 0.233 V over the corners; TC after trim 8.6 to 22.8 ppm/C (limit 150)
+     - VREF 0.226 to 0.233 V over the corners; TC after trim 6.2 to 23.2 ppm/C (limit 150)
    * - D2 picoamp zero-Vgs sources: start-up and PSRR
      - ss_cold, 0 C, start-up into 5 pF
      - high
      - shorter lvt M1 (L = 0.5), node loads cut, kr_cbias fed from the mirror, MZ at lvt L = 0.5, buffer pair 5/1; vcore's time constant printed and held by a row
      - startup.settle_ms, func.tau_vcore_ms
-     - start-up held: 1.09 ms at ss_cold, 0 C; tau open: 0.475 ms at ss_cold, 0 C (``signoff/pending``)
+     - start-up held: 1.65 ms at ss_cold, 0 C, worst of codes 0, 5 and 15; tau out of reach: 0.477 ms at ss_cold, 0 C (``signoff/pending``)
    * - D3 the bias stack starves through MB1's body effect
      - tt and ss_cold, MB1's source at vch
      - high
@@ -53,7 +56,7 @@ blocks as schematic transistors.
      - high
      - MP1 and MP2 in their own n-well on their common source
      - psrr.psrr_100hz_db; planted fault ``buf_nwell_on_vdd``
-     - held: 63.9 dB at ss_cold, 0 C with the well on s; the fault takes it to 39.5 dB and is caught
+     - held: 63.7 dB at ss_cold, 0 C with the well on s; the fault fails the row and is caught in the sign-off run's faults check
    * - D6 trim switches cannot turn their segments off
      - ff_hot, code 0
      - medium
@@ -83,7 +86,7 @@ blocks as schematic transistors.
      - medium
      - pair is pfet_01v8
      - func: vsd_mp1_v, vds_mn2_vt
-     - held: Vsd(MP1) 0.93 V and Vds(MN2) 7.6 Vt at ff_hot, 70 C
+     - held: Vsd(MP1) 0.60 V and Vds(MN2) 7.6 Vt at ff_hot, 70 C (func printed Vsg(MP1), 0.93 V, until R4-5)
    * - D11 M2 and MC2 share vcore
      - ff_hot, 70 C, both near 2 Vt with a low vcore
      - medium
@@ -101,31 +104,31 @@ blocks as schematic transistors.
      - high
      - tau_vcore printed from an admittance run and held by a row; pair chosen again; mirror-fed kr_cbias
      - startup.settle_ms, func.tau_vcore_ms
-     - start-up held: 1.09 ms at ss_cold, 0 C after the fourth attempt (design notes section 5); tau open: 0.475 ms after four attempts, the least that any pair in the sizing tables allows; VREF overshoots by 18.6 to 27.2% at power-up after three attempts (pending: startup_overshoot)
+     - start-up held: 1.65 ms at ss_cold, 0 C with the ADC output and the trim keepers (design notes section 5); tau out of reach: 0.477 ms after four attempts, the least that any pair in the sizing tables allows; VREF overshoots by 18.2 to 27.3% at power-up after three attempts (pending: startup_overshoot)
    * - R3-2 PSRR at ss_cold has two paths
      - ss_cold, 0 C, 100 Hz: 43.6 dB
      - high
      - MBC removed with the mirror feed; kr_ibias's cascode at L = 2 and a two-unit mirror diode
      - psrr.psrr_100hz_db; ``make psrr-split``
-     - held: 63.9 dB at ss_cold, 0 C; 74.2 dB at tt, 0 C; over 89 dB at 70 C
+     - held: 63.7 dB at ss_cold, 0 C; 74.3 dB at tt, 0 C; over 89 dB at 70 C
    * - R3-3 tubs unmodelled on picoamp nodes
      - M1's and MB1's deep n-wells about 130 and 190 fF
      - high
      - kit junction estimates in the schematic first; M1's tub on VREF; the drawn core's extraction carries its area, the top level its perimeter; MB1's tub removed
      - func.c_vcore_ff (extracted against schematic); crossings with estimates x0.5 and x2
-     - held as modelled: C_vcore 187 fF extracted, 124 fF schematic core, at ss_cold, 0 C
+     - held as modelled: C_vcore 188 fF extracted, 124 fF schematic core, at ss_cold, 0 C
    * - R3-4 restart by EN misses 2 ms and no row reads it
      - tt, 0 C: 3.64 ms
      - medium
      - project row enable_restart (func.restart_ms, 2 ms, every corner, 0 and 70 C)
      - func.restart_ms
-     - open at ss_cold, 0 C only: 2.76 ms after five attempts; 1.14 ms at tt, 0 C
+     - open at ss_cold, 0 C only: 3.23 ms (code 15) with the ADC output on, after five attempts; 1.47 ms at tt, 0 C
    * - R3-5 supply current grows 80 times from 0 to 70 C
      - tt, 70 C: 671 nA
      - low
      - current printed at 0 and 70 C at every corner; project stretch row at typical; trade-off written down
      - func.idd_na (rows supply_current_corners, supply_current_temp_stretch)
-     - stretch missed: 567 nA at tt, 70 C; 4.4 nA to 1.02 uA over the corners
+     - stretch missed: 1020 nA at tt, 70 C with both outputs on; 8.8 nA to 1.77 uA over the corners
    * - R3-6 core pair most process-sensitive in the table
      - zero-TC VREF 0.137 to 0.322 V over process
      - medium
@@ -137,7 +140,7 @@ blocks as schematic transistors.
      - high
      - kr_ibias's native cascode L = 1 to 2 and a two-unit mirror diode, so vbp follows the rail
      - psrr; ``make psrr-split``
-     - held: 58.8 dB then, 63.9 dB after the fourth start-up attempt
+     - held: 58.8 dB then, 63.7 dB now
    * - RV-2 kr_cbias is no longer a 2-T stack
      - every corner, against the specification's block list
      - high for release
@@ -149,7 +152,7 @@ blocks as schematic transistors.
      - medium
      - not fixed: both slow modes found (design notes section 5); three attempts on the overshoot
      - startup
-     - start-up row met (1.09 ms at ss_cold, 0 C); VREF still overshoots by 18.6 to 27.2% (pending: startup_overshoot)
+     - start-up row met (1.65 ms at ss_cold, 0 C); VREF still overshoots by 18.2 to 27.3% (pending: startup_overshoot)
    * - RV-4 vch and vcl no longer track the core over process
      - Vds(M2) 2.27 Vt at ss, 0 C against 3.72 Vt at ff, 0 C
      - medium
@@ -161,13 +164,13 @@ blocks as schematic transistors.
      - low
      - none: sigma about 5 mV with 16 and 32 fingers, and the trim removes the linear part
      - trim rows on the samples
-     - TC after trim 13.2 to 26.0 ppm/C on the tt samples; the samples' one-sided untrimmed TC comes from per-finger mismatch in M2 (design notes section 3)
+     - TC after trim 10.8 to 23.1 ppm/C on the tt samples; the samples' one-sided untrimmed TC comes from per-finger mismatch in M2 (design notes section 3)
    * - RV-6 supply current grows by a mirror unit
      - tt, 27 C
      - low
      - none to the design
      - supply_current
-     - 60.2 nA at tt, 27 C (limit 220)
+     - 118.7 nA at tt, 27 C with both outputs on (limit 220)
    * - RV-7 off state and zero-current states
      - EN low, power-up
      - low
@@ -180,3 +183,111 @@ blocks as schematic transistors.
      - comments, ``signoff/pending`` and the design notes rewritten to the present circuit
      - ``signoff run`` ends OPEN, not FAIL
      - held
+   * - R4-1 start-up misses 2 ms at trim codes 0 to 2
+     - ss_cold, 0 C, code 0: 2.64 ms (codes 1 and 2: 2.52 and 2.27 ms); the benches drove code 5 alone
+     - high
+     - the startup and func benches run codes 0, 5 and 15 and print each and the worst; the trim keepers charge the off trim buses from VREF, which took code 0 to within the row; vcore's landing itself is left to a start-up aid on the circuit with both outputs
+     - startup.settle_ms and func.restart_ms at every corner, both ends, codes 0, 5 and 15
+     - start-up held at every code: 1.65 ms at ss_cold, 0 C (code 15; codes 0 and 5: 1.49 and 1.56 ms); the restart stays open at 3.23 ms (``signoff/pending``)
+   * - R4-2 a code change takes 12.6 ms, and the procedure gives no wait
+     - ss, 1.8 V, 0 C, code 13 to 5
+     - medium
+     - not yet done: a transient bench stepping the codes with the stated wait belongs with the turn-on work
+     - none yet
+     - open
+   * - R4-3 MZ is most of the IP's area
+     - MZ 12000 um^2 of gate against a drawn core of 2608 um^2
+     - medium
+     - not yet done: MZ's width is weighed with the bias path of the stretch PSRR work, and the IP's area is a figure of the drawn IP
+     - none yet
+     - open
+   * - R4-4 the crossings left the trim bench out
+     - ss, 1.95 V, 70 C: trim_segment_off 0.84%
+     - medium
+     - ``make crossings`` runs the trim bench; the off bus's leakage is the cause, not the switch (a 1/0.5 switch gave 1.79%, a stack 0.80%); junction keepers feed the off buses, drawn as two fingers so they extract as drawn
+     - ``make crossings``; trim.seg_off_pct_max
+     - held: 0.116% at ss_cold over the corners and 0.186% at ss, 1.95 V, 70 C (``make crossings``); the row holds for keeper leakage of 0.52 to 2.06 times the model (RA-5)
+   * - R4-5 func.vsd_mp1_v printed Vsg(MP1)
+     - every corner: s - vcore in place of s - a
+     - low
+     - func prints s - a; D10's result corrected
+     - func.vsd_mp1_v
+     - held: Vsd(MP1) 0.59 to 0.63 V at every corner, 0 and 70 C
+   * - R5-1 a clean cascode-gate path alone fails start-up at code 5
+     - ss_cold, 0 C, code 5 with ideal bias ramps: 2.18 ms
+     - high
+     - not yet done: a start-up aid on vcore is the target of the turn-on work, on the circuit with both outputs
+     - none yet
+     - open
+   * - R5-2 a second buffer on vcore kicks VREF
+     - EN_ADC rising at ss_cold, 0 C: vcore moved about 13%
+     - high
+     - kr_bufadc takes VREF as its input; EN_ADC switches its tail in the tail's source through a ramped switch, with a keep-alive unit past the switch
+     - adc.vref_kick_mv at every corner, both ends and the samples
+     - held: VREF moves at most 0.96 mV (ff_hot, 70 C, EN_ADC rising), 0.79 mV on the tt samples
+   * - R5-3 the same 5T cell cannot supply an ADC's sampling charge
+     - ss_cold, 0 C, 1 pF sampled on 5 pF: 38 mV drop, 1.4 ms to settle
+     - medium
+     - the ADC's load stated (5 pF reservoir, 0.5 pF sampled at 1 kS/s by kit switches) and kr_bufadc sized for it at ss_cold, 0 C: ten tail units and a 12/4 pair
+     - adc.adc_err_mv at every corner and both ends
+     - held: 0.090 mV at ss_cold, 0 C
+   * - R5-4 the turn-on would be tuned before the circuit it serves
+     - a second tail on vbp changes vbp's load and the mirror's current
+     - medium
+     - the ADC output landed first; the turn-on work follows on the circuit with both outputs
+     - startup and func with EN_ADC high
+     - the ADC output has landed; the start-up and restart figures are taken with EN_ADC high, and the turn-on work has not started
+   * - R5-5 the cascode-gate path alone does not reach 75 dB
+     - ss_cold, 0 C, 100 Hz: 66.0 dB with an ideal cascode on MFB
+     - low
+     - not yet done: the stretch work treats MFB's output conductance and vbp's lag together
+     - psrr_100hz_stretch
+     - open: 63.7 dB at ss_cold, 0 C (stretch row)
+   * - RA-1 the ADC buffer's start-up misses 2 ms
+     - ss_cold, 0 C, a 10/20 tail switch whose gate followed VDD up at power-up: 3.19 ms
+     - high
+     - the ramp capacitor moved from the switch's gate to an nfet to VSS, and the switch cut to 2/4
+     - startup.settle_adc_ms, row adc_startup
+     - held: 1.77 ms at ss_cold, 0 C, code 15
+   * - RA-2 EN low then high with EN_ADC low turns the ADC buffer on
+     - ss_cold, 0 C: the ramp node floats low while EN is low, and VREF_ADC rose to 0.241 V for about 7 ms after EN rose
+     - medium
+     - the ramp node is held at VDD while EN is low; the func bench cycles EN on a copy whose EN_ADC is low
+     - func.vref_adc_en_cycle_v, row adc_en_cycle_level
+     - held: VREF_ADC at most 34.3 mV after the EN cycle (ff_hot, 70 C), 14.8 mV at ss_cold, 0 C
+   * - RA-3 turning on by EN_ADC with VDD up takes over 2 ms, and no row reads it
+     - ss_cold, 0 C: 3.86 ms (5.29 ms in the cell as first built)
+     - medium
+     - a row of 2 ms; a turn-on helper unit that feeds the tail while EN_ADC is high, and a fast first leg on the ramp down to the switch's threshold
+     - adc.en_adc_on_ms, row adc_enable_on
+     - held: 1.77 ms at ss_cold, 0 C; VREF's move at the rising edge rose to 0.96 mV at ff_hot, 70 C (limit 1 mV)
+   * - RA-4 the restart by EN got slower with the ADC buffer
+     - ss_cold, 0 C, code 15: 2.87 ms without kr_bufadc, 3.20 ms with it
+     - medium
+     - none here: a probe run shows the cause is the ADC tail's gate load on vbp (vbp settles in 0.52 ms against 0.22 ms); the row was already open and is left to the start-up aid of the turn-on work
+     - func.restart_ms, row enable_restart
+     - open: 3.23 ms at ss_cold, 0 C (``signoff/pending``)
+   * - RA-5 the trim keepers rest on a ratio of junction leakages that the kit does not spread
+     - ss, 1.95 V, 70 C: the first keepers met trim_segment_off only from 0.63 to 2.3 times their modelled leakage, and extracted at 1.5 to 1.9 times their drawn junction
+     - medium
+     - keepers drawn as two fingers with their drains on the bus, so they extract as drawn, and sized for about 80% of the bus's loss at 70 C; the range that holds the row is stated in the datasheet
+     - trim.seg_off_pct_max at the corners and crossings; a probe with the keepers' junctions scaled
+     - held at the kit's models: 0.116% over the corners, 0.186% at the crossing; the leakage ratio itself has no process spread in the kit and is stated as a limit of the verification
+   * - RA-6 size reasons that were not true
+     - kr_core: the p+ junction's growth with temperature; kr_bufadc: the tail's unit count with the keep-alive
+     - low
+     - both comments corrected from runs
+     - reading of ``blocks/kr_core.spice`` and ``blocks/kr_bufadc.spice``
+     - held
+   * - RA-7 documents and model without the ADC output
+     - the datasheet had no VREF_ADC or EN_ADC pin, and the model had the top cell's old pins
+     - medium
+     - the model gains VREF_ADC (VREF's law plus a fitted offset) under a row of its own; the README and datasheet carry the pins, modes and figures
+     - model.err_adc_mv, row model_agreement_adc
+     - held: 0.202 mV at tt (0.198 and 0.194 mV at ss_cold and ff_hot)
+   * - RA-8 the offset row reads the tt samples only
+     - a nominal offset at ff_hot or ss_cold would pass
+     - low
+     - a row bounds VREF_ADC - VREF to +-5 mV at every corner and both ends
+     - adc.vref_adc_offset_mv, row adc_offset
+     - held: +1.05 to +1.51 mV over the corners and both ends

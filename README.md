@@ -3,9 +3,11 @@
 kitref2t is an always-on voltage reference IP for the wake-up receiver of a
 SKY130 radio chip. A cascoded two-transistor subthreshold core with a 4-bit
 TC trim sets VREF (about 0.23 V), a unity-gain buffer drives it into the
-receiver's 5 pF, and the IP draws 60 nA from the 1.8 V rail (1.5 to 1.95 V)
-at typical. The core is drawn and signed off extracted; the bias blocks and
-the buffer are schematic transistors. What is not met or not built yet is
+receiver's 5 pF, and a second buffer with its own enable gives the ADC its
+reference, VREF_ADC. The IP draws 119 nA from the 1.8 V rail (1.5 to
+1.95 V) at typical with both outputs on, and 71 nA with the ADC output off.
+The core is drawn and signed off extracted; the bias blocks and the buffers
+are schematic transistors. What is not met or not built yet is
 listed in `signoff/pending`, which CI prints.
 
 ## 1. Blocks
@@ -72,35 +74,48 @@ fixed-seed samples at tt.
 |---|---|---|---|
 | VREF, typical | 0.08 to 0.6 V | 0.2303 V (tt) | met, extracted |
 | VREF, every corner | 0.08 to 0.6 V | 0.2260 V (ff_hot) to 0.2327 V (ss_cold) | met, extracted |
-| Supply current, 1.8 V, 27 C, typical | at most 220 nA | 60.2 nA | met, extracted |
-| TC after trim, box, 0 to 70 C | at most 150 ppm/C | 22.8 ppm/C (tt) | met, extracted |
-| TC after trim, mismatch | at most 150 ppm/C | 26.0 ppm/C (tt sample 10) | met, extracted |
-| PSRR at 100 Hz | at least 55 dB | 63.9 dB (ss_cold, 0 C) | met, extracted |
-| PSRR at 100 Hz, mismatch | at least 55 dB | 88.0 dB (tt sample 8) | met, extracted |
+| Supply current, 1.8 V, 27 C, typical, both outputs on | at most 220 nA | 118.7 nA | met, extracted |
+| TC after trim, box, 0 to 70 C | at most 150 ppm/C | 23.2 ppm/C (tt) | met, extracted |
+| TC after trim, mismatch | at most 150 ppm/C | 23.1 ppm/C (tt samples) | met, extracted |
+| PSRR at 100 Hz | at least 55 dB | 63.7 dB (ss_cold, 0 C) | met, extracted |
+| PSRR at 100 Hz, mismatch | at least 55 dB | 88.3 dB (tt samples) | met, extracted |
 | Line sensitivity, 1.5 to 1.95 V | at most 1.5 mV/V | 0.037 mV/V (ff_hot, 70 C) | met, extracted |
-| Buffer phase margin, 2 to 10 pF | at least 55 deg | 79.8 deg (ff_hot, 5 pF, 70 C) | met, extracted |
-| Start-up into 5 pF, to 1% | at most 2 ms | 1.09 ms (ss_cold, 0 C); 0.47 ms at tt, 0 C | met, extracted |
-| Model against transistors, codes 4 to 11 | within 2 mV | 0.060 mV (tt, code 6, 70 C) | met, model against extracted |
-| Stretch: PSRR at 100 Hz | at least 75 dB | 63.9 dB (ss_cold, 0 C) | missed (stretch) |
-| Stretch: line, 1.2 to 1.8 V, typical | at most 1.5 mV/V | 0.017 mV/V | met (stretch) |
+| Buffer phase margin, 2 to 10 pF | at least 55 deg | 78.8 deg (ff_hot, 5 pF, 70 C) | met, extracted |
+| Start-up into 5 pF, to 1%, codes 0, 5 and 15 | at most 2 ms | 1.65 ms (ss_cold, 0 C, code 15); 0.70 ms at tt, 0 C | met, extracted |
+| Model against transistors, codes 4 to 11 | within 2 mV | 0.054 mV (tt, code 8, 65 C) | met, model against extracted |
+| Stretch: PSRR at 100 Hz | at least 75 dB | 63.7 dB (ss_cold, 0 C) | missed (stretch) |
+| Stretch: line, 1.2 to 1.8 V, typical | at most 1.5 mV/V | 0.016 mV/V | met (stretch) |
+| Stretch: at 1.2 V, typical: VREF / start-up / PSRR at 100 Hz | 0.08 to 0.6 V / 2 ms / 55 dB | 0.2301 V / 0.74 ms (0 C) / 70.9 dB (0 C) | met (stretch) |
 | Core PSRR at 100 Hz, at vcore | at least 55 dB | 64.1 dB (ss_cold, 0 C) | met, extracted |
 | Core DRC (Magic, KLayout), LVS | clean, match | clean, match | met, drawn core |
 
 The project adds rows of its own, given in the following table with the
-same runs.
+same runs. The ADC output's rows are judged at every corner and both
+temperature ends, and its mismatch rows on the ten tt samples.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| Restart by EN with VDD up | at most 2 ms | 2.76 ms (ss_cold, 0 C) | missed, extracted; pending |
-| Overshoot of VREF at power-up | not above final | 18.6 to 27.2% above final (every corner) | missed, extracted; pending |
-| vcore's time constant | at most 0.4 ms | 0.475 ms (ss_cold, 0 C) | missed, extracted; pending |
-| Code 5 end-to-end TC before trim | -75 to +75 ppm/C | +156.8 (ss_cold), -133.0 (ff_hot), +98.4 (tt sample 7) | missed, extracted; pending |
-| Trim reach from code 5, up / down | at least 150 ppm/C | 294.8 (tt sample 8) / 340.7 (ss_cold) ppm/C | met, extracted |
-| Off trim segment over its on current | at most 0.5% | 0.262% (ff_hot) | met, extracted |
-| Stretch: supply current, typical, 0 and 70 C | at most 220 nA | 567 nA (tt, 70 C) | missed (stretch) |
-| Supply current at every corner, 0 and 70 C | reported | 4.4 nA (ss_cold, 0 C) to 1.02 uA (ff_hot, 70 C) | extracted |
-| VREF sigma before / after trim, tt samples | reported | 3.6 mV / 3.6 mV | extracted |
-| Output noise, 0.1 to 10 Hz / 10 Hz to 100 kHz, tt (`make noise`) | reported | 24.3 / 105.4 uV rms | estimate from .noise, extracted |
+| VREF_ADC, every corner | 0.08 to 0.6 V | 0.2275 V (ff_hot, 70 C) to 0.2369 V (ss_cold, 70 C) | met, extracted |
+| VREF_ADC - VREF, every corner / tt samples | -5 to +5 mV | +1.51 mV (ss_cold, 70 C) / +3.40 mV (tt sample 3) | met, extracted |
+| ADC buffer phase margin, 2 to 10 pF | at least 55 deg | 82.5 deg (ff_hot, 2 pF, 70 C) | met, extracted |
+| VREF_ADC start-up, codes 0, 5 and 15 | at most 2 ms | 1.77 ms (ss_cold, 0 C, code 15) | met, extracted |
+| VREF_ADC turn-on by EN_ADC, VDD up | at most 2 ms | 1.77 ms (ss_cold, 0 C) | met, extracted |
+| PSRR at 100 Hz at VREF_ADC | at least 55 dB | 63.5 dB (ss_cold, 0 C) | met, extracted |
+| Sampling error at 1 kS/s, 0.5 pF on 5 pF | at most 0.45 mV | 0.090 mV (ss_cold, 0 C) | met, extracted |
+| VREF's peak move at EN_ADC edges and while sampling | at most 1 mV | 0.958 mV (ff_hot, 70 C); 0.788 mV on the tt samples | met, extracted |
+| VREF_ADC with EN_ADC low / after an EN cycle with EN_ADC low | within 50 mV of VSS | 20.6 / 34.3 mV (ff_hot, 70 C) | met, extracted |
+| Model against transistors, VREF_ADC | within 2 mV | 0.202 mV (tt, code 11, 30 C) | met, model against extracted |
+| Restart by EN with VDD up, codes 0, 5 and 15 | at most 2 ms | 3.23 ms (ss_cold, 0 C, code 15) | missed, extracted; pending |
+| Overshoot of VREF at power-up | not above final | 18.2 to 27.3% above final (every corner) | missed, extracted; pending |
+| vcore's time constant | at most 0.4 ms | 0.477 ms (ss_cold, 0 C) | missed, extracted; out of reach, pending |
+| Code 5 end-to-end TC before trim | -75 to +75 ppm/C | +162.6 (ss_cold), -131.3 (ff_hot), +105.5 (tt samples) | missed, extracted; out of reach, pending |
+| Trim reach from code 5, up / down | at least 150 ppm/C | 274.5 (tt samples) / 346.8 (ss_cold) ppm/C | met, extracted |
+| Off trim segment over its on current | at most 0.5% | 0.116% (ss_cold) | met, extracted |
+| Stretch: supply current, typical, 0 and 70 C | at most 220 nA | 1020 nA (tt, 70 C) | missed (stretch) |
+| Supply current at every corner, 0, 27 and 70 C, both outputs on | reported | 8.8 nA (ss_cold, 0 C) to 1.77 uA (ff_hot, 70 C) | extracted |
+| Supply current with EN_ADC low | reported | 71.0 nA at tt, 27 C; 5.3 nA (ss_cold, 0 C) to 1.20 uA (ff_hot, 70 C) | extracted |
+| VREF sigma before / after trim, tt samples | reported | 3.4 mV / 3.7 mV | extracted |
+| Output noise, 0.1 to 10 Hz / 10 Hz to 100 kHz, tt (`make noise`) | reported | 24.3 / 105.8 uV rms | estimate from .noise, extracted |
 
 The design failures met on the way, with their causes and fixes, are in
 `doc/design-notes.md`, and the review findings with the run that covers each
@@ -111,8 +126,9 @@ are in `doc/design_review.rst`.
 The core and its trim are drawn by `layout/kr_core.py`, a gdstk script:
 M1 in two rows in its own isolated p-well, M2's units and trim segments in a
 common-centroid grid with a dummy at each end of every row, the cascodes
-beside them, the switches outside and a tap ring. `make layout` writes
-`build/gds/kr_core.gds` and the plot below (2608 um^2).
+beside them, the switches and the trim keepers outside and a tap ring.
+`make layout` writes `build/gds/kr_core.gds` and the plot below
+(3099 um^2).
 
 ![kr_core layout](doc/kr_core_layout.png)
 
@@ -140,7 +156,7 @@ following table.
 
 | Target | Does |
 |---|---|
-| `make sim` | every bench at typical |
+| `make sim` | every bench at typical, to the end, with a summary of the rows missed there (`kitref2t/sim.py`); it fails only where a bench did not run or printed no figures |
 | `make model` | the Verilog-A model compiled by OpenVAF, `build/kitref2t.osdi` |
 | `make model-sweep` | the model fitted at each corner, every code over 0 to 70 C, in `build/model_sweep/` |
 | `make layout` | the drawn core and its plot |
@@ -155,17 +171,21 @@ following table.
 
 - `blocks/`: one SPICE subcircuit a file, sizes explained beside the devices.
 - `benches/`: ngspice decks (func, startup, psrr, psrr_plain, psrr_split,
-  line, stab, core, noise); the trim bench is `kitref2t/trim.py`.
+  line, stab, adc, stab_adc, core, noise); the trim bench is
+  `kitref2t/trim.py`. func and startup hold three copies of the IP at trim
+  codes 0, 5 and 15.
 - `layout/`: the core's layout script.
 - `model/`: the Verilog-A model; its bench is `kitref2t/model.py`.
 - `kitref2t/`: measurements (`measure.py`), the benches' figures
   (`post.py`), the trim bench (`trim.py`), the crossings (`crossings.py`),
-  the sizing tables (`tables.py`) and the datasheet plots (`plots.py`).
+  the typical run of every bench (`sim.py`), the sizing tables (`tables.py`)
+  and the datasheet plots (`plots.py`).
 - `signoff/`: the configurations, the copies of the locked limits and the
   pending list.
 - `tests/`: pytest tests, their inputs in `tests/cases/`, and planted faults
   in `tests/faults/` (deliberate test bugs that signoff applies to a copy).
-- `doc/`: the datasheet, design notes, the review table, the layout plot, the sizing
-  tables and the datasheet plots (`vref_temp.png`, `psrr.png`,
-  `startup.png`, `phase_margin.png`), which are generated by
+- `doc/`: the datasheet, design notes, the review table, the records of the
+  attempts on rows out of reach (`doc/attempts/`), the layout plot, the
+  sizing tables and the datasheet plots (`vref_temp.png`, `psrr.png`,
+  `startup.png`, `phase_margin.png`, `adc.png`), which are generated by
   `kitref2t/plots.py`.

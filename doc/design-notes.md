@@ -585,6 +585,24 @@ vcore down in time (Overshoot, above). At code 0 every trim bus floats and
 was charged from vcore through the units alone. The trim keepers charge the
 buses from VREF, and code 0 then starts in 1.47 ms (section 3).
 
+**With both outputs.** The table gives the same figures with the trim
+keepers and the ADC buffer on (EN_ADC high), at 0 C, where they are worst
+(`signoff sim signoff/kitref2t.toml startup func --corner
+tt,ss_cold,ff_hot`, extracted; every figure at 70 C is under 0.08 ms).
+
+| Figure at 0 C, code 0 / 5 / 15 | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| start-up of VREF (ms) | 1.49 / 1.56 / 1.65 | 0.63 / 0.66 / 0.70 | 0.29 / 0.29 / 0.31 |
+| start-up of VREF_ADC (ms) | 1.61 / 1.68 / 1.77 | 0.69 / 0.72 / 0.77 | 0.32 / 0.33 / 0.34 |
+| restart by EN (ms) | 2.94 / 3.17 / 3.23 | 1.12 / 1.28 / 1.47 | 0.51 / 0.55 / 0.66 |
+
+The start-up row now holds at every code, with code 15 the slowest at 0 C.
+The late dip is gone (at most -0.37% at ss_cold, 0 C), and what sets the
+time is the fall from the power-up peak, 21.9 to 27.3% above the final
+value at ss_cold, 0 C. The ADC tail's gate load on vbp slows vbp's settling
+after EN rises (0.52 ms against 0.22 ms), which took the restart from 2.87
+to 3.23 ms (section 12).
+
 **C_vcore** is 187 fF extracted against 124 fF for the schematic core (func
 bench at ss_cold, 0 C, `--schematic` for the second figure), whose 0.31 ms
 would meet the 0.4 ms row. A breakdown of Im(Y) at the pole (probe, not
@@ -939,10 +957,23 @@ signoff/kitref2t.toml model --corner tt`, kr_core extracted) gave err_mv =
 14.14 mV at code 4, 70 C, so spec:model_agreement fails; the sign-off run's
 faults check gives 14.14 mV with the present circuit.
 
+**Second output.** The model gains EN_ADC and VREF_ADC. VREF_ADC is VREF's
+law plus the ADC buffer's offset, Vos + Vos_tc*(T - T0), fitted by least
+squares to VREF_ADC - VREF at codes 0 and 15 over 0 to 70 C, and held to the
+transistors' VREF_ADC at codes 4 to 11 by the project row
+model_agreement_adc (2 mV at tt). The offset's residual after the fit is
+0.28 mV at tt, because the buffer's offset moves with VREF's level, which
+the fit does not follow (1.29 mV at code 0 and 1.67 mV at code 15 at 25 C),
+and the largest error is 0.202 mV at tt (code 11,
+30 C), 0.198 mV at ss_cold and 0.194 mV at ff_hot (`signoff sim
+signoff/kitref2t.toml model --corner tt,ss_cold,ff_hot`, kr_core extracted).
+The fitted offset is +1.43 mV and +3.6 uV/K at tt.
+
 **Code table.** `make model-sweep` writes the model's VREF at every code
 from 0 to 70 C for each corner to `build/model_sweep/CORNER.csv` (columns
 corner, code, temp_c, vref_v) and VREF at 0, 27 and 70 C with the
-end-to-end TC of each code to `build/model_sweep/codes/CORNER.csv`. The
+end-to-end TC of each code, and VREF_ADC at 27 C, to
+`build/model_sweep/codes/CORNER.csv`. The
 code of least end-to-end TC in these tables is 6 at tt, 9 at ss_cold and 3
 at ff_hot. The trim bench, which picks by V(70 C) - V(0 C) at 1.8 V on the
 transistors, picks 5, 9 and 3: at tt codes 5 and 6 change by +0.34 and
