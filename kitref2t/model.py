@@ -213,13 +213,18 @@ def points_of(text, phase, codes, temps, vdd):
     """(code, temp_c) -> VREF of one phase's pt lines; every point exactly once."""
     points = trim.read_points(text)
     got = {(c, t): v for (ph, c, t, vv), v in points.items() if ph == phase and abs(vv - vdd) < 1e-9}
+    return exactly(got, phase, codes, temps, vdd, "point")
+
+
+def exactly(got, phase, codes, temps, vdd, what):
+    """got, if its keys are exactly every (code, temp) of codes and temps."""
     want = {(c, float(t)) for c in codes for t in temps}
     missing = sorted(want - set(got))
     if missing:
-        raise MeasureError(f"{phase}: no point at code {missing[0][0]}, {missing[0][1]:g} C, {vdd} V")
+        raise MeasureError(f"{phase}: no {what} at code {missing[0][0]}, {missing[0][1]:g} C, {vdd} V")
     extra = sorted(set(got) - want)
     if extra:
-        raise MeasureError(f"{phase}: unexpected point at code {extra[0][0]}, {extra[0][1]:g} C")
+        raise MeasureError(f"{phase}: unexpected {what} at code {extra[0][0]}, {extra[0][1]:g} C")
     return got
 
 
@@ -272,14 +277,7 @@ def adc_points_of(text, phase, codes, temps, vdd):
         if not math.isfinite(value):
             raise MeasureError(f"{phase}: VREF_ADC at code {key[0]}, {key[1]:g} C is not finite")
         got[key] = value
-    want = {(c, float(t)) for c in codes for t in temps}
-    missing = sorted(want - set(got))
-    if missing:
-        raise MeasureError(f"{phase}: no ADC point at code {missing[0][0]}, {missing[0][1]:g} C, {vdd} V")
-    extra = sorted(set(got) - want)
-    if extra:
-        raise MeasureError(f"{phase}: unexpected ADC point at code {extra[0][0]}, {extra[0][1]:g} C")
-    return got
+    return exactly(got, phase, codes, temps, vdd, "ADC point")
 
 
 def transistor_deck(header, netlist, top, vdd, temp):

@@ -4,7 +4,8 @@
 
 Every figure here names the run that made it. "Extracted" means kr_core
 simulated from its drawn layout (`make layout`, then Magic extraction by
-signoff) with kr_ibias, kr_cbias and kr_buf as schematic transistors, which
+signoff) with kr_ibias, kr_cbias, kr_buf and kr_bufadc as schematic
+transistors, which
 is how every run of `signoff/kitref2t.toml` simulates the IP. "Schematic"
 means every block from `blocks/*.spice` (`signoff sim ... --schematic`).
 "Model" means the compiled Verilog-A model of section 11.
