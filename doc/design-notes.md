@@ -1018,19 +1018,19 @@ converts for the remaining 0.2 ms. The clocks have 100 ns edges behind
 1 kOhm. Each connection drops VREF_ADC by about 21 mV, which the buffer
 restores within the 0.7 ms of tracking.
 
-The figures below come from `signoff sim signoff/kitref2t.toml adc -j 2`,
-`signoff sim signoff/kitref2t.toml func startup stab_adc psrr --samples 0
--j 2`, each row at its own corners and temperatures, kr_core extracted and
-the other blocks schematic.
+The figures below come from `signoff sim signoff/kitref2t.toml func startup
+psrr line stab adc stab_adc trim model --corner tt,ss_cold,ff_hot`, each row
+at its own corners and temperatures, with the two-finger trim keepers of
+section 3, kr_core extracted and the other blocks schematic.
 
 | Row | Figure | Limit | Worst (where) |
 |---|---|---|---|
-| adc_function | VREF_ADC | 0.08 to 0.6 V | 0.2275 V (ff_hot, 70 C) to 0.2370 V (ss_cold, 70 C) |
+| adc_function | VREF_ADC | 0.08 to 0.6 V | 0.2275 V (ff_hot, 70 C) to 0.2369 V (ss_cold, 70 C) |
 | adc_offset | VREF_ADC - VREF, nominal | within 5 mV | +1.05 (ss_cold, 0 C) to +1.51 mV (ss_cold, 70 C) |
-| adc_offset_mismatch | VREF_ADC - VREF, tt samples | within 5 mV | -1.22 to +3.51 mV (sample 2) |
-| adc_sampling_error | sampling error | at most 0.45 mV | 0.106 mV (ss_cold, 0 C); 0.03 to 0.04 mV elsewhere |
-| adc_vref_kick | VREF's peak move, EN_ADC edges and sampling | at most 1 mV | 0.960 mV (ff_hot, 70 C, EN_ADC rising); 0.47 mV at ss_cold, 0 C |
-| adc_vref_kick_mismatch | the same, tt samples | at most 1 mV | 0.834 mV (sample 7) |
+| adc_offset_mismatch | VREF_ADC - VREF, tt samples | within 5 mV | +0.61 to +3.40 mV (sample 3) |
+| adc_sampling_error | sampling error | at most 0.45 mV | 0.090 mV (ss_cold, 0 C); 0.03 to 0.04 mV elsewhere |
+| adc_vref_kick | VREF's peak move, EN_ADC edges and sampling | at most 1 mV | 0.958 mV (ff_hot, 70 C, EN_ADC rising); 0.44 mV at ss_cold, 0 C |
+| adc_vref_kick_mismatch | the same, tt samples | at most 1 mV | 0.788 mV; 0.986 mV on the ff_hot samples, which the row does not read |
 | adc_enable_on | VREF_ADC within 1% after EN_ADC rises | at most 2 ms | 1.77 ms (ss_cold, 0 C); 0.70 ms at tt, 0 C |
 | adc_phase_margin | phase margin, 2 to 10 pF | at least 55 deg | 82.5 deg (ff_hot, 2 pF, 70 C) |
 | adc_startup | start-up to 1%, codes 0, 5, 15 | at most 2 ms | 1.77 ms (ss_cold, 0 C) |
