@@ -789,33 +789,35 @@ buffer's output; the phase margin is 79.8 to 84.5 degrees over 2 to 10 pF
 
 ## 9. Crossings
 
-`make crossings` runs the func, startup, psrr, stab and trim benches once at
-the corners the ranges allow (ff at 1.5 V and 70 C, ss at 1.95 V and 70 C,
-ff at 1.5 V and 0 C) and with every wire-load and tub estimate at half and
-twice its value against the three corners, each at its own temperature. It
-is not part of CI. Each run is judged as in sign-off: a row missed at a
-corner that it names makes the run missed, and a run that gives no figure
-fails. The trim bench sweeps 0 to 70 C at the case's supply and reads the
-trim segments at the case's supply and temperature; at the scaled estimates
-it reads the scaled top level (`python3 -m kitref2t.trim --top FILE`).
+`make crossings` runs the func, startup, psrr, stab, stab_adc and trim
+benches once at the corners the ranges allow (ff at 1.5 V and 70 C, ss at
+1.95 V and 70 C, ff at 1.5 V and 0 C) and with every wire-load and tub
+estimate at half and twice its value against the three corners, each at its
+own temperature. It is not part of CI. Each run is judged as in sign-off: a
+row missed at a corner that it names makes the run missed, and a run that
+gives no figure fails. The trim bench sweeps 0 to 70 C at the case's supply
+and reads the trim segments at the case's supply and temperature; at the
+scaled estimates it reads the scaled top level (`python3 -m kitref2t.trim
+--top FILE`).
 
 The crossings first left the trim bench out, and the off-segment row was
 missed at ss, 1.95 V and 70 C (0.84%) with nothing to show it. Section 3
 gives the cause and the keepers that mend it.
 
-The table gives the figures of `make crossings` after the keepers and with
-the start-up and func benches at codes 0, 5 and 15 (extracted core; the
-estimates scale the schematic blocks' wire loads and the tub's perimeter at
-the top level). Start-up and restart are the worst of the three codes.
+The table gives the figures of `make crossings` with both outputs and the
+two-finger trim keepers, the start-up and func benches at codes 0, 5 and 15
+(extracted core; the estimates scale the schematic blocks' wire loads and
+the tub's perimeter at the top level). Start-up and restart are the worst of
+the three codes; the scaled cases run at each corner's own temperature.
 
-| Case | VREF (V) | IDD (nA) | Vds(M2) / Vds(MC2) (Vt) | Start-up (ms) | Restart (ms) | PSRR 100 Hz (dB) | Phase margin, 5 pF (deg) |
+| Case | VREF (V) | IDD (nA) | Vds(M2) / Vds(MC2) (Vt) | Start-up, VREF / VREF_ADC (ms) | Restart (ms) | PSRR 100 Hz, VREF / VREF_ADC (dB) | Phase margin, 5 pF, kr_buf / kr_bufadc (deg) |
 |---|---|---|---|---|---|---|---|
-| ff, 1.5 V, 70 C | 0.2261 | 1006 | 3.38 / 4.20 | 0.025 | 0.026 | 87.3 | 79.0 |
-| ss, 1.95 V, 70 C | 0.2355 | 316 | 3.43 / 4.48 | 0.071 | 0.098 | 92.8 | 80.0 |
-| ff, 1.5 V, 0 C | 0.2281 | 20.3 | 3.53 / 6.10 | 0.238 | 0.582 | 81.8 | 80.6 |
-| tt, estimates x0.5 / x1 / x2 | 0.2304 | 60.2 | 3.52 / 5.33 | 0.104 / 0.103 / 0.103 | 0.324 / 0.327 / 0.329 | 88.8 / 88.8 / 89.0 | 80.6 / 80.5 / 80.5 |
-| ss_cold, 0 C, estimates x0.5 / x1 / x2 | 0.2327 | 4.39 | 3.57 / 6.28 | 1.262 / 1.272 / 1.290 | 2.85 / 2.87 / 2.91 | 65.0 / 64.0 / 62.0 | 82.0 / 82.0 / 81.9 |
-| ff_hot, 70 C, estimates x0.5 / x1 / x2 | 0.2261 | 1016 | 3.39 / 4.19 | 0.023 / 0.023 / 0.023 | 0.026 / 0.026 / 0.026 | 89.7 / 89.7 / 89.7 | 79.0 / 79.0 / 79.0 |
+| ff, 1.5 V, 70 C | 0.2260 | 1669 | 3.38 / 4.20 | 0.025 / 0.028 | 0.022 | 87.3 / 101.5 | 78.8 / 86.6 |
+| ss, 1.95 V, 70 C | 0.2354 | 593 | 3.43 / 4.47 | 0.069 / 0.072 | 0.085 | 92.7 / 96.9 | 79.9 / 87.1 |
+| ff, 1.5 V, 0 C | 0.2281 | 40.3 | 3.53 / 6.10 | 0.321 / 0.354 | 0.662 | 81.5 / 81.0 | 80.5 / 88.1 |
+| tt, estimates x0.5 / x1 / x2 | 0.2304 | 118.7 | 3.52 / 5.33 | 0.134 / 0.133 / 0.133 | 0.272 / 0.273 / 0.275 | 88.5 / 88.5 / 88.6 | 80.5 / 87.7 |
+| ss_cold, 0 C, estimates x0.5 / x1 / x2 | 0.2327 | 8.77 | 3.57 / 6.28 | 1.644 / 1.650 / 1.662 | 3.22 / 3.23 / 3.27 | 64.7 / 63.7 / 61.8 | 81.9 / 88.2 |
+| ff_hot, 70 C, estimates x0.5 / x1 / x2 | 0.2260 | 1774 | 3.39 / 4.19 | 0.022 / 0.022 / 0.022 | 0.021 / 0.021 / 0.022 | 89.7 / 89.7 / 89.7 | 78.8 / 86.6 |
 
 The trim bench's figures in the same run are given in the following table.
 The segment row is judged at each case's own supply and temperature, the
@@ -823,25 +825,24 @@ drop is the largest on switch's Vds at code 15.
 
 | Case | Code | TC after trim (ppm/C) | Code 5 end-to-end TC (ppm/C) | Reach up / down (ppm/C) | Worst off segment (%) | On switch drop (mV) |
 |---|---|---|---|---|---|---|
-| ff, 1.5 V, 70 C | 3 | 18.2 | -129.4 | 341.7 / 379.5 | 0.095 | 2.1e-4 |
-| ss, 1.95 V, 70 C | 9 | 7.4 | +167.8 | 312.8 / 351.7 | 0.457 | 5.7e-5 |
-| ff, 1.5 V, 0 C | 3 | 18.2 | -129.4 | 341.7 / 379.5 | 0.026 | 2.6e-6 |
-| tt, estimates x0.5 / x1 / x2 | 6 | 20.5 / 20.6 / 21.0 | +27.2 / +27.0 / +26.6 | 326.6 / 366.0 | 0.011 | 7.7e-6 |
-| ss_cold, 0 C, estimates x0.5 / x1 / x2 | 9 | 7.4 / 7.4 / 7.3 | +168.3 / +167.9 / +167.3 | 312.5 / 352.1 | 0.105 | 6.9e-7 |
-| ff_hot, 70 C, estimates x0.5 / x1 / x2 | 3 | 18.5 / 18.6 / 18.8 | -129.8 / -129.9 / -130.1 | 341.8 / 379.5 | 0.095 | 1.6e-4 |
-
-These figures predate the two-finger keepers of section 3, which take the
-worst off segment at ss, 1.95 V, 70 C from 0.457% to 0.186% (`signoff sim
-signoff/kitref2t.toml trim --corner ss_cold --at vdd=1.95 --at temp=70
---samples 0`, extracted).
+| ff, 1.5 V, 70 C | 3 | 20.1 | -130.9 | 340.9 / 378.0 | 0.081 | 2.1e-4 |
+| ss, 1.95 V, 70 C | 9 | 6.3 | +162.4 | 310.2 / 346.3 | 0.186 | 5.6e-5 |
+| ff, 1.5 V, 0 C | 3 | 20.1 | -130.9 | 340.9 / 378.0 | 0.029 | 2.6e-6 |
+| tt, estimates x0.5 / x1 / x2 | 6 | 23.0 / 23.2 / 23.6 | +24.4 / +24.1 / +23.8 | 325.1 / 363.0 | 0.032 | 7.7e-6 |
+| ss_cold, 0 C, estimates x0.5 / x1 / x2 | 9 | 6.3 / 6.2 / 6.3 | +162.8 / +162.6 / +162.0 | 309.8 / 346.8 | 0.118 | 6.9e-7 |
+| ff_hot, 70 C, estimates x0.5 / x1 / x2 | 3 | 20.4 / 20.5 / 20.7 | -131.3 / -131.3 / -131.5 | 341.0 / 378.0 | 0.081 | 1.6e-4 |
 
 Every block works at every crossing. The rows missed are those already
 missed at the corners (restart and vcore's time constant at ss_cold, 0 C,
 and code 5's untrimmed TC at ss_cold and ff_hot, all in `signoff/pending`).
-The off-segment row now holds at every case, with the least margin at ss,
-1.95 V, 70 C. PSRR at ss_cold keeps 7.0 dB with the estimates doubled, and
-start-up at ss_cold, 0 C stays at 1.29 ms. At tt the trim bench now picks
-code 6, where codes 5 and 6 were a near tie before (section 11).
+The off-segment row holds at every case, with the least margin at ss,
+1.95 V, 70 C (0.186% against 0.5%). PSRR at ss_cold keeps 6.8 dB with the
+estimates doubled, and start-up at ss_cold, 0 C stays at 1.66 ms for VREF
+and 1.79 ms for VREF_ADC. The first run of this table failed the startup
+bench at four fast, hot cases: VREF_ADC settles there in 0.025 ms, and
+signoff took a lone 0.025 ms against a 2 ms row for a figure printed
+without its prefix; the startup bench now lists its VREF_ADC figures as
+printed in ms, as it does VREF's.
 
 ## 10. Simulator
 
