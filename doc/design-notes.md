@@ -755,11 +755,22 @@ the sign-off run with MZ at L = 0.15 gave 8.7, 58.0 and 563 nA at tt,
 | ss_cold | 4.4 nA | | 313 nA |
 | ff_hot | 20.5 nA | | 1.02 uA |
 
+With the ADC buffer on the same run gives the figures below (`signoff sim
+signoff/kitref2t.toml func --corner tt,ss_cold,ff_hot`, extracted); with
+EN_ADC low the IP draws 11.2, 71.0 and 668 nA at tt.
+
+| Corner, both outputs on | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| tt | 19.1 nA | 118.7 nA | 1020 nA |
+| ss_cold | 8.8 nA | 58.9 nA | 568 nA |
+| ff_hot | 40.9 nA | 235 nA | 1.77 uA |
+
 The specification binds 220 nA at tt, 27 C only. The project's stretch row
-(typical, 0 and 70 C, at most 220 nA) misses at 70 C. Meeting it would
-take 2.6 times less current at every temperature, 1.7 nA at ss_cold, 0 C,
-where the restart already misses and start-up has little margin, so the
-current is set for the cold end. kr_ibias's cascode at L = 2 holds MZ's drain at 24 mV at
+(typical, 0 and 70 C, at most 220 nA) misses at 70 C. Meeting it with the
+reference alone would take 2.6 times less current at every temperature,
+1.7 nA at ss_cold, 0 C, where the restart already misses and start-up has
+little margin, so the current is set for the cold end; the ADC buffer's ten
+tail units are set by its sampling error at ss_cold, 0 C (section 12). kr_ibias's cascode at L = 2 holds MZ's drain at 24 mV at
 ff_hot, 70 C (against 78 mV at L = 1), which cut the current there from
 2.43 uA to 1.40 uA (func bench).
 
