@@ -11,9 +11,13 @@ section 4 of ``doc/design-notes.md`` was reviewed before it landed (RV-1 to
 RV-8). The drawn reference was reviewed with probe runs (R4-1 to R4-5), the
 plan of the ADC output and the turn-on work was reviewed before design (R5-1
 to R5-5), and the ADC buffer and the trim keepers were reviewed by reading
-and probe runs before they landed (RA-1 to RA-8). The table below gives each finding with its failing case, its
-severity, the fix or the reason for none, the test or run that covers it and
-its result now. Unless a row names another, the run is
+and probe runs before they landed (RA-1 to RA-8); that review read the ADC
+buffer as it stood before the fixes of RA-1 to RA-3 (the ramp capacitor to
+VSS, the turn-on helper, the fast leg of the ramp and the hold of the ramp
+node while EN is low) and the keepers as single fingers before they were
+drawn as two, and those fixes were not reviewed again. The table below
+gives each finding with its failing case, its severity, the fix or the
+reason for none, the test or run that covers it and its result now. Unless a row names another, the run is
 ``signoff run signoff/kitref2t.toml`` with kr_core extracted and the other
 blocks as schematic transistors.
 
