@@ -221,24 +221,21 @@ def post_line():
     emit("low_supply_mv_per_v", line_mv_per_v(dc[:, 0], dc[:, 1], 1.2, 1.8))
 
 
-# ---- stab --------------------------------------------------------------------
+# ---- stab and stab_adc --------------------------------------------------------
+def loop_figures(name):
+    ac = read_columns(os.path.join(run_dir(), name), 3)
+    m = loop_margins(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
+    emit("pm_deg", m["pm_deg"])
+    emit("ugf_hz", m["ugf_hz"])
+    emit("gm_db", m["gm_db"])
+
+
 def post_stab():
-    d = run_dir()
-    ac = read_columns(os.path.join(d, "stab_t.txt"), 3)
-    m = loop_margins(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
-    emit("pm_deg", m["pm_deg"])
-    emit("ugf_hz", m["ugf_hz"])
-    emit("gm_db", m["gm_db"])
+    loop_figures("stab_t.txt")
 
 
-# ---- stab_adc ----------------------------------------------------------------
 def post_stab_adc():
-    d = run_dir()
-    ac = read_columns(os.path.join(d, "stab_adc_t.txt"), 3)
-    m = loop_margins(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
-    emit("pm_deg", m["pm_deg"])
-    emit("ugf_hz", m["ugf_hz"])
-    emit("gm_db", m["gm_db"])
+    loop_figures("stab_adc_t.txt")
 
 
 # ---- adc ---------------------------------------------------------------------
