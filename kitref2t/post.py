@@ -260,7 +260,7 @@ ADC_COLUMNS = 7
 def post_adc():
     d = run_dir()
     tr = read_columns(os.path.join(d, "adc_tran.txt"), ADC_COLUMNS)
-    t, vref, vadc, vsamp, gate, en_adc = (tr[:, k] for k in range(6))
+    t, vref, vadc, vsamp, gate = (tr[:, k] for k in range(5))
     isup = -tr[:, 6]
     if t[-1] < ADC_STOP * 0.999:
         raise MeasureError(f"transient ended at {t[-1]:g} s, before {ADC_STOP:g} s")
