@@ -15,7 +15,9 @@ and probe runs before they landed (RA-1 to RA-8); that review read the ADC
 buffer as it stood before the fixes of RA-1 to RA-3 (the ramp capacitor to
 VSS, the turn-on helper, the fast leg of the ramp and the hold of the ramp
 node while EN is low) and the keepers as single fingers before they were
-drawn as two, and those fixes were not reviewed again. The table below
+drawn as two, and those fixes were not reviewed again. Of the review of
+the ADC output as built (R6), the table carries R6-1 and R6-5 in one row;
+R6-2 to R6-4 are not in it yet. The table below
 gives each finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and its result now. Unless a row names another, the run is
 ``signoff run signoff/kitref2t.toml`` with kr_core extracted and the other
@@ -196,9 +198,9 @@ blocks as schematic transistors.
    * - R4-2 a code change takes 12.6 ms, and the procedure gives no wait
      - ss, 1.8 V, 0 C, code 13 to 5
      - medium
-     - not yet done: a transient bench stepping the codes with the stated wait belongs with the turn-on work
+     - the procedure waits 12.6 ms after each code change (datasheet, section 11); a transient bench stepping the codes with that wait belongs with the turn-on work
      - none yet
-     - open
+     - open: the wait has not been run again since the trim keepers were added
    * - R4-3 MZ is most of the IP's area
      - MZ 12000 um^2 of gate against a drawn core of 2608 um^2
      - medium
@@ -228,7 +230,7 @@ blocks as schematic transistors.
      - high
      - kr_bufadc takes VREF as its input; EN_ADC switches its tail in the tail's source through a ramped switch, with a keep-alive unit past the switch
      - adc.vref_kick_mv at every corner, both ends and the samples
-     - held: VREF moves at most 0.96 mV (ff_hot, 70 C, EN_ADC rising), 0.79 mV on the tt samples
+     - held at code 5 with 5 pF on VREF_ADC and 1 us EN_ADC edges: VREF moves at most 0.96 mV (ff_hot, 70 C, EN_ADC rising), 0.79 mV on the tt samples; at code 0, and with 2 pF on VREF_ADC, the rising edge moves VREF by more than 1 mV and the row fails (R6-1, ``signoff/pending``)
    * - R5-3 the same 5T cell cannot supply an ADC's sampling charge
      - ss_cold, 0 C, 1 pF sampled on 5 pF: 38 mV drop, 1.4 ms to settle
      - medium
@@ -247,6 +249,12 @@ blocks as schematic transistors.
      - not yet done: the stretch work treats MFB's output conductance and vbp's lag together
      - psrr_100hz_stretch
      - open: 63.7 dB at ss_cold, 0 C (stretch row)
+   * - R6-1, R6-5 EN_ADC cases outside the benches fail project rows
+     - code 0, or 2 pF on VREF_ADC: VREF moves over 1 mV; power-up, EN_ADC low: VREF_ADC rises with VREF
+     - high
+     - none yet; stated as failing
+     - none yet
+     - open (``signoff/pending``)
    * - RA-1 the ADC buffer's start-up misses 2 ms
      - ss_cold, 0 C, a 10/20 tail switch whose gate followed VDD up at power-up: 3.19 ms
      - high

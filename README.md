@@ -55,8 +55,9 @@ The pins are given in the following table.
 | VREF_ADC | output | the ADC's reference, a buffered copy of VREF, 2 to 10 pF and the ADC's sampling load |
 
 Trim procedure: with the part at 1.8 V, VREF is read at 0 C and at 70 C at
-each code, and the code with the least change is kept. The trim bench does
-exactly this.
+each code, after the wait for a code change that the datasheet gives
+(section 11), and the code with the least change is kept. The trim bench
+does this on operating points.
 
 ## 2. Results
 
@@ -102,10 +103,12 @@ temperature ends, and its mismatch rows on the ten tt samples.
 | VREF_ADC turn-on by EN_ADC, VDD up | at most 2 ms | 1.77 ms (ss_cold, 0 C) | met, extracted |
 | PSRR at 100 Hz at VREF_ADC | at least 55 dB | 63.5 dB (ss_cold, 0 C) | met, extracted |
 | Sampling error at 1 kS/s, 0.5 pF on 5 pF | at most 0.45 mV | 0.090 mV (ss_cold, 0 C) | met, extracted |
-| VREF's peak move at EN_ADC edges and while sampling | at most 1 mV | 0.958 mV (ff_hot, 70 C); 0.788 mV on the tt samples | met, extracted |
-| VREF_ADC with EN_ADC low / after an EN cycle with EN_ADC low | within 50 mV of VSS | 20.6 / 34.3 mV (ff_hot, 70 C) | met, extracted |
+| VREF's peak move at EN_ADC edges and while sampling, code 5, 5 pF on VREF_ADC, 1 us EN_ADC edges | at most 1 mV | 0.958 mV (ff_hot, 70 C); 0.788 mV on the tt samples | met, extracted |
+| VREF's peak move at EN_ADC's rising edge, code 0 or 2 pF on VREF_ADC | at most 1 mV | more than 1 mV (code 0 at ff_hot, 70 C; 2 pF at tt, 27 C and ff_hot, 70 C) | missed, outside the adc bench's cases; pending |
+| VREF_ADC with EN_ADC low, settled 10 to 12 ms after it falls / after an EN cycle with EN_ADC low | within 50 mV of VSS | 20.6 / 34.3 mV (ff_hot, 70 C) | met, extracted |
+| VREF_ADC at power-up with EN_ADC held low | within 50 mV of VSS | rises with VREF and comes down over milliseconds (every corner) | missed, outside the func and startup benches' cases; pending |
 | Model against transistors, VREF_ADC | within 2 mV | 0.202 mV (tt, code 11, 30 C) | met, model against extracted |
-| Restart by EN with VDD up, codes 0, 5 and 15 | at most 2 ms | 3.23 ms (ss_cold, 0 C, code 15) | missed, extracted; pending |
+| Restart by EN with VDD up, codes 0, 5 and 15 | at most 2 ms | 3.23 ms (ss_cold, 0 C, code 15); missed at ss, 1.95 V, 0 C too | missed, extracted; pending |
 | Overshoot of VREF at power-up | not above final | 18.2 to 27.3% above final (every corner) | missed, extracted; pending |
 | vcore's time constant | at most 0.4 ms | 0.477 ms (ss_cold, 0 C) | missed, extracted; out of reach, pending |
 | Code 5 end-to-end TC before trim | -75 to +75 ppm/C | +162.6 (ss_cold), -131.3 (ff_hot), +105.5 (tt samples) | missed, extracted; out of reach, pending |

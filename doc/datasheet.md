@@ -82,13 +82,24 @@ tt, 27 C).
 | EN | EN_ADC | VREF | VREF_ADC | Supply current |
 |---|---|---|---|---|
 | low | either | at VSS | at VSS | 1.04 nA |
-| high | low | on | held within 21 mV of VSS | 71.0 nA |
+| high | low | on | within 21 mV of VSS once settled | 71.0 nA |
 | high | high | on | on | 118.7 nA |
 
-With EN_ADC low, VREF_ADC is held a few Vt above VSS by the ADC buffer's
-keep-alive unit against its pull-down, because a harder pull-down moves VREF
-at the falling edge. EN_ADC may toggle while the IP runs: VREF moves by at
-most 0.96 mV at each edge (section 10).
+With EN_ADC low, VREF_ADC settles a few Vt above VSS, held by the ADC
+buffer's keep-alive unit against its pull-down, because a harder pull-down
+moves VREF at the falling edge. After EN_ADC falls, VREF_ADC takes
+milliseconds to come down to that level, longest at slow process and 0 C
+with a high supply. At power-up with EN_ADC held low, VREF_ADC is not held
+down. The ADC buffer's ramp node starts at VSS, so the tail switch is on,
+VREF_ADC rises with VREF and it comes down over milliseconds as the ramp
+lifts the node. This case fails the project's 50 mV row (section 14). An EN
+cycle with EN_ADC low keeps VREF_ADC down, because the ramp node is held at
+VDD while EN is low.
+
+EN_ADC may toggle while the IP runs. At code 5, with 5 pF on VREF_ADC and
+1 us EN_ADC edges, VREF moves by at most 0.96 mV at each edge (section 10).
+At code 0, and with 2 pF on VREF_ADC, VREF moves by more than 1 mV at the
+rising edge, which fails the project's 1 mV row (section 14).
 
 ## 3. Operating conditions
 
@@ -144,8 +155,10 @@ where the table says so.
 | Model against transistors, largest error | tt, codes 4 to 11, 0 to 70 C | | 0.054 | | within 2 mV | model against extracted, S1 (bench `model`) |
 
 The PSRR and start-up rows run at 0 C and 70 C only, so their typical is
-given at tt, 0 C, the slower end. The restart by EN misses at ss_cold,
-0 C alone (section 8). The ADC output's characteristics are in section 10.
+given at tt, 0 C, the slower end. The rows after trim hold for VREF read
+after the wait that section 11 gives for a code change. The restart by EN
+misses 2 ms at ss process and 0 C, at both ends of the supply range
+(section 8). The ADC output's characteristics are in section 10.
 
 ## 5. Supply current
 
@@ -239,13 +252,14 @@ The start-up from the supply meets 2 ms at every corner and code, with
 VREF overshoots at power-up by 18.2 to 27.3% (0.27 to 0.30 V) at every
 corner and code, and the start-up time is the fall from that peak: at
 ss_cold, 0 C VREF dips at most 0.37% under its final value afterwards. A
-restart by EN overshoots by 13.1 to 29.1% and misses 2 ms at ss_cold, 0 C
-(3.23 ms at code 15), because nx rises when EN returns and carries vcore up
-through M1's drain capacitance, which then settles with vcore's own time
-constant, and because the ADC buffer's tail gates on vbp slow vbp's return
-(`doc/design-notes.md`, sections 5 and 12). The overshoot is vcore's own
-and the buffers follow it. A load that must not see VREF above its final
-value should wait for the start-up time in the table.
+restart by EN overshoots by 13.1 to 29.1% and misses 2 ms at ss process and
+0 C, at 1.5 V (3.23 ms at ss_cold, code 15) and at 1.95 V, where it misses
+with EN_ADC low as well. Two effects slow it. nx rises when EN returns and
+carries vcore up through M1's drain capacitance, which then settles with
+vcore's own time constant, and the ADC buffer's tail gates on vbp slow
+vbp's return (`doc/design-notes.md`, sections 5 and 12). The overshoot is
+vcore's own and the buffers follow it. A load that must not see VREF above
+its final value should wait for the start-up time in the table.
 
 ![Start-up](startup.png)
 
@@ -304,23 +318,33 @@ temperature ends, and on the ten tt samples where the condition says so
 | VREF_ADC - VREF | every corner, 0 and 70 C | +1.05 | +1.49 | +1.51 | -5 to +5 mV |
 | VREF_ADC - VREF | tt, 10 samples | +0.61 | | +3.40 | -5 to +5 mV |
 | Sampling error at each instant | 1 kS/s, 0.5 pF on 5 pF | | 0.029 (tt, 0 C) | 0.090 | at most 0.45 mV |
-| VREF's peak move, EN_ADC edges and sampling | every corner, 0 and 70 C | 0.44 | 0.66 (tt, 0 C) | 0.96 | at most 1 mV |
-| VREF's peak move, EN_ADC edges and sampling | tt, 10 samples | 0.69 | | 0.79 | at most 1 mV |
+| VREF's peak move, EN_ADC edges and sampling | code 5, 5 pF on VREF_ADC, 1 us EN_ADC edges, every corner, 0 and 70 C | 0.44 | 0.66 (tt, 0 C) | 0.96 | at most 1 mV |
+| VREF's peak move, EN_ADC edges and sampling | code 5, 5 pF on VREF_ADC, 1 us EN_ADC edges, tt, 10 samples | 0.69 | | 0.79 | at most 1 mV |
 | Start-up of VREF_ADC to 1% | 10 us supply ramp, codes 0, 5 and 15 | 0.025 | 0.77 (tt, 0 C) | 1.77 | at most 2 ms |
 | Turn-on by EN_ADC to 1% | VDD and VREF up | 0.010 | 0.70 (tt, 0 C) | 1.77 | at most 2 ms |
 | PSRR at 100 Hz at VREF_ADC | every corner, 0 and 70 C | 63.5 | 74.0 (tt, 0 C) | 96.1 | at least 55 dB |
 | Phase margin | 2 to 10 pF | 82.5 | 88.2 (5 pF, tt, 0 C) | 89.1 | at least 55 deg |
-| VREF_ADC with EN_ADC low | every corner, 0 and 70 C | 14.6 | 16.1 | 20.6 | within 50 mV of VSS |
+| VREF_ADC with EN_ADC low | settled, 10 to 12 ms after EN_ADC falls, every corner, 0 and 70 C | 14.6 | 16.1 | 20.6 | within 50 mV of VSS |
 | VREF_ADC after EN low and high, EN_ADC low | every corner, 0 and 70 C | 14.8 | 21.4 | 34.3 | within 50 mV of VSS |
 | Model against transistors, VREF_ADC | tt, codes 4 to 11, 0 to 70 C | | 0.202 | | within 2 mV |
 
-VREF's move at the EN_ADC edges has the least margin: 0.96 mV at ff_hot,
-70 C, where the rising edge moves VREF most, and up to 0.99 mV on ten
-samples at ff_hot (`signoff sim signoff/kitref2t.toml adc --corner
-tt,ss_cold,ff_hot`, extracted; the mismatch row itself reads the tt
-samples). A faster turn-on costs margin here, because the turn-on helper's
-two-unit rise of VREF_ADC alone moves VREF by about 0.7 mV at 70 C
-(`doc/design-notes.md`, section 12).
+VREF's move at the EN_ADC edges has the least margin. The adc bench runs
+code 5 with 5 pF on VREF_ADC and 1 us EN_ADC edges, and there VREF moves by
+0.96 mV at ff_hot, 70 C, where the rising edge moves VREF most, and by up
+to 0.99 mV on ten samples at ff_hot (`signoff sim signoff/kitref2t.toml adc
+--corner tt,ss_cold,ff_hot`, extracted; the mismatch row itself reads the
+tt samples). At code 0, and with 2 pF on VREF_ADC, VREF moves by more than
+1 mV at the rising edge, and the row fails (section 14). The cause is the
+charge that the buffer's turn-on moves into VREF, which a smaller reservoir
+on VREF_ADC passes on faster. A faster turn-on costs margin too, because
+the turn-on helper's two-unit rise of VREF_ADC alone moves VREF by about
+0.7 mV at 70 C (`doc/design-notes.md`, section 12).
+
+VREF_ADC's level with EN_ADC low is read 10 to 12 ms after EN_ADC falls
+(func bench), where it has settled at every corner. It takes milliseconds
+to come down to that level, longest at slow process and 0 C with a high
+supply, and at power-up with EN_ADC held low it rises with VREF first
+(section 2).
 
 ![ADC output](adc.png)
 
@@ -333,20 +357,27 @@ fixed width) and moves VREF's end-to-end slope from about +340 ppm/C at
 code 0 to about -340 ppm/C at code 15 at tt. Code 5 is the default before trim.
 
 The trim procedure is as follows:
-1. With VDD at 1.8 V and EN high, set a code and read VREF at 0 C and at
-   70 C, after VREF has settled (section 8).
+1. With VDD at 1.8 V and EN high, set a code, wait at least 12.6 ms after
+   the code change, and read VREF at 0 C and at 70 C.
 2. Repeat for all 16 codes.
 3. Keep the code whose VREF changes least between 0 C and 70 C, and program
    it into the trim pins.
 
-The trim bench (`kitref2t/trim.py`) carries out exactly this procedure on
-operating points and then measures the box-method TC over 0 to 70 C at the
-chosen code. The codes it keeps are 6 at tt, 9 at ss_cold and 3 at ff_hot,
-and 7 on every one of the ten mismatch samples (run S1, extracted). The
-wait that a code change needs in a running part is not yet stated, and no
-bench yet steps the codes in transient: a segment switched off recharges
-its bus through its own off units, which takes milliseconds at the cold
-end.
+A code change settles slowest at ss process and 0 C, because a segment
+switched off recharges its source bus only through its own off units. The
+wait in step 1 is the time that a change from code 13 to code 5 took there
+at 1.8 V to settle (review probe R4-2 in `doc/design_review.rst`,
+extracted). That probe ran before the trim keepers were added and has not
+been run again. Readings taken sooner at the cold end are off by
+millivolts, enough to keep a code several steps away from the one that
+settled readings give, and the TC after trim in section 4 holds only for
+settled readings.
+
+The trim bench (`kitref2t/trim.py`) carries out this procedure on operating
+points, which are settled by construction, and then measures the box-method
+TC over 0 to 70 C at the chosen code. The codes it keeps are 6 at tt, 9 at
+ss_cold and 3 at ff_hot, and 7 on every one of the ten mismatch samples
+(run S1, extracted). No bench steps the codes in transient.
 
 An off segment's source bus floats up to M2's drain, so its units carry the
 leakage of the bus's junctions. A pfet junction keeper on each bus, in M1's
@@ -465,12 +496,17 @@ gate), which will set the IP's area once it is drawn.
 ## 14. Not met and not built
 
 The items in the following table are open in `signoff/pending`, which CI
-prints. The attempts are those recorded in `doc/design-notes.md` and, for the
-rows marked out of reach, in `doc/attempts/`.
+prints. The figures are from run S1, extracted. The two EN_ADC cases are
+outside the cases that run S1 simulates, and they were found failing by the
+review's probe runs (R6-1 and R6-5 in `doc/design_review.rst`). The
+attempts are those recorded in `doc/design-notes.md` and, for the rows
+marked out of reach, in `doc/attempts/`.
 
-| Item | Limit | Best figure (run S1, extracted) | Where | Recorded attempts |
+| Item | Limit | Best figure | Where | Recorded attempts |
 |---|---|---|---|---|
-| Restart by EN, to 1% (project row) | at most 2 ms | 3.23 ms | ss_cold, 0 C, code 15 | 5 |
+| Restart by EN, to 1% (project row) | at most 2 ms | 3.23 ms | ss_cold, 0 C, code 15; missed at ss, 1.95 V, 0 C too | 5 |
+| VREF's peak move at EN_ADC's rising edge (project row) | at most 1 mV | more than 1 mV, fails | code 0 at ff_hot, 70 C; 2 pF on VREF_ADC at tt, 27 C and ff_hot, 70 C | none |
+| VREF_ADC at power-up with EN_ADC held low (project row) | within 50 mV of VSS | rises with VREF and comes down over milliseconds, fails | every corner | none |
 | vcore's time constant (project row, out of reach) | at most 0.4 ms | 0.477 ms | ss_cold, 0 C | 4 |
 | Overshoot at power-up | VREF not above final | 18.2 to 27.3% above final | every corner | 3 |
 | Code 5's end-to-end TC before trim (project row, out of reach) | -75 to +75 ppm/C | +162.6 / -131.3 ppm/C | ss_cold / ff_hot | 5 |
@@ -481,8 +517,9 @@ rows marked out of reach, in `doc/attempts/`.
 | Planted fault: buffer's input-pair n-well on VDD, against the mismatch PSRR row | row fails | row still met | tt samples | |
 | Diffusion of a shorted dummy in the extraction (tool) | | whole node area on one dummy | kr_core's M1 row ends | |
 
-The restart misses at ss_cold, 0 C only. A restart carries vcore up through
-M1's drain capacitance when nx rises, and the ADC buffer's tail gates slow
+The restart misses at ss process and 0 C, at both ends of the supply range;
+`make crossings` does not run ss, 1.95 V, 0 C. A restart carries vcore up
+through M1's drain capacitance when nx rises, and the ADC buffer's tail gates slow
 vbp's return after EN rises; a start-up aid on vcore, off in steady state,
 is the planned fix. vcore's capacitance is mostly M2's 152 fingers, which
 the trim's reach needs, and of the pairs in the sizing tables the chosen one

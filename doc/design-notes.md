@@ -407,9 +407,9 @@ every start-up figure is worst, before and after the fourth attempt below
 | start-up from the supply (ms), before / after | 3.90 / 1.09 | 1.25 / 0.47 | 0.26 / 0.20 | under 0.06 |
 | restart by EN (ms), before / after | 3.06 / 2.76 | 1.01 / 1.14 | 0.35 / 0.49 | under 0.09 |
 
-The start-up row is now met at every corner and both temperatures. The
-restart and time-constant rows still miss at ss_cold, 0 C only. The
-attempts, each at ss_cold, 0 C:
+The start-up row is now met at every corner and both temperatures. Of the
+three corners, the restart and time-constant rows still miss at ss_cold,
+0 C only. The attempts, each at ss_cold, 0 C:
 
 1. Node loads cut (MB1 48 to 96 fingers, MC2 64 to 16, MC1 48 to 8): tt,
    0 C went from over 4 ms to 1.59 ms; ss_cold stayed at 4.63 ms
