@@ -333,18 +333,15 @@ code 5 with 5 pF on VREF_ADC and 1 us EN_ADC edges, and there VREF moves by
 0.96 mV at ff_hot, 70 C, where the rising edge moves VREF most, and by up
 to 0.99 mV on ten samples at ff_hot (`signoff sim signoff/kitref2t.toml adc
 --corner tt,ss_cold,ff_hot`, extracted; the mismatch row itself reads the
-tt samples). At code 0, and with 2 pF on VREF_ADC, VREF moves by more than
-1 mV at the rising edge, and the row fails (section 14). The cause is the
-charge that the buffer's turn-on moves into VREF, which a smaller reservoir
-on VREF_ADC passes on faster. A faster turn-on costs margin too, because
-the turn-on helper's two-unit rise of VREF_ADC alone moves VREF by about
-0.7 mV at 70 C (`doc/design-notes.md`, section 12).
+tt samples). The row fails at code 0 and with 2 pF on VREF_ADC (section 2)
+because of the charge that the buffer's turn-on moves into VREF, which a
+smaller reservoir on VREF_ADC passes on faster. A faster turn-on costs
+margin too, because the turn-on helper's two-unit rise of VREF_ADC alone
+moves VREF by about 0.7 mV at 70 C (`doc/design-notes.md`, section 12).
 
 VREF_ADC's level with EN_ADC low is read 10 to 12 ms after EN_ADC falls
-(func bench), where it has settled at every corner. It takes milliseconds
-to come down to that level, longest at slow process and 0 C with a high
-supply, and at power-up with EN_ADC held low it rises with VREF first
-(section 2).
+(func bench), where it has settled at every corner. Section 2 gives its
+fall after the edge and its rise at power-up with EN_ADC held low.
 
 ![ADC output](adc.png)
 
